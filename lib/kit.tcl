@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# kit.tcl   process kit lookup and external programs
+# ---------------------------------------------------------------------------
+
+namespace eval ::pecshaper::kit {}
+
+# The kit name comes from -kit or $PDK, the root from $PDK_ROOT. Only a
+# kit that holds the sky130 ngspice models is accepted.
+proc ::pecshaper::kit::name {{requested ""}} {
+    if {$requested ne ""} {
+        return $requested
+    }
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        return $::env(PDK)
+    }
+    return sky130A
+}
+
+proc ::pecshaper::kit::root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc ::pecshaper::kit::models {{requested ""}} {
+    set kit [name $requested]
+    set path [file join [root] $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "kit not installed: $kit (no sky130 models under [root]/$kit)"
+    }
+    return $path
+}
+
+proc ::pecshaper::kit::path {kit args} {
+    set path [file join [root] $kit {*}$args]
+    if {![file exists $path]} {
+        error "kit file missing: $path"
+    }
+    return $path
+}
+
+# ngspice in batch mode on one thread. Fails when ngspice is missing,
+# exits non-zero, or reports an error in its output.
+proc ::pecshaper::kit::ngspice {deck {directory ""}} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found on PATH"
+    }
+    if {$directory eq ""} {
+        set directory [file dirname $deck]
+    }
+    set saved [pwd]
+    cd $directory
+    set ::env(OMP_NUM_THREADS) 1
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $saved
+    if {$status} {
+        error "ngspice failed on [file tail $deck]: [lindex [split $output \n] end]"
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|failed$} $line]} {
+            error "ngspice reported an error on [file tail $deck]: $line"
+        }
+    }
+    return $output
+}

@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------------
+# pecshaper.tcl   package loader of the sizing tool
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide pecshaper 0.1
+
+namespace eval ::pecshaper {
+    variable library [file dirname [file normalize [info script]]]
+    variable root    [file dirname $library]
+}
+
+foreach part {params kit devices sizing schematic csacheck} {
+    set path [file join $::pecshaper::library $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset part path
