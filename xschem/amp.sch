@@ -11,9 +11,9 @@ C {devices/ipin.sym} 0 -280 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} 0 -240 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 -200 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=Mip
-W=40
+W=24
 L=1
-nf=4
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -22,9 +22,9 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=lMipG sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lMipS sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=lMipB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -300 0 0 {name=Mim
-W=40
+W=24
 L=1
-nf=4
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -33,9 +33,9 @@ C {devices/lab_pin.sym} 360 -300 0 0 {name=lMimG sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=lMimS sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 400 -300 0 1 {name=lMimB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=Mlp
-W=20
+W=22.5
 L=0.5
-nf=2
+nf=3
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -44,9 +44,9 @@ C {devices/lab_pin.sym} 540 -300 0 0 {name=lMlpG sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=lMlpS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=lMlpB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mlm
-W=20
+W=22.5
 L=0.5
-nf=2
+nf=3
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=lMlmG sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 760 -330 0 1 {name=lMlmS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=lMlmB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mout
-W=60
+W=90
 L=0.5
-nf=6
+nf=12
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -66,9 +66,9 @@ C {devices/lab_pin.sym} 900 -300 0 0 {name=lMoutG sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 940 -330 0 1 {name=lMoutS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -300 0 1 {name=lMoutB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=Msink
-W=12
+W=45
 L=2
-nf=1
+nf=6
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMsinkG sig_type=std_logic lab=ibias
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=lMsinkS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMsinkB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=Mtail
-W=8
+W=22.5
 L=2
-nf=1
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=lMtailG sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=lMtailS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=lMtailB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -100 0 0 {name=Mbias
-W=2
+W=7.5
 L=2
 nf=1
 mult=1
@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 400 -70 0 1 {name=lMbiasS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=lMbiasB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=Ccc
 model=cap_mim_m3_1
-W=20
-L=20
+W=19.83
+L=19.83
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -130 0 0 {name=lCccc0 sig_type=std_logic lab=z}

@@ -13,9 +13,9 @@ C {devices/ipin.sym} 0 -200 0 0 {name=p6 lab=vcasp}
 C {devices/iopin.sym} 0 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 -120 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=Min
-W=400
+W=260
 L=0.5
-nf=20
+nf=13
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=lMinG sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lMinS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=lMinB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -300 0 0 {name=Mcn
-W=100
+W=54
 L=0.5
-nf=5
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 360 -300 0 0 {name=lMcnG sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=lMcnS sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 -300 0 1 {name=lMcnB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=Mcp
-W=200
+W=166.5
 L=0.5
-nf=10
+nf=9
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 540 -300 0 0 {name=lMcpG sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=lMcpS sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=lMcpB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mld
-W=200
+W=190
 L=1
 nf=10
 mult=1
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=lMldG sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 760 -330 0 1 {name=lMldS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=lMldB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mmr
-W=20
+W=19
 L=1
 nf=1
 mult=1
@@ -91,14 +91,14 @@ C {devices/lab_pin.sym} 220 -70 0 1 {name=lModS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=lModB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -100 0 0 {name=Ccf
 model=cap_mim_m3_1
-W=22.21
-L=22.21
+W=22.22
+L=22.22
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf1
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf1M sig_type=std_logic lab=rf1}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf2
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf2P sig_type=std_logic lab=rf1}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf2M sig_type=std_logic lab=rf2}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf3
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 920 -130 0 0 {name=lRf3P sig_type=std_logic lab=rf2}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=lRf3M sig_type=std_logic lab=rf3}
 C {devices/lab_pin.sym} 900 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -100 0 0 {name=Rf4
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1100 -130 0 0 {name=lRf4P sig_type=std_logic lab=rf3}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=lRf4M sig_type=std_logic lab=rf4}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=lRf4B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 100 0 0 {name=Rf5
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 200 70 0 0 {name=lRf5P sig_type=std_logic lab=rf4}
 C {devices/lab_pin.sym} 200 130 0 0 {name=lRf5M sig_type=std_logic lab=rf5}
 C {devices/lab_pin.sym} 180 100 0 0 {name=lRf5B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 100 0 0 {name=Rf6
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 380 70 0 0 {name=lRf6P sig_type=std_logic lab=rf5}
 C {devices/lab_pin.sym} 380 130 0 0 {name=lRf6M sig_type=std_logic lab=rf6}
 C {devices/lab_pin.sym} 360 100 0 0 {name=lRf6B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 100 0 0 {name=Rf7
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 560 70 0 0 {name=lRf7P sig_type=std_logic lab=rf6}
 C {devices/lab_pin.sym} 560 130 0 0 {name=lRf7M sig_type=std_logic lab=rf7}
 C {devices/lab_pin.sym} 540 100 0 0 {name=lRf7B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 100 0 0 {name=Rf8
-L=79.3
+L=79.18
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}

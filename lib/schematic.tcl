@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+# schematic.tcl   writes sized values into xschem schematics
+# ---------------------------------------------------------------------------
+
+namespace eval ::pecshaper::schematic {
+
+    # instance, parameter prefix, and attribute from parameter field
+    variable map {
+        csa {
+            Min   {csa.in {W w L l nf nf}}
+            Mcn   {csa.cn {W w L l nf nf}}
+            Mcp   {csa.cp {W w L l nf nf}}
+            Mld   {csa.ld {W w L l nf nf}}
+            Mmr   {csa.mr {W w L l nf nf}}
+            Mos   {csa.os {W w L l nf nf}}
+            Mod   {csa.od {W w L l nf nf}}
+            Ccf   {csa.cf {W w L l}}
+            Rf1   {csa.rf {L l}}
+            Rf2   {csa.rf {L l}}
+            Rf3   {csa.rf {L l}}
+            Rf4   {csa.rf {L l}}
+            Rf5   {csa.rf {L l}}
+            Rf6   {csa.rf {L l}}
+            Rf7   {csa.rf {L l}}
+            Rf8   {csa.rf {L l}}
+        }
+        amp {
+            Mip   {amp.pair {W w L l nf nf}}
+            Mim   {amp.pair {W w L l nf nf}}
+            Mlp   {amp.load {W w L l nf nf}}
+            Mlm   {amp.load {W w L l nf nf}}
+            Mout  {amp.out {W w L l nf nf}}
+            Msink {amp.sink {W w L l nf nf}}
+            Mtail {amp.tail {W w L l nf nf}}
+            Mbias {amp.bias {W w L l nf nf}}
+            Ccc   {amp.cc {W w L l}}
+            Rz    {amp.rz {L l}}
+        }
+    }
+}
+
+proc ::pecshaper::schematic::cells {} {
+    variable map
+    return [dict keys $map]
+}
+
+# Returns the schematic text with every mapped attribute set from the
+# parameters. Fails on an instance or attribute the schematic lacks, and
+# on an instance of the schematic that the map does not know.
+proc ::pecshaper::schematic::fill {cell text values} {
+    variable map
+    if {![dict exists $map $cell]} {
+        error "no schematic map for cell $cell"
+    }
+    set instances [dict get $map $cell]
+    set lines [split $text "\n"]
+    set found [dict create]
+    set output [list]
+    set current ""
+
+    foreach line $lines {
+        if {[regexp {^C \{sky130_fd_pr/[^\}]+\} .* \{name=(\S+)$} $line -> name]} {
+            if {![dict exists $instances $name]} {
+                error "$cell.sch: instance $name has no sizing rule"
+            }
+            set current $name
+            dict set found $name [dict create]
+            lappend output $line
+            continue
+        }
+        if {$current ne ""} {
+            lassign [dict get $instances $current] prefix attributes
+            if {[regexp {^([A-Za-z]+)=(.*?)(\}?)$} $line -> attribute old close]} {
+                if {[dict exists $attributes $attribute]} {
+                    set key $prefix.[dict get $attributes $attribute]
+                    set line "$attribute=[::pecshaper::params::get $values $key]$close"
+                    dict set found $current $attribute 1
+                }
+            }
+            if {[string index $line end] eq "\}"} {
+                set current ""
+            }
+        }
+        lappend output $line
+    }
+
+    dict for {name rule} $instances {
+        if {![dict exists $found $name]} {
+            error "$cell.sch: instance $name missing"
+        }
+        foreach attribute [dict keys [lindex $rule 1]] {
+            if {![dict exists $found $name $attribute]} {
+                error "$cell.sch: instance $name has no attribute $attribute"
+            }
+        }
+    }
+    return [join $output "\n"]
+}
+
+proc ::pecshaper::schematic::read_text {path} {
+    if {![file readable $path]} {
+        error "schematic not readable: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::pecshaper::schematic::write_text {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+# xschem netlist of one schematic, the cell as a subcircuit
+proc ::pecshaper::schematic::netlist {schematic directory} {
+    if {[auto_execok xschem] eq ""} {
+        error "xschem not found on PATH"
+    }
+    set rcfile [::pecshaper::kit::path [::pecshaper::kit::name] libs.tech xschem xschemrc]
+    file mkdir $directory
+    if {[info exists ::env(HOME)]} {
+        file mkdir [file join $::env(HOME) .xschem]
+    }
+    set cell [file rootname [file tail $schematic]]
+    set target [file join $directory $cell.spice]
+    file delete -force $target
+    set status [catch {
+        exec xschem -n -s -q -x --tcl {set undo_type memory; set top_is_subckt 1} \
+            --rcfile $rcfile -o [file normalize $directory] [file normalize $schematic] 2>@1
+    } output]
+    if {$status || ![file exists $target]} {
+        error "xschem wrote no netlist for $cell: [string trim $output]"
+    }
+    return $target
+}

@@ -1,0 +1,320 @@
+# ---------------------------------------------------------------------------
+# sizing.tcl   sizing rules of the CSA and the A2 amplifier
+# ---------------------------------------------------------------------------
+
+namespace eval ::pecshaper::sizing {
+
+    # Targets of the default channel
+    variable target [dict create \
+        csa_step         1.0      \
+        csa_current      300e-6   \
+        csa_rest         1.9      \
+        csa_drain_floor  0.4      \
+        csa_load_drop    0.4      \
+        csa_mirror       10       \
+        csa_cload        0.2e-12  \
+        rf_cf            2e-6     \
+        cf_min           0.1e-12  \
+        cf_max           2e-12    \
+        amp_current      100e-6   \
+        amp_tail_share   0.3      \
+        amp_bias_current 10e-6    \
+        amp_cload        1.3e-12  \
+        amp_margin       0.45     \
+    ]
+
+    # Kit constants of the passives, from the combined sky130 models
+    variable mim_area_cap  2e-15
+    variable mim_grow      0.15
+    variable poly_sheet    2000.0
+    variable poly_width    0.69
+    variable poly_shrink   0.056
+    variable poly_lshrink  0.0592
+    variable poly_head     188.2
+}
+
+# ---------------------------------------------------------------------------
+# Passives
+# ---------------------------------------------------------------------------
+
+# cap_mim_m3_1 is C = ca (w + dw)(l + dw), square plates on a 10 nm grid
+proc ::pecshaper::sizing::mim_side {capacitance} {
+    variable mim_area_cap
+    variable mim_grow
+    set side [expr {sqrt($capacitance / $mim_area_cap) - $mim_grow}]
+    return [format %.2f [expr {round($side * 100.0) / 100.0}]]
+}
+
+proc ::pecshaper::sizing::mim_value {width length} {
+    variable mim_area_cap
+    variable mim_grow
+    return [expr {$mim_area_cap * ($width + $mim_grow) * ($length + $mim_grow)}]
+}
+
+# res_xhigh_po_0p69: two heads plus the body of the effective length
+proc ::pecshaper::sizing::poly_value {length} {
+    variable poly_sheet
+    variable poly_width
+    variable poly_shrink
+    variable poly_lshrink
+    variable poly_head
+    set width [expr {$poly_width - $poly_shrink}]
+    set head [expr {$poly_head / ($width + 1.41)}]
+    return [expr {2.0 * $head + $poly_sheet * ($length - $poly_lshrink) / $width}]
+}
+
+proc ::pecshaper::sizing::poly_length {resistance} {
+    variable poly_sheet
+    variable poly_width
+    variable poly_shrink
+    variable poly_lshrink
+    variable poly_head
+    set width [expr {$poly_width - $poly_shrink}]
+    set head [expr {$poly_head / ($width + 1.41)}]
+    set length [expr {($resistance - 2.0 * $head) * $width / $poly_sheet + $poly_lshrink}]
+    if {$length < 0.5} {
+        error "resistor of $resistance Ohm is shorter than 0.5 um of xhigh_po"
+    }
+    return [format %.2f [expr {round($length * 100.0) / 100.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Transistors
+# ---------------------------------------------------------------------------
+
+# Width for a current at a gm/Id, with a whole number of fingers of at
+# most the given finger width, each finger on a 0.5 um grid
+proc ::pecshaper::sizing::fet_for {type length current efficiency finger} {
+    set point [::pecshaper::devices::at_gm_id $type $length $efficiency]
+    set width [expr {$current / [dict get $point id_w]}]
+    set fingers [expr {max(1, int(ceil($width / $finger)))}]
+    set each [expr {max(1.0, round(2.0 * $width / $fingers) / 2.0)}]
+    return [list [expr {$each * $fingers}] $length $fingers]
+}
+
+proc ::pecshaper::sizing::fet_point {type size current} {
+    lassign $size width length fingers
+    set point [::pecshaper::devices::at_density $type $length [expr {$current / $width}]]
+    dict set point gm   [expr {[dict get $point gm_id] * $current}]
+    dict set point gds  [expr {[dict get $point gds_id] * $current}]
+    dict set point cgg  [expr {[dict get $point cgg_w] * $width}]
+    dict set point cdd  [expr {[dict get $point cdd_w] * $width}]
+    return $point
+}
+
+proc ::pecshaper::sizing::store {valuesName prefix size} {
+    upvar 1 $valuesName values
+    lassign $size width length fingers
+    dict set values $prefix.w  [number $width]
+    dict set values $prefix.l  [number $length]
+    dict set values $prefix.nf $fingers
+}
+
+proc ::pecshaper::sizing::number {value} {
+    set text [format %.4g $value]
+    if {[string first e $text] < 0 && [string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Charge-sensitive amplifier
+# ---------------------------------------------------------------------------
+
+# Closed-loop time constant of the single-device CSA
+proc ::pecshaper::sizing::csa_tau {gm ct cl cf} {
+    return [expr {($ct * $cl + $ct * $cf + $cl * $cf) / ($gm * $cf)}]
+}
+
+proc ::pecshaper::sizing::csa {charge cdet} {
+    variable target
+    set current [dict get $target csa_current]
+    set values [dict create]
+
+    # feedback network
+    set cf [expr {$charge / [dict get $target csa_step]}]
+    if {$cf > [dict get $target cf_max]} {
+        error "charge $charge C gives a CSA step over [dict get $target csa_step] V with the largest Cf of [dict get $target cf_max] F"
+    }
+    if {$cf < [dict get $target cf_min]} {
+        error "charge $charge C needs a Cf below [dict get $target cf_min] F"
+    }
+
+    # Round Cf up, so that the full-scale step stays within its limit
+    set side [mim_side $cf]
+    while {[mim_value $side $side] < $cf * (1.0 - 1e-9)} {
+        set side [format %.2f [expr {$side + 0.01}]]
+    }
+    set cfDrawn [mim_value $side $side]
+    set rf [expr {[dict get $target rf_cf] / $cfDrawn}]
+    set segments 8
+    set segment [poly_length [expr {$rf / $segments}]]
+    set rfDrawn [expr {$segments * [poly_value $segment]}]
+
+    # Input device: the width of least time constant at the full current,
+    # taking the narrowest one within 2 % of that least value
+    set load [dict get $target csa_cload]
+    set best {}
+    for {set fingers 4} {$fingers <= 60} {incr fingers} {
+        set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
+        if {[catch {fet_point nfet $size $current} point]} {
+            continue
+        }
+        set ct [expr {$cdet + [dict get $point cgg]}]
+        set cl [expr {$load + 0.5 * [dict get $point cdd]}]
+        set tau [csa_tau [dict get $point gm] $ct $cl $cfDrawn]
+        lappend best [list $tau $size]
+    }
+    if {[llength $best] == 0} {
+        error "no input device width found in the nfet table"
+    }
+    set least [lindex [lsort -real -index 0 $best] 0 0]
+    foreach candidate $best {
+        if {[lindex $candidate 0] <= 1.02 * $least} {
+            set inputSize [lindex $candidate 1]
+            break
+        }
+    }
+    set input [fet_point nfet $inputSize $current]
+
+    # cascodes and load
+    set cascodeN [fet_for nfet 0.5 $current 10.0 20.0]
+    set cascodeP [fet_for pfet 0.5 $current 10.0 20.0]
+    set loadSize [fet_for pfet 1 $current 7.0 20.0]
+    lassign $loadSize loadWidth loadLength loadFingers
+    set mirror [dict get $target csa_mirror]
+    if {$loadFingers % $mirror != 0} {
+        set loadFingers [expr {$mirror * int(ceil(double($loadFingers) / $mirror))}]
+        set loadSize [list [expr {$loadWidth / [lindex $loadSize 2] * $loadFingers}] $loadLength $loadFingers]
+        lassign $loadSize loadWidth loadLength loadFingers
+    }
+    set mirrorSize [list [expr {$loadWidth / $mirror}] $loadLength [expr {$loadFingers / $mirror}]]
+    set nPoint [fet_point nfet $cascodeN $current]
+    set pPoint [fet_point pfet $cascodeP $current]
+    set loadPoint [fet_point pfet $loadSize $current]
+
+    # bias voltages at the ports
+    set vcasn [expr {[dict get $target csa_drain_floor] + [dict get $nPoint vgs]}]
+    set vcaspDrop [expr {[dict get $target csa_load_drop] + [dict get $pPoint vgs]}]
+    set ioff [expr {([dict get $target csa_rest] - [dict get $input vgs]) / $rfDrawn}]
+
+    # time constant as drawn
+    set offset [list 2.0 4 1]
+    set offsetPoint [fet_point nfet $offset $ioff]
+    set ct [expr {$cdet + [dict get $input cgg] + [dict get $offsetPoint cdd]}]
+    set cl [expr {$load + [dict get $nPoint cdd] + [dict get $pPoint cdd]}]
+    set tau [csa_tau [dict get $input gm] $ct $cl $cfDrawn]
+
+    dict set values csa.current    [number $current]
+    dict set values csa.ibias      [number [expr {$current / $mirror}]]
+    dict set values csa.ioff       [number $ioff]
+    dict set values csa.vcasn      [number $vcasn]
+    dict set values csa.vcasp_drop [number $vcaspDrop]
+    dict set values csa.cload      [number $load]
+    dict set values csa.gm         [number [dict get $input gm]]
+    dict set values csa.ct         [number $ct]
+    dict set values csa.cl         [number $cl]
+    dict set values csa.tau        [number $tau]
+    store values csa.in $inputSize
+    store values csa.cn $cascodeN
+    store values csa.cp $cascodeP
+    store values csa.ld $loadSize
+    store values csa.mr $mirrorSize
+    store values csa.os $offset
+    store values csa.od $offset
+    dict set values csa.cf.w [number $side]
+    dict set values csa.cf.l [number $side]
+    dict set values csa.rf.l [number $segment]
+    dict set values csa.rf.segments $segments
+
+    set report [list \
+        [list csa.cf "Cf" $cf $cfDrawn F] \
+        [list csa.rf "Rf" $rf $rfDrawn Ohm]]
+    return [list $values $report]
+}
+
+# ---------------------------------------------------------------------------
+# A2 amplifier of the biquad
+# ---------------------------------------------------------------------------
+
+# Two-stage Miller amplifier. The unity-gain frequency is a fixed fraction
+# of the output pole, about 65 degrees at a feedback factor of 1, and Rz
+# puts the zero onto that pole, which only adds margin.
+proc ::pecshaper::sizing::amp {} {
+    variable target
+    set total [dict get $target amp_current]
+    set bias [dict get $target amp_bias_current]
+    set tail [expr {[dict get $target amp_tail_share] * ($total - $bias)}]
+    set output [expr {$total - $bias - $tail}]
+    set values [dict create]
+
+    # current sources share one finger width
+    set biasSize [fet_for nfet 2 $bias 8.0 20.0]
+    lassign $biasSize biasWidth sourceLength biasFingers
+    set finger [expr {$biasWidth / $biasFingers}]
+    set tailFingers [expr {int(round($biasFingers * $tail / $bias))}]
+    set sinkFingers [expr {int(round($biasFingers * $output / $bias))}]
+    set tailSize [list [expr {$finger * $tailFingers}] $sourceLength $tailFingers]
+    set sinkSize [list [expr {$finger * $sinkFingers}] $sourceLength $sinkFingers]
+    set tail [expr {$bias * $tailFingers / $biasFingers}]
+    set output [expr {$bias * $sinkFingers / $biasFingers}]
+
+    # input pair near weak inversion
+    set pairSize [fet_for nfet 1 [expr {$tail / 2.0}] 15.0 10.0]
+    set pair [fet_point nfet $pairSize [expr {$tail / 2.0}]]
+
+    # mirror load and output device, same finger and length, so the output
+    # device carries its current with no systematic offset
+    set loadSize [fet_for pfet 0.5 [expr {$tail / 2.0}] 14.0 10.0]
+    lassign $loadSize loadWidth loadLength loadFingers
+    set outFingers [expr {int(round($loadFingers * 2.0 * $output / $tail))}]
+    set outSize [list [expr {$loadWidth / $loadFingers * $outFingers}] $loadLength $outFingers]
+    set outPoint [fet_point pfet $outSize $output]
+
+    # compensation
+    set cload [dict get $target amp_cload]
+    set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + [dict get $outPoint cdd]))}]
+    set unity [expr {[dict get $target amp_margin] * $pole}]
+    set cc [expr {[dict get $pair gm] / (2.0 * acos(-1) * $unity)}]
+    set ccSide [mim_side $cc]
+    set ccDrawn [mim_value $ccSide $ccSide]
+    set rz [expr {($ccDrawn + $cload) / ([dict get $outPoint gm] * $ccDrawn)}]
+    set rzLength [poly_length $rz]
+
+    dict set values amp.current  [number [expr {$bias + $tail + $output}]]
+    dict set values amp.ibias    [number $bias]
+    dict set values amp.cload    [number $cload]
+    dict set values amp.gm_pair  [number [dict get $pair gm]]
+    dict set values amp.gm_out   [number [dict get $outPoint gm]]
+    dict set values amp.unity    [number [expr {[dict get $pair gm] / (2.0 * acos(-1) * $ccDrawn)}]]
+    dict set values amp.pole     [number $pole]
+    store values amp.pair $pairSize
+    store values amp.load $loadSize
+    store values amp.out  $outSize
+    store values amp.sink $sinkSize
+    store values amp.tail $tailSize
+    store values amp.bias $biasSize
+    dict set values amp.cc.w [number $ccSide]
+    dict set values amp.cc.l [number $ccSide]
+    dict set values amp.rz.l [number $rzLength]
+
+    set report [list \
+        [list amp.cc "Cc" $cc $ccDrawn F] \
+        [list amp.rz "Rz" $rz [poly_value $rzLength] Ohm]]
+    return [list $values $report]
+}
+
+# ---------------------------------------------------------------------------
+# Whole design
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::sizing::design {peaking charge cdet} {
+    set values [dict create \
+        design.peaking [number $peaking] \
+        design.charge  [number $charge]  \
+        design.cdet    [number $cdet]]
+    lassign [csa $charge $cdet] csaValues csaReport
+    lassign [amp] ampValues ampReport
+    return [list [dict merge $values $csaValues $ampValues] [concat $csaReport $ampReport]]
+}
