@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile   builds the default channel and runs the tests
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+CELLS    := csa amp
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+PEAKING  := 25n
+CHARGE   := 1p
+
+.PHONY: all size netlists layouts devices test tests signoff clean
+
+all: size layouts
+
+# ---------------------------------------------------------------------------
+# Sizing and netlists
+# ---------------------------------------------------------------------------
+
+size: xschem-home
+	./pecshaper size -peaking $(PEAKING) -charge $(CHARGE)
+
+netlists: size
+
+devices:
+	./pecshaper devices
+
+.PHONY: xschem-home
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl lib/params.tcl sizing/default.params
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.out 2>&1 \
+		|| { tail -20 build/layout/$*.out; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.out; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: all tests signoff
+
+tests:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build
