@@ -1,0 +1,45 @@
+# pecshaper
+
+pecshaper sizes and builds one front-end channel for strip-chamber readout on SKY130 3.3 V devices. The channel is a charge-sensitive amplifier (CSA) followed by a third-order complex-pole shaper, one real pole and one complex pair, as described in "Time over threshold with the VMM1 ASIC", section 2. Its output is read by a time-over-threshold discriminator, so the shape of the pulse must follow the analytic response over corners and mismatch, not only its peak.
+
+The tool is a Tcl 8.6 program. From a peaking time and an input charge it sizes the devices, writes the values into the xschem schematics in `xschem/`, and the Magic Tcl scripts in `layout/` draw each cell whole from the same parameter file in `sizing/`. Only nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po are used in the cells.
+
+## 1 Set-up and use
+
+The two commands below do all set-up on a fresh machine with the tools of section 2.
+
+| command | does |
+|---|---|
+| `make` | sizes the default design (25 ns, 0 to 1 pC, 10 pF detector) and builds every schematic netlist (`build/netlist/`) and layout (`build/gds/`) of the cells built so far |
+| `make test` | what CI runs: builds everything from source, runs the Tcl tests, then `signoff run signoff/channel.toml` whole |
+
+CI runs `.ci/run`, which installs the Debian packages it needs, creates `~/.xschem` and calls `make test`. It prints `signoff/pending` at the end.
+
+The tool's commands are listed below.
+
+| command | does |
+|---|---|
+| `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
+| `./pecshaper devices [-kit NAME] [-out DIR]` | rebuilds the gm/Id tables of the two transistors from the kit's models |
+| `./pecshaper check-csa [-params FILE] [-netlist FILE] [-kit NAME]` | compares the CSA time constant of the sizing with an ngspice run, and checks that the 1 pC edge is not slew limited |
+
+Values take SI suffixes (25n, 1p). Bad input stops the tool with one line naming the value, and nothing is written.
+
+## 2 Tools
+
+The project needs these programs on the PATH: `tclsh` 8.6, `make`, `ngspice`, `xschem`, `magic`, `netgen`, `klayout`, and `signoff`, the sign-off command that judges the built views against the specification in `signoff/channel.limits.toml`. The SKY130 kit is found through `PDK_ROOT` and `PDK` (default `sky130A`).
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the design not built yet, with its reason.
+
+The datasheet will be driven by CACE (the PyPI package `cace`) with a plain ngspice fallback. Neither is built yet (pending rows `pecshaper:datasheet:cace` and `pecshaper:datasheet:fallback`), so no package beyond those above is installed.
+
+## 3 Cells
+
+The cells built so far are listed below with their ports.
+
+| cell | function | ports |
+|---|---|---|
+| `csa` | charge-sensitive amplifier, one NMOS input device, cascoded PMOS load, Cf and Rf in feedback | in, out, ibias, ioff, vcasn, vcasp, vdd, vss |
+| `amp` | A2, the two-stage Miller amplifier of the MFB biquad | inp, inn, out, ibias, vdd, vss |
+
+The bias currents and cascode voltages enter through ports until the bias cell exists. Their values are given in `doc/cells.rst`.
