@@ -24,7 +24,7 @@ proc ::pecshaper::size::options {arguments allowed} {
         if {$option ni $allowed} {
             error "unknown option '$option'"
         }
-        if {[llength $arguments] == 0} {
+        if {[llength $arguments] == 0 || [regexp {^-[a-z]} [lindex $arguments 0]]} {
             error "option $option needs a value"
         }
         set arguments [lassign $arguments value]
