@@ -20,7 +20,7 @@ namespace eval ::pecshaper::sizing {
         amp_tail_share   0.3      \
         amp_bias_current 10e-6    \
         amp_cload        1.3e-12  \
-        amp_margin       0.45     \
+        amp_split        1.0      \
     ]
 
     # Kit constants of the passives, from the combined sky130 models
@@ -238,9 +238,9 @@ proc ::pecshaper::sizing::csa {charge cdet} {
 # A2 amplifier of the biquad
 # ---------------------------------------------------------------------------
 
-# Two-stage Miller amplifier. The unity-gain frequency is a fixed fraction
-# of the output pole, about 65 degrees at a feedback factor of 1, and Rz
-# puts the zero onto that pole, which only adds margin.
+# Two-stage Miller amplifier. The unity-gain frequency is set at the output
+# pole and Rz puts the zero onto that pole, so the next pole, at Rz and the
+# first-stage node, sets the margin.
 proc ::pecshaper::sizing::amp {} {
     variable target
     set total [dict get $target amp_current]
@@ -275,7 +275,7 @@ proc ::pecshaper::sizing::amp {} {
     # compensation
     set cload [dict get $target amp_cload]
     set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + [dict get $outPoint cdd]))}]
-    set unity [expr {[dict get $target amp_margin] * $pole}]
+    set unity [expr {[dict get $target amp_split] * $pole}]
     set cc [expr {[dict get $pair gm] / (2.0 * acos(-1) * $unity)}]
     set ccSide [mim_side $cc]
     set ccDrawn [mim_value $ccSide $ccSide]
