@@ -10,7 +10,8 @@ namespace eval ::pecshaper::sizing {
         csa_current      300e-6   \
         csa_rest         1.9      \
         csa_drain_floor  0.4      \
-        csa_load_drop    0.4      \
+        csa_load_drop    0.5      \
+        body_allowance   0.07     \
         csa_mirror       10       \
         csa_cload        0.2e-12  \
         rf_cf            2e-6     \
@@ -92,14 +93,24 @@ proc ::pecshaper::sizing::fet_for {type length current efficiency finger} {
     return [list [expr {$each * $fingers}] $length $fingers]
 }
 
+# Operating point of a sized device. The drain junction scales with the
+# share of fingers that end on a drain, as in the symbols' ad formula.
 proc ::pecshaper::sizing::fet_point {type size current} {
     lassign $size width length fingers
     set point [::pecshaper::devices::at_density $type $length [expr {$current / $width}]]
+    set drains [expr {double(($fingers + 1) / 2) / $fingers}]
     dict set point gm   [expr {[dict get $point gm_id] * $current}]
     dict set point gds  [expr {[dict get $point gds_id] * $current}]
     dict set point cgg  [expr {[dict get $point cgg_w] * $width}]
-    dict set point cdd  [expr {[dict get $point cdd_w] * $width}]
+    dict set point cdd  [expr {([dict get $point cdd_w] + $drains * [dict get $point cjd_w]) * $width}]
     return $point
+}
+
+proc ::pecshaper::sizing::effective_gm {input cascode} {
+    set gm [dict get $input gm]
+    set gds [dict get $input gds]
+    set source [dict get $cascode gm]
+    return [expr {$gm * $source / ($source + $gds)}]
 }
 
 proc ::pecshaper::sizing::store {valuesName prefix size} {
@@ -152,19 +163,45 @@ proc ::pecshaper::sizing::csa {charge cdet} {
     set segment [poly_length [expr {$rf / $segments}]]
     set rfDrawn [expr {$segments * [poly_value $segment]}]
 
-    # Input device: the width of least time constant at the full current,
-    # taking the narrowest one within 2 % of that least value
+    # cascodes and load
+    set cascodeN [fet_for nfet 0.5 $current 10.0 20.0]
+    set cascodeP [fet_for pfet 0.5 $current 10.0 20.0]
+    set loadSize [fet_for pfet 2 $current 7.0 20.0]
+    lassign $loadSize loadWidth loadLength loadFingers
+    set mirror [dict get $target csa_mirror]
+    if {$loadFingers % $mirror != 0} {
+        set loadFingers [expr {$mirror * int(ceil(double($loadFingers) / $mirror))}]
+        set loadSize [list [expr {$loadWidth / [lindex $loadSize 2] * $loadFingers}] $loadLength $loadFingers]
+        lassign $loadSize loadWidth loadLength loadFingers
+    }
+    set mirrorSize [list [expr {$loadWidth / $mirror}] $loadLength [expr {$loadFingers / $mirror}]]
+    set nPoint [fet_point nfet $cascodeN $current]
+    set pPoint [fet_point pfet $cascodeP $current]
+    set loadPoint [fet_point pfet $loadSize $current]
+    set diodePoint [fet_point pfet $mirrorSize [expr {$current / $mirror}]]
     set load [dict get $target csa_cload]
+    set cl [expr {$load + [dict get $nPoint cdd] + [dict get $pPoint cdd]}]
+
+    # The load runs at a lower |Vds| than its diode, both read from tables
+    # at 1 V, so the reference is raised by the ratio of their output
+    # conductance terms.
+    set drop [dict get $target csa_load_drop]
+    set shortfall [expr {(1.0 + [dict get $loadPoint gds_id] * ($drop - 1.0)) \
+        / (1.0 + [dict get $diodePoint gds_id] * ([dict get $diodePoint vgs] - 1.0))}]
+    set ibias [expr {$current / $mirror / $shortfall}]
+
+    # Input device: the width of least time constant at the full current,
+    # taking the narrowest one within 2 % of that least value. Its drain
+    # current divides between its own gds and the cascode's source.
     set best {}
     for {set fingers 4} {$fingers <= 60} {incr fingers} {
         set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
         if {[catch {fet_point nfet $size $current} point]} {
             continue
         }
+        set gm [effective_gm $point $nPoint]
         set ct [expr {$cdet + [dict get $point cgg]}]
-        set cl [expr {$load + 0.5 * [dict get $point cdd]}]
-        set tau [csa_tau [dict get $point gm] $ct $cl $cfDrawn]
-        lappend best [list $tau $size]
+        lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
     }
     if {[llength $best] == 0} {
         error "no input device width found in the nfet table"
@@ -178,41 +215,27 @@ proc ::pecshaper::sizing::csa {charge cdet} {
     }
     set input [fet_point nfet $inputSize $current]
 
-    # cascodes and load
-    set cascodeN [fet_for nfet 0.5 $current 10.0 20.0]
-    set cascodeP [fet_for pfet 0.5 $current 10.0 20.0]
-    set loadSize [fet_for pfet 1 $current 7.0 20.0]
-    lassign $loadSize loadWidth loadLength loadFingers
-    set mirror [dict get $target csa_mirror]
-    if {$loadFingers % $mirror != 0} {
-        set loadFingers [expr {$mirror * int(ceil(double($loadFingers) / $mirror))}]
-        set loadSize [list [expr {$loadWidth / [lindex $loadSize 2] * $loadFingers}] $loadLength $loadFingers]
-        lassign $loadSize loadWidth loadLength loadFingers
-    }
-    set mirrorSize [list [expr {$loadWidth / $mirror}] $loadLength [expr {$loadFingers / $mirror}]]
-    set nPoint [fet_point nfet $cascodeN $current]
-    set pPoint [fet_point pfet $cascodeP $current]
-    set loadPoint [fet_point pfet $loadSize $current]
-
-    # bias voltages at the ports
-    set vcasn [expr {[dict get $target csa_drain_floor] + [dict get $nPoint vgs]}]
-    set vcaspDrop [expr {[dict get $target csa_load_drop] + [dict get $pPoint vgs]}]
+    # Bias voltages at the ports. The tables hold Vsb = 0, so the cascodes
+    # get an allowance for their raised threshold.
+    set allowance [dict get $target body_allowance]
+    set vcasn [expr {[dict get $target csa_drain_floor] + [dict get $nPoint vgs] + $allowance}]
+    set vcaspDrop [expr {[dict get $target csa_load_drop] + [dict get $pPoint vgs] + $allowance}]
     set ioff [expr {([dict get $target csa_rest] - [dict get $input vgs]) / $rfDrawn}]
 
     # time constant as drawn
     set offset [list 2.0 4 1]
     set offsetPoint [fet_point nfet $offset $ioff]
     set ct [expr {$cdet + [dict get $input cgg] + [dict get $offsetPoint cdd]}]
-    set cl [expr {$load + [dict get $nPoint cdd] + [dict get $pPoint cdd]}]
-    set tau [csa_tau [dict get $input gm] $ct $cl $cfDrawn]
+    set gm [effective_gm $input $nPoint]
+    set tau [csa_tau $gm $ct $cl $cfDrawn]
 
     dict set values csa.current    [number $current]
-    dict set values csa.ibias      [number [expr {$current / $mirror}]]
+    dict set values csa.ibias      [number $ibias]
     dict set values csa.ioff       [number $ioff]
     dict set values csa.vcasn      [number $vcasn]
     dict set values csa.vcasp_drop [number $vcaspDrop]
     dict set values csa.cload      [number $load]
-    dict set values csa.gm         [number [dict get $input gm]]
+    dict set values csa.gm         [number $gm]
     dict set values csa.ct         [number $ct]
     dict set values csa.cl         [number $cl]
     dict set values csa.tau        [number $tau]

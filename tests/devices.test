@@ -36,10 +36,10 @@ proc tableText {header rows} {
 test devices-1 {written table loads back with the same values} -setup {
     set directory [makeDirectory roundtrip]
     set rows {
-        {0.5 0.3 1.5e-11 18.2 0.66 1.1e-15 3.2e-16}
-        {0.5 0.31 2.25e-11 18.1 0.65 1.2e-15 3.3e-16}
-        {2 0.3 2.5e-12 17.5 0.02 4.5e-15 3.1e-16}
-        {2 0.31 3.75e-12 17.4 0.019 4.6e-15 3.2e-16}
+        {0.5 0.3 1.5e-11 18.2 0.66 1.1e-15 3.2e-16 2e-16}
+        {0.5 0.31 2.25e-11 18.1 0.65 1.2e-15 3.3e-16 2.1e-16}
+        {2 0.3 2.5e-12 17.5 0.02 4.5e-15 3.1e-16 2e-16}
+        {2 0.31 3.75e-12 17.4 0.019 4.6e-15 3.2e-16 2e-16}
     }
 } -body {
     ::pecshaper::devices::write [file join $directory nfet_g5v0d10v5.table] "round trip" $rows
@@ -47,7 +47,7 @@ test devices-1 {written table loads back with the same values} -setup {
     list [dict keys $table] [dict get $table 0.5] [dict get $table 2.0 gm_id]
 } -cleanup {
     removeDirectory roundtrip
-} -result {{0.5 2.0} {l {0.5 0.5} vgs {0.3 0.31} id_w {1.5e-11 2.25e-11} gm_id {18.2 18.1} gds_id {0.66 0.65} cgg_w {1.1e-15 1.2e-15} cdd_w {3.2e-16 3.3e-16}} {17.5 17.4}}
+} -result {{0.5 2.0} {l {0.5 0.5} vgs {0.3 0.31} id_w {1.5e-11 2.25e-11} gm_id {18.2 18.1} gds_id {0.66 0.65} cgg_w {1.1e-15 1.2e-15} cdd_w {3.2e-16 3.3e-16} cjd_w {2e-16 2.1e-16}} {17.5 17.4}}
 
 test devices-2 {hand-written table loads with both lengths} -body {
     set table [::pecshaper::devices::load nfet $small]
@@ -60,9 +60,9 @@ test devices-3 {missing file fails} -body {
 
 test devices-4 {value that is not a number fails} -setup {
     set directory [makeDirectory garbled]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w" {
-        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16"
-        "0.5 0.31 1e-7 1x8 0.4 1e-15 3e-16"
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w cjd_w" {
+        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16 2e-16"
+        "0.5 0.31 1e-7 1x8 0.4 1e-15 3e-16 2e-16"
     }] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
@@ -72,21 +72,21 @@ test devices-4 {value that is not a number fails} -setup {
 
 test devices-5 {short line fails} -setup {
     set directory [makeDirectory short]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w" {
-        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16"
-        "0.5 0.31 1e-7 18 0.4 1e-15"
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w cjd_w" {
+        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16 2e-16"
+        "0.5 0.31 1e-7 18 0.4 1e-15 3e-16"
     }] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
 } -cleanup {
     removeDirectory short
-} -returnCodes error -match glob -result {*:4: expected 7 values, got 6}
+} -returnCodes error -match glob -result {*:4: expected 8 values, got 7}
 
 test devices-6 {missing column fails} -setup {
     set directory [makeDirectory column]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w" {
-        "0.5 0.30 1e-8 20 0.5 1e-15"
-        "0.5 0.31 1e-7 18 0.4 1e-15"
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cjd_w" {
+        "0.5 0.30 1e-8 20 0.5 1e-15 2e-16 2e-16"
+        "0.5 0.31 1e-7 18 0.4 1e-15 2e-16 2e-16"
     }] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
@@ -96,9 +96,9 @@ test devices-6 {missing column fails} -setup {
 
 test devices-7 {unbalanced braces fail} -setup {
     set directory [makeDirectory braces]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w" {
-        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16"
-        "0.5 0.31 \{1e-7 18 0.4 1e-15 3e-16"
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w cjd_w" {
+        "0.5 0.30 1e-8 20 0.5 1e-15 3e-16 2e-16"
+        "0.5 0.31 \{1e-7 18 0.4 1e-15 3e-16 2e-16"
     }] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
@@ -108,9 +108,9 @@ test devices-7 {unbalanced braces fail} -setup {
 
 test devices-8 {current that does not rise with vgs fails} -setup {
     set directory [makeDirectory order]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w" {
-        "0.5 0.30 1e-7 20 0.5 1e-15 3e-16"
-        "0.5 0.31 1e-8 18 0.4 1e-15 3e-16"
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w cjd_w" {
+        "0.5 0.30 1e-7 20 0.5 1e-15 3e-16 2e-16"
+        "0.5 0.31 1e-8 18 0.4 1e-15 3e-16 2e-16"
     }] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
@@ -120,7 +120,7 @@ test devices-8 {current that does not rise with vgs fails} -setup {
 
 test devices-9 {table without rows fails} -setup {
     set directory [makeDirectory empty]
-    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w" {}] nfet_g5v0d10v5.table $directory
+    makeFile [tableText "l vgs id_w gm_id gds_id cgg_w cdd_w cjd_w" {}] nfet_g5v0d10v5.table $directory
 } -body {
     ::pecshaper::devices::load nfet $directory
 } -cleanup {
@@ -133,11 +133,11 @@ test devices-9 {table without rows fails} -setup {
 
 test devices-10 {density half way between two rows} -body {
     ::pecshaper::devices::at_density nfet 0.5 2e-6 $small
-} -match near -result {vgs 0.75 gm_id 10 gds_id 0.25 cgg_w 1.45e-15 cdd_w 3.5e-16}
+} -match near -result {vgs 0.75 gm_id 10 gds_id 0.25 cgg_w 1.45e-15 cdd_w 3.5e-16 cjd_w 2e-16}
 
 test devices-11 {density on a row returns that row} -body {
     ::pecshaper::devices::at_density nfet 1 1e-7 $small
-} -match near -result {vgs 0.6 gm_id 19 gds_id 0.08 cgg_w 2.4e-15 cdd_w 3.2e-16}
+} -match near -result {vgs 0.6 gm_id 19 gds_id 0.08 cgg_w 2.4e-15 cdd_w 3.2e-16 cjd_w 2e-16}
 
 test devices-12 {density just below the table fails} -body {
     ::pecshaper::devices::at_density nfet 0.5 0.99e-8 $small
@@ -153,11 +153,11 @@ test devices-14 {length not in the table fails} -body {
 
 test devices-15 {gm/Id with the peak on the first row} -body {
     ::pecshaper::devices::at_gm_id nfet 0.5 19 $small
-} -match near -result {vgs 0.55 id_w 5.5e-8 gds_id 0.45 cgg_w 1.1e-15 cdd_w 3.1e-16}
+} -match near -result {vgs 0.55 id_w 5.5e-8 gds_id 0.45 cgg_w 1.1e-15 cdd_w 3.1e-16 cjd_w 2e-16}
 
 test devices-16 {gm/Id takes the strong-inversion side of a mid-table peak} -body {
     ::pecshaper::devices::at_gm_id nfet 1 17.5 $small
-} -match near -result {vgs 0.625 id_w 3.25e-7 gds_id 0.075 cgg_w 2.45e-15 cdd_w 3.25e-16}
+} -match near -result {vgs 0.625 id_w 3.25e-7 gds_id 0.075 cgg_w 2.45e-15 cdd_w 3.25e-16 cjd_w 2e-16}
 
 test devices-17 {gm/Id just above the first-row peak fails} -body {
     ::pecshaper::devices::at_gm_id nfet 0.5 20.01 $small

@@ -13,9 +13,9 @@ C {devices/ipin.sym} 0 -200 0 0 {name=p6 lab=vcasp}
 C {devices/iopin.sym} 0 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 -120 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=Min
-W=260
+W=320
 L=0.5
-nf=13
+nf=16
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -46,9 +46,9 @@ C {devices/lab_pin.sym} 540 -300 0 0 {name=lMcpG sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=lMcpS sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=lMcpB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mld
-W=190
-L=1
-nf=10
+W=600
+L=2
+nf=30
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -57,9 +57,9 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=lMldG sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 760 -330 0 1 {name=lMldS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=lMldB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mmr
-W=19
-L=1
-nf=1
+W=60
+L=2
+nf=3
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}

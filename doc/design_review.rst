@@ -1,0 +1,631 @@
+=====================================
+Channel design review
+=====================================
+
+1 Design and findings
+=====================
+
+The channel is a charge-sensitive amplifier with one NMOS input device, followed by a
+multiple-feedback biquad around A2 and a pole-zero and real-pole stage around A3, on
+SKY130 3.3 V devices. Its time scale is held by one resistor trim code found from a
+replica oscillator. Before any cell was drawn, the plan was read against the
+specification, and every fault found there is kept as a finding. A finding has a
+failing case, a severity, the fix or the reason why there is none, and the test or run
+that covers it. Where that test is not built yet, the finding is covered by a pending
+key of the sign-off configuration, which stands for it until the test exists.
+
+Severity is high where a binding row fails or a check cannot see the fault, and medium
+where a budget loses its margin or a row is checked at the wrong point.
+
+2 Findings on the plan
+======================
+
+The twelve findings on the plan are listed below. Their fixes are part of the
+architecture, and the sections named are those of the pecshaper architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A trimmed capacitor array leaves unselected units on the node, so the biquad
+       capacitor stays at 1.6 of nominal at every code (peak 29.5 ns at tt), and a
+       grounded replica array would not follow the code.
+     - high
+     - Capacitors are no longer trimmed, and the trim is on the resistors (section 6).
+       A switched capacitor that remains must hold no charge when unselected.
+     - ``channel:cell:rc_reference``
+   * - 2
+     - With capacitor trim the stage gain follows R, so full scale spans 0.73 to 1.37
+       of nominal and the first amplifier needs 2.94 V against a 2.6 V ceiling at ss,
+       -40 C and 3.0 V.
+     - high
+     - One linear resistor law, so full scale follows Cf only (+-12 %). Swings are
+       planned for 1.12 times full scale at 3.0 V, slow and cold (section 5.2).
+     - ``channel:crossings``
+   * - 3
+     - The CSA time constant was taken as Ct CL / (gm Cf), which is about 8 times too
+       short, and the PMOS pair gave only 2 mS per side (5.6 to 7 ns).
+     - high
+     - One NMOS input device with the full 300 uA and Cf = 1 pF, giving 2.8 ns, carried
+       as a fourth pole (section 4.1).
+     - The tool's CSA time-constant check against an ngspice small-signal run of the
+       csa cell (tests/csacheck.test, ``make test``).
+   * - 4
+     - A PMOS input is cut off by positive charge, so the output slews at the bias
+       current, 4 to 8 ns for 1 pC, and the ToT error grows with amplitude.
+     - high
+     - NMOS input, which sinks many times its bias current when its gate rises
+       (section 4.1).
+     - The 1 pC transient check in tests/csacheck.test, whose output edge must match
+       the small-signal pole.
+   * - 5
+     - A PMOS follower driving Cz adds a pole of 1.4 to 5.5 ns outside the
+       predistortion model, worth 1.35 ns of ToT or more at tt.
+     - medium
+     - The CSA drives the biquad's input resistor, and any follower is part of the
+       chain model (section 4.1).
+     - ``channel:model:chain``
+   * - 6
+     - With the real pole first, its amplifier must return the whole pulse charge
+       within the CSA edge (1 mA for 1 ns on a 100 uA budget), costing 0.9 to 1.6 ns
+       of ToT at 0.1 of full scale.
+     - medium
+     - The biquad comes first and the differentiating stage last, so no inner node
+       moves faster than the output pulse (section 1).
+     - ``channel:cell:shaper``
+   * - 7
+     - Three amplifier poles moved the tt peak to 32.6 ns, and a predistortion tuned on
+       ToT alone left the peak at 28.4 ns at ss and the ToT budget at 2.95 ns.
+     - high
+     - Predistortion minimises the worst ToT error with the peak held inside its row,
+       and A3 gets 150 uA (sections 4.5 and 5.3).
+     - ``channel:model:predistortion``
+   * - 8
+     - Halving Cb1 put the predistorted peak between 22.4 and 23.8 ns, inside the row,
+       so the planted fault would pass.
+     - high
+     - The fault doubles Cb1, which puts the peak between 33 and 36 ns at every corner
+       (section 11).
+     - ``channel:faults:cb1_doubled``
+   * - 9
+     - A plain successive-approximation search ends anywhere within one step, and the
+       budget was closed at amplitude 1 only. The totals reached 2.02 to 2.29 ns.
+     - medium
+     - The search ends on the nearer of the two neighbouring codes, the level term is
+       0.1 % of full scale, and the budget closes at both ends (section 5.1).
+     - ``channel:cell:rc_reference``
+   * - 10
+     - The time scale drifts by about 0.25 % per C after calibration (0.19 ns of ToT per
+       C at amplitude 1), and no row calibrates at one temperature and measures at
+       another.
+     - medium
+     - The drift and a 1 C recalibration rule go into the datasheet, with a row that
+       calibrates at T and measures at T + 1 C (section 6).
+     - ``channel:spec:tot_error_recal``
+   * - 11
+     - xhigh_po is lowest at ff, low R and 85 C (0.728 of nominal), so resistor-set
+       currents rise by 37 % there, and the power row was run at -40 C only.
+     - medium
+     - Vgs over R bias, a 1.95 mW budget at 3.3 V, and the power row at -40, 27 and
+       85 C (section 5.3).
+     - ``channel:spec:power``
+   * - 12
+     - At the planned currents the ENC at 10 pF came to 1.1 to 2.1 ke- rms against the
+       800 e- stretch row.
+     - medium
+     - None beyond the single 5 mS input device. The stretch row is expected to print
+       as unmet, and no binding row is traded for it (section 5.4).
+     - ``channel:spec:enc``
+
+3 Findings made while building
+==============================
+
+Three further findings came from the first cells and the studies of section 4. They are
+listed in the same form below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The offset current of the CSA was planned as a cascoded PMOS source into the
+       input node. The output rests at V(in) + Ioff Rf only when the current leaves the
+       input node, so a source would put the output about 0.1 V below the input, and the
+       full-scale step could not fit.
+     - high
+     - The offset current is an NMOS sink from the CSA input to VSS, mirrored from the
+       ioff port.
+     - The csa operating point of the CSA check bench, which prints the output and
+       input rest levels.
+   * - 14
+     - A2 at 100 uA, as a unity-gain follower into 1.3 pF (Cz, Cb2 and wiring), adds
+       3.0 ns of delay at tt and 3.6 ns at ss, 85 C and 3.0 V, about as much as the CSA
+       pole. Together with the CSA and A3 the peak moves to 35.3 ns (section 4.1).
+     - high
+     - None yet. The chain cannot close with these poles (section 4.1).
+     - ``channel:model:chain``
+   * - 15
+     - Under ngspice the kit's xhigh_po has no temperature coefficient, because its body
+       resistance is an expression of the node voltages, and ngspice then drops the
+       tc1 and tc2 of the model (tc1 = -2.47e-3 per C for 2000 Ohm per square). The
+       resistor reads 78.85 kOhm at 27 C and 78.84 kOhm at -40 and 85 C, where the
+       kit's coefficients give 1.178 and 0.866 of the 27 C value. The MIM model has no
+       temperature term either. A run at -40 or 85 C therefore shows no drift of the
+       time scale, no rise of resistor-set currents when hot, and a smaller R C range
+       than silicon.
+     - high
+     - None in the kit. The recalibration row, the power row at 85 C and the trim range
+       must take the resistor drift from the kit's coefficients outside ngspice until a
+       bench can apply it.
+     - ``channel:model:res_temperature``
+
+The offset current is set for a rest level of 1.9 V. With the input device at 0.83 V
+(300 uA, tt, 27 C, drain at 0.6 V), Ioff Rf must be about 1.07 V, which is 0.54 uA
+through 2 MOhm. A product of 0.9 V would leave the output at 1.73 V, and the low point
+of the 1.12 x step at 0.60 V already at tt and 27 C.
+
+4 Second review of the plan
+===========================
+
+A second review of the plan raised six cases. Each was studied with the shortest run
+that shows it, on one block at one corner where that serves. The outcome of each case
+is given below, using one of: fixed, already handled, not built yet, still open
+(listed), or wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - Case
+     - In short
+     - Outcome
+     - Key
+   * - 1
+     - The A2 and A3 poles are missing from the ToT and peaking budgets, and the two
+       rows cannot both close.
+     - still open (listed)
+     - ``channel:model:chain``
+   * - 2
+     - References fall with temperature, so the full-scale pulse clips when hot with low
+       MIM.
+     - not built yet
+     - ``channel:cell:bias``
+   * - 3
+     - Crossings run only the shortest bench, so calibrated pulses near the trim ends
+       are never simulated.
+     - not built yet
+     - ``channel:crossings``
+   * - 4
+     - Series trim segments with bypass gates cannot meet the switch limit or the
+       0.5 % residual.
+     - not built yet
+     - ``channel:cell:trim``
+   * - 5
+     - Every reset of the calibration search draws new mismatch.
+     - already handled (signed runs), not built yet (fallback)
+     - ``channel:tool:bench_seed``
+   * - 6
+     - Start-up is checked with a 1 us VDD ramp only.
+     - not built yet
+     - ``channel:cell:bias``
+
+4.1 Case 1, amplifier poles against both rows
+---------------------------------------------
+
+The case states that the CSA pole (2.8 ns, 3.4 ns at gm -20 %) and the A3 loop (4 ns,
+from 1.3 mS per side into 1.3 pF with a feedback factor of 0.25) put the peak near 31 ns
+before A2 is counted, and that shortening the time scale to recover the peak costs about
+0.78 ns of ToT per percent.
+
+The third-order shaper of the architecture (alpha = 25 ns / 1.5, poles 1.263/alpha and
+(1.149 +- j0.786)/alpha) was multiplied by three real poles, and the peak and the ToT at
+0.1 to 1 of full scale were taken from the impulse response on a 5 ps grid. The model
+gives the architecture's hand figures for one 2.5 ns pole exactly (0.16 ns of ToT, peak
+27.05 ns, and -0.38 to +0.63 ns with the pole at -20 % and +20 %). The A2 pole was
+measured on the amp cell as drawn, with its sizes still the tool's first values, at
+the device corners with nominal R and C.
+
+The amplifier figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - A2 as unity-gain follower, 1.3 pF load
+     - tt, 27 C, 3.3 V
+     - ss, 85 C, 3.0 V
+     - ff, -40 C, 3.6 V
+     - Run
+   * - -3 dB frequency (MHz)
+     - 64.8
+     - 56.0
+     - 81.3
+     - a2follow_tt.sp, a2follow_ss.sp, a2follow_ff.sp
+   * - low-frequency group delay (ns)
+     - 3.04
+     - 3.59
+     - 2.42
+     - same
+   * - supply current (uA)
+     - 104
+     - 106
+     - 102
+     - same
+
+The chain results are listed below. The poles are CSA, A2 and A3 in that order: 2.8,
+3.0 and 4.0 ns at tt, all +20 % slow (3.4, 3.6, 5.0 ns) and all -20 % fast (2.33, 2.4,
+3.33 ns). One scale means the three shaper poles divided by the same factor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 22 18
+
+   * - Chain
+     - Peak (ns)
+     - Worst ToT error (ns)
+     - Run
+   * - CSA only, 2.8 ns, no predistortion
+     - 27.75
+     - n/a
+     - budget.py
+   * - CSA and A3 (2.8 and 4.0 ns), no predistortion
+     - 32.09
+     - n/a
+     - budget.py
+   * - all three at tt, no predistortion
+     - 35.28
+     - +5.85
+     - cases.py
+   * - one scale for least ToT error (0.915), tt / slow / fast
+     - 33.18 / 35.50 / 31.29
+     - 0.77 / 2.15 / 2.12
+     - cases.py
+   * - one scale for a slow peak of 28 ns (0.625), tt / slow / fast
+     - 25.88 / 28.00 / 24.11
+     - 21.1 / 17.9 / 23.3
+     - cases.py
+   * - real pole and pair scaled apart (0.68, 0.60, pair searched down to 0.60),
+       every peak at most 28 ns
+     - 25.84 / 27.96 / 24.06
+     - 20.3 / 17.1 / 22.5
+     - cases.py
+
+The same three poles were then scaled together, keeping the +-20 % spread, to find the
+largest sum that still lets one scale hold every peak inside 22 to 28 ns. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Pole sum at tt (ns)
+     - Scale
+     - Worst ToT error (ns)
+     - Slow peak (ns)
+   * - 1.96
+     - 0.995
+     - 0.20
+     - 27.07
+   * - 2.45
+     - 0.9925
+     - 0.29
+     - 27.65
+   * - 2.94
+     - 0.980
+     - 1.07
+     - 27.98
+   * - 3.43
+     - 0.9525
+     - 3.01
+     - 27.96
+   * - 3.92
+     - 0.925
+     - 4.93
+     - 27.95
+
+The case holds, and is larger than stated. The CSA pole alone takes the peak to 27.75 ns,
+and with A2 and A3 at their budgeted currents the chain carries about 10 ns of extra
+delay, so no predistortion brings the peak inside 28 ns at the slow end without about
+18 ns of ToT error. Within the ToT allowance of section 5.1 (0.63 ns), the sum of the
+CSA, A2 and A3 time constants must stay below about 2.7 ns at tt with a +-20 % spread,
+which the CSA pole alone already exceeds. Closing
+both rows needs a change in the current split, the stage gains, the number of
+amplifiers, or the peaking-time row itself, before layout. The outcome is still open,
+listed as ``channel:model:chain``.
+
+4.2 Case 2, references over temperature
+---------------------------------------
+
+The case states that a Vgs over R current is nearly flat with temperature, so every
+reference made as that current times xhigh_po follows Vgs and falls when hot. The CSA
+rest level then drops, and with low MIM the 1.12 x step takes the output below the
+0.6 V cascode floor.
+
+A Vgs over R reference was built in a study deck: a diode-connected nfet_g5v0d10v5
+(W = 20 um, L = 2 um, nf = 2) whose Vgs is copied across a res_xhigh_po_0p69 of
+L = 25 um (78.8 kOhm), with the resistor current fed back into the diode. The same deck
+holds the CSA input device (W = 400 um, L = 0.5 um, nf = 20) at 300 uA with its drain at
+0.6 V. The reference figures at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - tt
+     - -40 C
+     - 27 C
+     - 85 C
+     - Run
+   * - reference Vgs (V)
+     - 0.993
+     - 0.928
+     - 0.869
+     - refvt_tt_T.sp
+   * - reference current in ngspice (uA)
+     - 12.59
+     - 11.77
+     - 11.02
+     - refvt_tt_T.sp
+   * - xhigh_po from the kit's coefficients, to 27 C
+     - 1.178
+     - 1.000
+     - 0.866
+     - hand, from tc1 and tc2
+   * - reference current with those coefficients (uA)
+     - 10.69
+     - 11.77
+     - 12.73
+     - hand
+   * - I R, any xhigh_po load, to 27 C
+     - 1.070
+     - 1.000
+     - 0.936
+     - refvt_tt_T.sp
+
+The product I R is the reference Vgs times a resistor ratio, so it does not depend on
+the resistor's temperature coefficient, and the missing coefficient of finding 15 does
+not change it. The CSA input Vgs at 300 uA is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - CSA input Vgs at 300 uA (V)
+     - -40 C
+     - 27 C
+     - 85 C
+     - Run
+   * - tt
+     - 0.907
+     - 0.828
+     - 0.759
+     - refvt_tt_T.sp
+   * - ss
+     - 0.958
+     - 0.879
+     - 0.810
+     - refvt_ss_T.sp
+   * - ff
+     - 0.855
+     - 0.776
+     - 0.707
+     - refvt_ff_T.sp
+
+The rest level is the input Vgs plus Ioff Rf, with Ioff Rf = 1.072 V at tt and 27 C
+(rest 1.90 V), scaled by the reference ratio of the same corner and temperature. The
+full-scale step is 1.0 V nominal and 1.124 V with MIM 11 % low. The resulting levels are
+listed below (headroom.py on the figures above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Corner
+     - Reference ratio
+     - Rest (V)
+     - Low point at 1.124 V step (V)
+     - Low point, flat I R (V)
+     - A3 rest (V)
+   * - tt, 27 C
+     - 1.000
+     - 1.900
+     - 0.776
+     - 0.776
+     - 2.200
+   * - tt, 85 C
+     - 0.936
+     - 1.762
+     - 0.639
+     - 0.707
+     - 2.059
+   * - ff, 85 C
+     - 0.904
+     - 1.676
+     - 0.552
+     - 0.655
+     - 1.989
+   * - ss, -40 C
+     - 1.100
+     - 2.137
+     - 1.014
+     - 0.907
+     - 2.420
+
+The case holds. At ff and 85 C with low MIM, which is the fast and hot crossing, the CSA
+output falls to 0.55 V, 48 mV below the floor. The drop is 6 to 10 %, not the 14 % of
+the case, because the reference Vgs falls by about 1.0 mV per C and the resistor does
+not enter the product. A reference device at a lower current density would fall
+faster. With I R held flat, the same point is at 0.655 V. At the cold
+end the CSA output rests at 2.14 V, leaving 0.86 V for the PMOS load at 3.0 V, and A3
+rests at 2.42 V (the case gave 2.56 V). The fix is a PTAT term in the bias cell, so that
+the product with xhigh_po is flat. The bias cell is not built yet, and its rule is
+given in section 5.
+
+4.3 Case 3, calibrated benches at the crossings
+-----------------------------------------------
+
+The case states that the crossings run only the shortest bench of each block, so the
+calibrated pulse is never simulated near the ends of the trim range (0.67 to 1.54 of
+nominal is needed, and the corner rows reach only 0.91 to 1.13). No calibration or
+crossing run exists yet, so nothing was run. The case holds as stated, and its rule is
+given in section 5. The outcome is not built yet.
+
+4.4 Case 4, trim steps and switches
+-----------------------------------
+
+The case states that a series trim of binary segments, each bypassed by a gate, cannot
+meet the switch limit or the 0.5 % residual. With the linear law of section 6 (a fixed
+0.62 of nominal and 127 steps up to 1.6), one step is 0.772 % of nominal, 255 Ohm for R3
+of 33 kOhm, so a switch at 0.3 % of that segment must stay below 0.77 Ohm. At a trim of
+0.67 one step is 1.15 % of the trimmed value, so ending on the nearer code leaves up to
+0.58 %, above the 0.5 % allowance even with ideal switches. A linear law needs about 147
+steps over the range for a 1 % step at 0.67. This is arithmetic on the plan's figures,
+and no trim array exists yet. The case holds, and its rule is given in section 5. The
+outcome is not built yet.
+
+4.5 Case 5, mismatch at reset
+-----------------------------
+
+The case states that each ``reset`` of the calibration search draws new mismatch, so
+the search compares codes on different samples. A study deck holds one
+nfet_g5v0d10v5 (W = 2 um, L = 0.5 um) at Vgs = 0.9 V and Vds = 1.0 V on the kit's
+mismatch library (``tt_mm``), and prints the drain current after each step. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Step
+     - No seed in the deck (uA)
+     - ``.option seed=11`` (uA)
+     - Run
+   * - load and first op
+     - 4.991
+     - 6.079
+     - mmreset.sp, mmreset_optseed.sp
+   * - second op
+     - 4.991
+     - 6.079
+     - same
+   * - reset
+     - 6.079
+     - 6.079
+     - same
+   * - alterparam and reset
+     - 5.706
+     - 6.079
+     - same
+   * - alterparam and reset again
+     - 5.058
+     - 6.079
+     - same
+   * - setseed 11, alterparam and reset
+     - 6.079
+     - 6.079
+     - same
+
+Plain ngspice redraws the mismatch at every ``reset``, with or without ``alterparam``.
+Without a seed the first draw also changes from run to run (4.99, 4.94 and 6.17 uA in
+three runs). With ``.option seed`` in the deck, every reset draws the same sample, and
+``.option seed=12`` gives a different one (6.024 uA, mmreset_optseed12.sp). The same
+deck without mismatch (``tt``) reads 5.488 uA at every step.
+
+The sign-off tool documents that a run is one sample and keeps its mismatch across
+``alterparam`` and ``reset``. That behaviour was not run here. Signed runs are therefore
+already handled. The project's own fallback path (``pecshaper bench``) is not built yet,
+and its rule is given in section 5.
+
+4.6 Case 6, start-up ramp
+-------------------------
+
+The case states that start-up is checked only with a 1 us VDD ramp, while a slow ramp
+is where a start-up circuit most often fails. No bias cell exists yet, so nothing was
+run. The case holds, and its rule is given in section 5. The outcome is not built yet.
+
+5 Rules for parts not yet built
+===============================
+
+The rules that the open cases leave for later parts are listed below, each with the
+pending key that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Key
+     - Rule
+   * - ``channel:model:chain``
+     - The chain model holds the CSA pole, the A2 and A3 loops and any follower at their
+       budgeted currents, at every corner and crossing. It must close the peaking-time
+       and ToT rows together before layout. With one predistortion scale, the sum of the
+       three time constants must stay below about 2.7 ns at tt with a +-20 % spread, and
+       the present 9.8 ns does not close.
+   * - ``channel:cell:bias``
+     - Every reference voltage, and the product Ioff Rf, stays within +-3 % of its
+       value at tt and 27 C from -40 to 85 C at the tt, ss and ff device corners, which
+       needs a PTAT term added to the Vgs term. Ioff Rf is at least 1.02 V at ff and
+       85 C, so the 1.12 x step stays above the 0.6 V floor, and the CSA rest level is
+       at most 2.4 V at ss and -40 C on 3.0 V. Start-up reaches the bias current within
+       5 us after a 1 us VDD ramp, and within 5 us after the end of a 10 ms ramp, at
+       every corner and crossing.
+   * - ``channel:crossings``
+     - The calibrated pulse and tot benches run on the extracted channel at the
+       crossings, including high R and C at -40 C and low R and C at 85 C, both at
+       3.0 V, so that the search reaches both ends of the trim range.
+   * - ``channel:cell:trim``
+     - Small steps come from large resistors switched in parallel with fixed segments,
+       not from bypassed series segments. The largest step is at most 1 % of the
+       trimmed value at every code from 0.67 to 1.54 of nominal, and the law is
+       monotonic. Every switch's resistance and capacitance enter the pole model.
+   * - ``channel:tool:bench_seed``
+     - A fallback run with mismatch carries the sample's seed as ``.option seed``, so
+       every ``reset`` redraws the same sample. The fallback's test runs one code twice
+       in a sample and gets the same replica period, and two samples give different
+       periods.
+   * - ``channel:model:res_temperature``
+     - Until a bench applies the kit's resistor coefficients, the time-scale drift per
+       C, the recalibration row and the resistor-set currents at 85 C are taken from
+       tc1 and tc2 of the kit, and ngspice figures at -40 and 85 C are read as having no
+       resistor drift.
+
+6 Study runs
+============
+
+Every figure above comes from one of the runs listed below. The decks and scripts are
+reproduced in the companion document, Channel design review, study decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Run
+     - Does
+   * - refvt_C_T.sp
+     - Vgs over R reference and the CSA input device at 300 uA, one deck for each
+       device corner C (tt, ss, ff) and temperature T (-40, 27, 85 C)
+   * - rtc_T.sp
+     - plain resistors with model and instance tc1 beside the kit's xhigh_po, at 27
+       and 85 C
+   * - headroom.py
+     - CSA rest level, low point and A3 rest from the refvt figures
+   * - a2follow_C.sp
+     - the amp cell as a unity-gain follower into 1.3 pF at tt, ss and ff
+   * - chain.py
+     - third-order shaper with extra real poles, peak and ToT against the closed form
+   * - cases.py, budget.py
+     - the chain at tt, slow and fast, with one or two predistortion scales, and the
+       largest pole sum that closes both rows
+   * - mmreset.sp, mmreset_optseed.sp, mmreset_optseed12.sp
+     - one nfet on the mismatch library through op, reset and alterparam

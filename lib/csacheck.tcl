@@ -1,0 +1,422 @@
+# ---------------------------------------------------------------------------
+# csacheck.tcl   closed-loop time constant and edge checks of the csa
+# ---------------------------------------------------------------------------
+
+namespace eval ::pecshaper::csacheck {
+    namespace export main smallSignal largeSignal measureEdge compare
+
+    variable charges {small 5e-15 large 1e-12}
+    variable limits  {tau 0.10 edge 0.15}
+    variable settle  0.02
+    variable rows    10
+    variable tail    10
+}
+
+# ---------------------------------------------------------------------------
+# Reading ngspice output
+# ---------------------------------------------------------------------------
+
+# Figures are the "name = value" lines that the bench prints.
+proc ::pecshaper::csacheck::readFigures {text names} {
+    set figures [dict create]
+    foreach name $names {
+        set found [regexp -all -line -inline "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $text]
+        if {[llength $found] == 0} {
+            error "ngspice printed no figure $name"
+        }
+        if {[llength $found] > 2} {
+            error "ngspice printed figure $name more than once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "figure $name is not a number: '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# A wrdata table with wr_vecnames and wr_singlescale set: one header line
+# that starts with "time", then one row of numbers a time point.
+proc ::pecshaper::csacheck::readWaveform {path {column v(out)}} {
+    variable rows
+    if {![file readable $path]} {
+        error "waveform file not readable: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set header {}
+    set times [list]
+    set values [list]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$header eq ""} {
+            if {[lindex $fields 0] ne "time"} {
+                error "$path:$number: expected a header line starting with 'time'"
+            }
+            set header $fields
+            set index [lsearch -exact $header $column]
+            if {$index < 0} {
+                error "$path:$number: no column $column"
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$number: expected [llength $header] numbers, got '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path:$number: not a number: '$field'"
+            }
+        }
+        set time [lindex $fields 0]
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            error "$path:$number: time runs backwards"
+        }
+        lappend times $time
+        lappend values [lindex $fields $index]
+    }
+    if {[llength $times] < $rows} {
+        error "$path: only [llength $times] time points, at least $rows needed"
+    }
+    return [list $times $values]
+}
+
+# ---------------------------------------------------------------------------
+# Edge measurement
+# ---------------------------------------------------------------------------
+
+# First time at which fraction reaches level, interpolated between the
+# two samples around it.
+proc ::pecshaper::csacheck::crossing {times fractions level} {
+    set previousTime [lindex $times 0]
+    set previousFraction [lindex $fractions 0]
+    foreach time $times fraction $fractions {
+        if {$fraction >= $level} {
+            if {$fraction == $previousFraction} {
+                return $time
+            }
+            return [expr {$previousTime + ($level - $previousFraction)
+                          * ($time - $previousTime) / ($fraction - $previousFraction)}]
+        }
+        set previousTime $time
+        set previousFraction $fraction
+    }
+    error "waveform never reaches [expr {100 * $level}] % of its step"
+}
+
+# Least-squares line through the samples, as {offset slope}.
+proc ::pecshaper::csacheck::line {times values} {
+    set count [llength $times]
+    set meanTime [expr {[tcl::mathop::+ {*}$times] / double($count)}]
+    set meanValue [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $times value $values {
+        set covariance [expr {$covariance + ($time - $meanTime) * ($value - $meanValue)}]
+        set variance [expr {$variance + ($time - $meanTime) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    return [list [expr {$meanValue - $slope * $meanTime}] $slope]
+}
+
+# Crossing times at 10, 50 and 90 % of the step from the first sample
+# towards the line offset + slope * time.
+proc ::pecshaper::csacheck::crossings {times values offset slope} {
+    set baseline [lindex $values 0]
+    set fractions [list]
+    foreach time $times value $values {
+        set height [expr {$offset + $slope * $time - $baseline}]
+        lappend fractions [expr {$height == 0 ? 0.0 : ($value - $baseline) / $height}]
+    }
+    set result [dict create]
+    foreach percent {10 50 90} {
+        dict set result t$percent [crossing $times $fractions [expr {$percent / 100.0}]]
+    }
+    return $result
+}
+
+# The time constant is the 10 to 90 % time over ln 9, which needs no start
+# time and gives the equivalent single pole of an edge with a small second
+# pole. The step runs from the first sample to a straight line fitted
+# through the settled tail, because the Rf Cf droop of 2 us lowers the
+# extreme by about 1 % and would shorten the 10 to 90 % time by about 5 %.
+# The shape (t90 - t50) / (t50 - t10) is 2.74 for an exponential and 1 for
+# a linear, slew-limited edge.
+proc ::pecshaper::csacheck::measureEdge {path {sense falling} {column v(out)}} {
+    variable settle
+    variable rows
+    variable tail
+    lassign [readWaveform $path $column] times values
+
+    switch -- $sense {
+        falling { set direction -1 }
+        rising  { set direction 1 }
+        default { error "unknown edge sense '$sense', expected falling or rising" }
+    }
+    set baseline [lindex $values 0]
+    set lowest [tcl::mathfunc::min {*}$values]
+    set highest [tcl::mathfunc::max {*}$values]
+    if {$direction < 0} {
+        set step [expr {$baseline - $lowest}]
+        set opposite [expr {$highest - $baseline}]
+        set extreme $lowest
+    } else {
+        set step [expr {$highest - $baseline}]
+        set opposite [expr {$baseline - $lowest}]
+        set extreme $highest
+    }
+    if {$opposite > $step} {
+        error "output steps the wrong way: expected a $sense step"
+    }
+    if {$step <= 0} {
+        error "output shows no step"
+    }
+
+    # first estimate against the extreme
+    set first [crossings $times $values $extreme 0.0]
+    set rise [expr {[dict get $first t90] - [dict get $first t10]}]
+    if {$rise <= 0} {
+        error "step lies within one time point"
+    }
+
+    # settled tail, from tail time constants after the 10 % point
+    set start [expr {[dict get $first t10] + $tail * $rise / log(9.0)}]
+    set tailTimes [list]
+    set tailValues [list]
+    foreach time $times value $values {
+        if {$time >= $start} {
+            lappend tailTimes $time
+            lappend tailValues $value
+        }
+    }
+    if {[llength $tailTimes] < $rows} {
+        error "output has not settled: only [llength $tailTimes] time points after [format %.3g $start] s"
+    }
+    lassign [line $tailTimes $tailValues] offset slope
+    set movement [expr {abs($slope) * $rise}]
+    if {$movement > $settle * $step} {
+        error "output has not settled: it moves by [format %.3g [expr {100.0 * $movement / $step}]] % of the step within one 10 to 90 % time at the end"
+    }
+
+    set edge [crossings $times $values $offset $slope]
+    set rise [expr {[dict get $edge t90] - [dict get $edge t10]}]
+    dict set edge baseline $baseline
+    dict set edge extreme $extreme
+    dict set edge step [expr {abs($offset + $slope * [dict get $edge t50] - $baseline)}]
+    dict set edge droop [expr {-$direction * $slope}]
+    dict set edge tau [expr {$rise / log(9.0)}]
+    dict set edge shape [expr {([dict get $edge t90] - [dict get $edge t50])
+                               / ([dict get $edge t50] - [dict get $edge t10])}]
+    return $edge
+}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::csacheck::compare {measured reference limit} {
+    if {$reference <= 0} {
+        error "reference value must be positive, got $reference"
+    }
+    set deviation [expr {($measured - $reference) / double($reference)}]
+    set verdict [expr {abs($deviation) <= $limit ? "pass" : "fail"}]
+    return [dict create measured $measured reference $reference \
+                deviation $deviation limit $limit verdict $verdict]
+}
+
+# Overall verdict of several checks: pass only when every one passes.
+proc ::pecshaper::csacheck::verdict {checks} {
+    set reasons [list]
+    foreach check $checks {
+        if {[dict get $check verdict] ne "pass"} {
+            lappend reasons [dict get $check reason]
+        }
+    }
+    if {[llength $checks] == 0} {
+        return [dict create verdict fail reason "no check ran"]
+    }
+    if {[llength $reasons] == 0} {
+        return [dict create verdict pass reason ""]
+    }
+    return [dict create verdict fail reason [join $reasons "; "]]
+}
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::csacheck::setup {args} {
+    set options [dict merge [dict create \
+        -params  [file join $::pecshaper::root sizing default.params] \
+        -netlist [file join $::pecshaper::root build netlist csa.spice] \
+        -kit     "" \
+        -corner  tt \
+        -temp    27 \
+        -vdd     3.3 \
+        -run     [file join $::pecshaper::root build csacheck]] $args]
+    if {[dict get $options -corner] ni {tt ss ff sf fs}} {
+        error "unknown corner '[dict get $options -corner]', expected tt, ss, ff, sf or fs"
+    }
+    foreach key {-temp -vdd} {
+        if {![string is double -strict [dict get $options $key]]} {
+            error "$key is not a number: '[dict get $options $key]'"
+        }
+    }
+
+    set models [::pecshaper::kit::models [dict get $options -kit]]
+    set netlist [file normalize [dict get $options -netlist]]
+    if {![file readable $netlist]} {
+        error "netlist not readable: $netlist"
+    }
+    set bench [file join $::pecshaper::root bench csa_tau.sp]
+    if {![file readable $bench]} {
+        error "bench not readable: $bench"
+    }
+    set values [::pecshaper::params::read [dict get $options -params]]
+    foreach key {csa.ibias csa.ioff csa.vcasn csa.vcasp_drop csa.cload csa.tau design.cdet} {
+        ::pecshaper::params::get $values $key
+    }
+    return [dict create models $models netlist $netlist bench $bench \
+                values $values corner [dict get $options -corner] \
+                temp [dict get $options -temp] vdd [dict get $options -vdd] \
+                run [file normalize [dict get $options -run]]]
+}
+
+# One bench run in its own folder: a wrapper deck that sets the
+# parameters and includes the models, the netlist and the bench.
+proc ::pecshaper::csacheck::simulate {setup name charge} {
+    set values [dict get $setup values]
+    set folder [file join [dict get $setup run] $name]
+    file mkdir $folder
+    file delete [file join $folder csa_step.data]
+
+    set lines [list "* csa check, $name run, written by pecshaper check-csa"]
+    foreach {parameter value} [list \
+            vdd        [dict get $setup vdd] \
+            charge     $charge \
+            cdet       [dict get $values design.cdet] \
+            cload      [dict get $values csa.cload] \
+            ibias      [dict get $values csa.ibias] \
+            ioff       [dict get $values csa.ioff] \
+            vcasn      [dict get $values csa.vcasn] \
+            vcasp_drop [dict get $values csa.vcasp_drop]] {
+        lappend lines [format ".param %-10s = %s" $parameter $value]
+    }
+    lappend lines ".temp [dict get $setup temp]"
+    lappend lines ".lib \"[dict get $setup models]\" [dict get $setup corner]"
+    lappend lines ".include \"[dict get $setup netlist]\""
+    lappend lines ".include \"[dict get $setup bench]\""
+    lappend lines ".end"
+    set deck [file join $folder csa_step.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set output [::pecshaper::kit::ngspice $deck $folder]
+    set channel [open [file join $folder ngspice.log] w]
+    puts -nonewline $channel $output
+    close $channel
+
+    set result [readFigures $output {out_rest in_rest}]
+    dict set result edge [measureEdge [file join $folder csa_step.data] falling]
+    return $result
+}
+
+proc ::pecshaper::csacheck::smallSignal {setup} {
+    variable charges
+    variable limits
+    set run [simulate $setup small [dict get $charges small]]
+    set edge [dict get $run edge]
+    set tool [dict get $setup values csa.tau]
+    set comparison [compare [dict get $edge tau] $tool [dict get $limits tau]]
+
+    set figures [dict create \
+        out_rest        [dict get $run out_rest] \
+        in_rest         [dict get $run in_rest] \
+        small_step      [dict get $edge step] \
+        small_tau       [dict get $edge tau] \
+        small_shape     [dict get $edge shape] \
+        tool_tau        $tool \
+        small_deviation [dict get $comparison deviation]]
+    set reason ""
+    if {[dict get $comparison verdict] ne "pass"} {
+        set reason [format "small-signal tau %.3g s is %+.1f %% from the tool's %.3g s (limit %g %%)" \
+            [dict get $edge tau] [expr {100 * [dict get $comparison deviation]}] $tool \
+            [expr {100 * [dict get $limits tau]}]]
+    }
+    return [dict create figures $figures verdict [dict get $comparison verdict] reason $reason]
+}
+
+proc ::pecshaper::csacheck::largeSignal {setup reference} {
+    variable charges
+    variable limits
+    set run [simulate $setup large [dict get $charges large]]
+    set edge [dict get $run edge]
+    set comparison [compare [dict get $edge tau] $reference [dict get $limits edge]]
+
+    set figures [dict create \
+        large_step      [dict get $edge step] \
+        out_lowest      [dict get $edge extreme] \
+        large_tau       [dict get $edge tau] \
+        large_shape     [dict get $edge shape] \
+        large_deviation [dict get $comparison deviation]]
+    set reason ""
+    if {[dict get $comparison verdict] ne "pass"} {
+        set reason [format "1 pC edge tau %.3g s is %+.1f %% from the small-signal %.3g s (limit %g %%)" \
+            [dict get $edge tau] [expr {100 * [dict get $comparison deviation]}] $reference \
+            [expr {100 * [dict get $limits edge]}]]
+    }
+    return [dict create figures $figures verdict [dict get $comparison verdict] reason $reason]
+}
+
+# ---------------------------------------------------------------------------
+# Command entry
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::csacheck::main {arguments} {
+    if {[catch {
+        set options [dict create]
+        while {[llength $arguments] > 0} {
+            set arguments [lassign $arguments option]
+            if {$option ni {-params -netlist -kit -corner -temp -vdd -run}} {
+                error "unknown option '$option', usage: pecshaper check-csa ?-params FILE? ?-netlist FILE? ?-kit NAME? ?-corner NAME? ?-temp C? ?-vdd V? ?-run DIR?"
+            }
+            if {[llength $arguments] == 0} {
+                error "option $option needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $option $value
+        }
+        set setup [setup {*}$options]
+        set started [clock milliseconds]
+
+        set small [smallSignal $setup]
+        set large [largeSignal $setup [dict get $small figures small_tau]]
+        set figures [dict merge [dict get $small figures] [dict get $large figures]]
+        dict set figures run_time [expr {([clock milliseconds] - $started) / 1000.0}]
+        set width [tcl::mathfunc::max {*}[lmap name [dict keys $figures] {string length $name}]]
+        dict for {name value} $figures {
+            puts [format "%-*s = %.4g" $width $name $value]
+        }
+        set result [verdict [list $small $large]]
+    } message]} {
+        set message [lindex [split $message "\n"] 0]
+        puts "csa check FAIL: $message"
+        return -code error $message
+    }
+    if {[dict get $result verdict] ne "pass"} {
+        puts "csa check FAIL: [dict get $result reason]"
+        return -code error [dict get $result reason]
+    }
+    puts "csa check PASS"
+    return
+}
