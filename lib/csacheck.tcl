@@ -296,35 +296,20 @@ proc ::pecshaper::csacheck::setup {args} {
 proc ::pecshaper::csacheck::simulate {setup name charge} {
     set values [dict get $setup values]
     set folder [file join [dict get $setup run] $name]
-    file mkdir $folder
     file delete [file join $folder csa_step.data]
-
-    set lines [list "* csa check, $name run, written by pecshaper check-csa"]
-    foreach {parameter value} [list \
-            vdd        [dict get $setup vdd] \
-            charge     $charge \
-            cdet       [dict get $values design.cdet] \
-            cload      [dict get $values csa.cload] \
-            ibias      [dict get $values csa.ibias] \
-            ioff       [dict get $values csa.ioff] \
-            vcasn      [dict get $values csa.vcasn] \
-            vcasp_drop [dict get $values csa.vcasp_drop]] {
-        lappend lines [format ".param %-10s = %s" $parameter $value]
-    }
-    lappend lines ".temp [dict get $setup temp]"
-    lappend lines ".lib \"[dict get $setup models]\" [dict get $setup corner]"
-    lappend lines ".include \"[dict get $setup netlist]\""
-    lappend lines ".include \"[dict get $setup bench]\""
-    lappend lines ".end"
-    set deck [file join $folder csa_step.sp]
-    set channel [open $deck w]
-    puts $channel [join $lines "\n"]
-    close $channel
-
-    set output [::pecshaper::kit::ngspice $deck $folder]
-    set channel [open [file join $folder ngspice.log] w]
-    puts -nonewline $channel $output
-    close $channel
+    set parameters [list \
+        vdd        [dict get $setup vdd] \
+        charge     $charge \
+        cdet       [dict get $values design.cdet] \
+        cload      [dict get $values csa.cload] \
+        ibias      [dict get $values csa.ibias] \
+        ioff       [dict get $values csa.ioff] \
+        vcasn      [dict get $values csa.vcasn] \
+        vcasp_drop [dict get $values csa.vcasp_drop]]
+    set output [::pecshaper::kit::bench $folder \
+        "csa check, $name run, written by pecshaper check-csa" $parameters \
+        [dict get $setup models] [dict get $setup corner] [dict get $setup temp] \
+        [list [dict get $setup netlist] [dict get $setup bench]]]
 
     set result [readFigures $output {out_rest in_rest}]
     dict set result edge [measureEdge [file join $folder csa_step.data] falling]

@@ -64,3 +64,30 @@ proc ::pecshaper::kit::ngspice {deck {directory ""}} {
     }
     return $output
 }
+
+# A bench run in its own folder: a wrapper deck that sets the parameters
+# and includes the models, the netlist and the bench, so the committed
+# bench carries no machine paths.
+proc ::pecshaper::kit::bench {folder title parameters models corner temperature includes} {
+    file mkdir $folder
+    set lines [list "* $title"]
+    foreach {parameter value} $parameters {
+        lappend lines [format ".param %-10s = %s" $parameter $value]
+    }
+    lappend lines ".temp $temperature"
+    lappend lines ".lib \"$models\" $corner"
+    foreach include $includes {
+        lappend lines ".include \"$include\""
+    }
+    lappend lines ".end"
+    set deck [file join $folder [file tail $folder].sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set output [ngspice $deck $folder]
+    set channel [open [file join $folder ngspice.out] w]
+    puts -nonewline $channel $output
+    close $channel
+    return $output
+}

@@ -10,10 +10,7 @@ namespace eval ::pecshaper {
     variable root    [file dirname $library]
 }
 
-foreach part {params kit devices sizing schematic size csacheck} {
-    set path [file join $::pecshaper::library $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach part {params kit devices sizing schematic size csacheck ampcheck} {
+    source [file join $::pecshaper::library $part.tcl]
 }
-unset part path
+unset part
