@@ -14,7 +14,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 PEAKING  := 25n
 CHARGE   := 1p
 
-.PHONY: all size netlists layouts devices test tests signoff clean
+.PHONY: all size netlists layouts devices test rebuilt tests signoff clean
 
 all: size layouts
 
@@ -50,7 +50,13 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl lib/params.tcl sizing/default.param
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: all tests signoff
+test: all rebuilt tests signoff
+
+# The rebuild must give back the committed parameters, schematics and
+# device tables byte for byte.
+rebuilt: all
+	@git diff --exit-code --stat -- sizing xschem \
+		|| { echo "rebuilt files differ from the committed ones"; exit 1; }
 
 tests:
 	tclsh tests/all.tcl

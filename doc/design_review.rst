@@ -39,7 +39,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - high
      - Capacitors are no longer trimmed, and the trim is on the resistors (section 6).
        A switched capacitor that remains must hold no charge when unselected.
-     - ``channel:cell:rc_reference``
+     - ``pecshaper:cell:rc_reference``
    * - 2
      - With capacitor trim the stage gain follows R, so full scale spans 0.73 to 1.37
        of nominal and the first amplifier needs 2.94 V against a 2.6 V ceiling at ss,
@@ -47,7 +47,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - high
      - One linear resistor law, so full scale follows Cf only (+-12 %). Swings are
        planned for 1.12 times full scale at 3.0 V, slow and cold (section 5.2).
-     - ``channel:crossings``
+     - ``pecshaper:crossings``
    * - 3
      - The CSA time constant was taken as Ct CL / (gm Cf), which is about 8 times too
        short, and the PMOS pair gave only 2 mS per side (5.6 to 7 ns).
@@ -70,7 +70,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - medium
      - The CSA drives the biquad's input resistor, and any follower is part of the
        chain model (section 4.1).
-     - ``channel:model:chain``
+     - ``pecshaper:model:chain``
    * - 6
      - With the real pole first, its amplifier must return the whole pulse charge
        within the CSA edge (1 mA for 1 ns on a 100 uA budget), costing 0.9 to 1.6 ns
@@ -78,28 +78,28 @@ architecture, and the sections named are those of the pecshaper architecture.
      - medium
      - The biquad comes first and the differentiating stage last, so no inner node
        moves faster than the output pulse (section 1).
-     - ``channel:cell:shaper``
+     - ``pecshaper:cell:shaper``
    * - 7
      - Three amplifier poles moved the tt peak to 32.6 ns, and a predistortion tuned on
        ToT alone left the peak at 28.4 ns at ss and the ToT budget at 2.95 ns.
      - high
      - Predistortion minimises the worst ToT error with the peak held inside its row,
        and A3 gets 150 uA (sections 4.5 and 5.3).
-     - ``channel:model:predistortion``
+     - ``pecshaper:model:predistortion``
    * - 8
      - Halving Cb1 put the predistorted peak between 22.4 and 23.8 ns, inside the row,
        so the planted fault would pass.
      - high
      - The fault doubles Cb1, which puts the peak between 33 and 36 ns at every corner
        (section 11).
-     - ``channel:faults:cb1_doubled``
+     - ``pecshaper:faults:cb1_doubled``
    * - 9
      - A plain successive-approximation search ends anywhere within one step, and the
        budget was closed at amplitude 1 only. The totals reached 2.02 to 2.29 ns.
      - medium
      - The search ends on the nearer of the two neighbouring codes, the level term is
        0.1 % of full scale, and the budget closes at both ends (section 5.1).
-     - ``channel:cell:rc_reference``
+     - ``pecshaper:cell:rc_reference``
    * - 10
      - The time scale drifts by about 0.25 % per C after calibration (0.19 ns of ToT per
        C at amplitude 1), and no row calibrates at one temperature and measures at
@@ -107,7 +107,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - medium
      - The drift and a 1 C recalibration rule go into the datasheet, with a row that
        calibrates at T and measures at T + 1 C (section 6).
-     - ``channel:spec:tot_error_recal``
+     - ``pecshaper:spec:tot_error_recal``
    * - 11
      - xhigh_po is lowest at ff, low R and 85 C (0.728 of nominal), so resistor-set
        currents rise by 37 % there, and the power row was run at -40 C only.
@@ -121,7 +121,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - medium
      - None beyond the single 5 mS input device. The stretch row is expected to print
        as unmet, and no binding row is traded for it (section 5.4).
-     - ``channel:spec:enc``
+     - ``pecshaper:bench:noise``
 
 3 Findings made while building
 ==============================
@@ -154,7 +154,7 @@ listed in the same form below.
        pole. Together with the CSA and A3 the peak moves to 35.3 ns (section 4.1).
      - high
      - None yet. The chain cannot close with these poles (section 4.1).
-     - ``channel:model:chain``
+     - ``pecshaper:model:chain``
    * - 15
      - Under ngspice the kit's xhigh_po has no temperature coefficient, because its body
        resistance is an expression of the node voltages, and ngspice then drops the
@@ -168,7 +168,7 @@ listed in the same form below.
      - None in the kit. The recalibration row, the power row at 85 C and the trim range
        must take the resistor drift from the kit's coefficients outside ngspice until a
        bench can apply it.
-     - ``channel:model:res_temperature``
+     - ``pecshaper:model:res_temperature``
 
 The offset current is set for a rest level of 1.9 V. With the input device at 0.83 V
 (300 uA, tt, 27 C, drain at 0.6 V), Ioff Rf must be about 1.07 V, which is 0.54 uA
@@ -195,30 +195,30 @@ is given below, using one of: fixed, already handled, not built yet, still open
      - The A2 and A3 poles are missing from the ToT and peaking budgets, and the two
        rows cannot both close.
      - still open (listed)
-     - ``channel:model:chain``
+     - ``pecshaper:model:chain``
    * - 2
      - References fall with temperature, so the full-scale pulse clips when hot with low
        MIM.
      - not built yet
-     - ``channel:cell:bias``
+     - ``pecshaper:cell:bias``
    * - 3
      - Crossings run only the shortest bench, so calibrated pulses near the trim ends
        are never simulated.
      - not built yet
-     - ``channel:crossings``
+     - ``pecshaper:crossings``
    * - 4
      - Series trim segments with bypass gates cannot meet the switch limit or the
        0.5 % residual.
      - not built yet
-     - ``channel:cell:trim``
+     - ``pecshaper:cell:trim``
    * - 5
      - Every reset of the calibration search draws new mismatch.
      - already handled (signed runs), not built yet (fallback)
-     - ``channel:tool:bench_seed``
+     - ``pecshaper:datasheet:fallback``
    * - 6
      - Start-up is checked with a 1 us VDD ramp only.
      - not built yet
-     - ``channel:cell:bias``
+     - ``pecshaper:cell:bias``
 
 4.1 Case 1, amplifier poles against both rows
 ---------------------------------------------
@@ -342,7 +342,7 @@ CSA, A2 and A3 time constants must stay below about 2.7 ns at tt with a +-20 % s
 which the CSA pole alone already exceeds. Closing
 both rows needs a change in the current split, the stage gains, the number of
 amplifiers, or the peaking-time row itself, before layout. The outcome is still open,
-listed as ``channel:model:chain``.
+listed as ``pecshaper:model:chain``.
 
 4.2 Case 2, references over temperature
 ---------------------------------------
@@ -566,13 +566,13 @@ pending key that stands for it.
 
    * - Key
      - Rule
-   * - ``channel:model:chain``
+   * - ``pecshaper:model:chain``
      - The chain model holds the CSA pole, the A2 and A3 loops and any follower at their
        budgeted currents, at every corner and crossing. It must close the peaking-time
        and ToT rows together before layout. With one predistortion scale, the sum of the
        three time constants must stay below about 2.7 ns at tt with a +-20 % spread, and
        the present 9.8 ns does not close.
-   * - ``channel:cell:bias``
+   * - ``pecshaper:cell:bias``
      - Every reference voltage, and the product Ioff Rf, stays within +-3 % of its
        value at tt and 27 C from -40 to 85 C at the tt, ss and ff device corners, which
        needs a PTAT term added to the Vgs term. Ioff Rf is at least 1.02 V at ff and
@@ -580,21 +580,21 @@ pending key that stands for it.
        at most 2.4 V at ss and -40 C on 3.0 V. Start-up reaches the bias current within
        5 us after a 1 us VDD ramp, and within 5 us after the end of a 10 ms ramp, at
        every corner and crossing.
-   * - ``channel:crossings``
+   * - ``pecshaper:crossings``
      - The calibrated pulse and tot benches run on the extracted channel at the
        crossings, including high R and C at -40 C and low R and C at 85 C, both at
        3.0 V, so that the search reaches both ends of the trim range.
-   * - ``channel:cell:trim``
+   * - ``pecshaper:cell:trim``
      - Small steps come from large resistors switched in parallel with fixed segments,
        not from bypassed series segments. The largest step is at most 1 % of the
        trimmed value at every code from 0.67 to 1.54 of nominal, and the law is
        monotonic. Every switch's resistance and capacitance enter the pole model.
-   * - ``channel:tool:bench_seed``
+   * - ``pecshaper:datasheet:fallback``
      - A fallback run with mismatch carries the sample's seed as ``.option seed``, so
        every ``reset`` redraws the same sample. The fallback's test runs one code twice
        in a sample and gets the same replica period, and two samples give different
        periods.
-   * - ``channel:model:res_temperature``
+   * - ``pecshaper:model:res_temperature``
      - Until a bench applies the kit's resistor coefficients, the time-scale drift per
        C, the recalibration row and the resistor-set currents at 85 C are taken from
        tc1 and tc2 of the kit, and ngspice figures at -40 and 85 C are read as having no

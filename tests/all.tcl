@@ -15,7 +15,8 @@ if {[file exists [file join $here misses]]} {
     foreach line [split [read $channel] "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        regexp {^(\S+)\s+(.*)$} $line -> name reason
+        dict set misses $name $reason
     }
     close $channel
 }
