@@ -149,11 +149,14 @@ listed in the same form below.
      - The csa operating point of the CSA check bench, which prints the output and
        input rest levels.
    * - 14
-     - A2 at 100 uA, as a unity-gain follower into 1.3 pF (Cz, Cb2 and wiring), adds
-       3.0 ns of delay at tt and 3.6 ns at ss, 85 C and 3.0 V, about as much as the CSA
-       pole. Together with the CSA and A3 the peak moves to 35.3 ns (section 4.1).
+     - A2 at 100 uA, as a unity-gain follower into 1.3 pF (Cz, Cb2 and wiring), added
+       3.0 ns of delay at tt and 3.6 ns at ss, 85 C and 3.0 V with its first sizes,
+       about as much as the CSA pole. Together with the CSA and A3 the peak moves to
+       35.3 ns (section 4.1).
      - high
-     - None yet. The chain cannot close with these poles (section 4.1).
+     - A2 now has its unity gain at its output pole with the zero on that pole, 87 MHz
+       and 64 degrees into 1.3 pF at tt (``pecshaper check-amp``), about 1.8 ns. The
+       chain still cannot close with the three poles (section 4.1).
      - ``pecshaper:model:chain``
    * - 15
      - Under ngspice the kit's xhigh_po has no temperature coefficient, because its body
