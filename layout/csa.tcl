@@ -35,9 +35,10 @@ namespace eval ::pecshaper::layout {
         error "csa.mr and csa.ld need the same finger width, got $mr_w and $ld_w"
     }
 
-    # The load is split in two halves around the mirror diode
-    set ld_left  [expr {$ld_nf / 2}]
-    set ld_right [expr {$ld_nf - $ld_left}]
+    # The load is folded into two rows, the lower one next to Mcp and the
+    # upper one next to the mirror diode
+    set ld_lower [expr {$ld_nf - $ld_nf / 2}]
+    set ld_upper [expr {$ld_nf / 2}]
 
     # -----------------------------------------------------------------------
     # Floorplan
@@ -46,7 +47,7 @@ namespace eval ::pecshaper::layout {
     set rail        2.0
     set edge        3.0
     set gap_n       1.2
-    set gap_p       2.0
+    set gap_rows    1.6
     set gap_bands   2.5
     set gap_wells   3.5
     set gap_columns 3.2
@@ -58,33 +59,27 @@ namespace eval ::pecshaper::layout {
     lassign [mos_extent n $os_w $os_l $os_nf] os_width os_height
     lassign [mos_extent n $od_w $od_l $od_nf] od_width od_height
     lassign [mos_extent p $mr_w $mr_l $mr_nf] mr_width mr_height
-    set ld_left_width 0.0
-    if {$ld_left > 0} {
-        lassign [mos_extent p $ld_w $ld_l $ld_left] ld_left_width ld_height
-    }
-    lassign [mos_extent p $ld_w $ld_l $ld_right] ld_right_width ld_height
-    set mim_width  [expr {$cf_w + 0.4 + 1.2 + 0.32 + 0.1}]
-    set mim_height [expr {$cf_l + 0.4}]
+    lassign [mos_extent p $ld_w $ld_l $ld_lower] ld_width ld_height
+    lassign [mim_extent $cf_w $cf_l] mim_width mim_height
 
     # columns: feedback resistor, amplifier devices, capacitor and load
     set column_a [expr {$edge}]
     set column_b [expr {$column_a + $rf_width + $gap_columns}]
-    set cascode_width [expr {max($cn_width, $cp_width)}]
+    set cascode_width [expr {max($cn_width, $cp_width, $mr_width)}]
     set offset_width [expr {$cn_width + $gap_n + $od_width + $gap_n + $os_width}]
-    set column_b_width [expr {max($in_width, $offset_width, $cascode_width)}]
     set column_c [expr {$column_b + max($in_width, $cascode_width) + $gap_columns}]
-    set load_width [expr {$ld_left_width + $mr_width + $ld_right_width \
-        + ($ld_left > 0 ? 2 : 1) * $gap_p}]
 
-    # bands: input device, cascode and offset devices, PMOS load
+    # bands: input device, cascode and offset devices, two PMOS rows
     set band_1 [expr {$rail + 1.0}]
     set band_1_height [expr {max($in_height, $mim_height)}]
     set band_2 [expr {$band_1 + $band_1_height + $gap_bands}]
     set band_2_height [expr {max($cn_height, $os_height, $od_height)}]
     set band_3 [expr {$band_2 + $band_2_height + $gap_wells}]
-    set band_3_height [expr {max($cp_height, $ld_height, $mr_height)}]
-    set top [expr {max($band_3 + $band_3_height, $band_1 + $rf_height) + 1.0}]
-    set right [expr {max($column_c + max($mim_width, $load_width),
+    set band_3_height [expr {max($cp_height, $ld_height)}]
+    set band_4 [expr {$band_3 + $band_3_height + $gap_rows}]
+    set band_4_height [expr {max($mr_height, $ld_height)}]
+    set top [expr {max($band_4 + $band_4_height, $band_1 + $rf_height) + 1.0}]
+    set right [expr {max($column_c + max($mim_width, $ld_width),
                          $column_b + $offset_width) + $edge}]
 
     # -----------------------------------------------------------------------
@@ -108,23 +103,19 @@ namespace eval ::pecshaper::layout {
         $os_w $os_l $os_nf]
 
     set cp [mos Mcp p $cascode_x [expr {$band_3 + $cp_height / 2.0}] $cp_w $cp_l $cp_nf]
-    set x [expr {$column_c}]
-    set loads {}
-    if {$ld_left > 0} {
-        lappend loads [mos MldA p [expr {$x + $ld_left_width / 2.0}] \
-            [expr {$band_3 + $ld_height / 2.0}] $ld_w $ld_l $ld_left]
-        set x [expr {$x + $ld_left_width + $gap_p}]
+    set mr [mos Mmr p $cascode_x [expr {$band_4 + $mr_height / 2.0}] $mr_w $mr_l $mr_nf]
+    set load_x [expr {$column_c + $ld_width / 2.0}]
+    set lower [mos MldA p $load_x [expr {$band_3 + $ld_height / 2.0}] $ld_w $ld_l $ld_lower]
+    set loads [list $lower]
+    if {$ld_upper > 0} {
+        set upper [mos MldB p $load_x [expr {$band_4 + $ld_height / 2.0}] $ld_w $ld_l $ld_upper]
+        lappend loads $upper
     }
-    set mr [mos Mmr p [expr {$x + $mr_width / 2.0}] [expr {$band_3 + $mr_height / 2.0}] \
-        $mr_w $mr_l $mr_nf]
-    set x [expr {$x + $mr_width + $gap_p}]
-    lappend loads [mos MldB p [expr {$x + $ld_right_width / 2.0}] \
-        [expr {$band_3 + $ld_height / 2.0}] $ld_w $ld_l $ld_right]
 
     set cf [mim Ccf [expr {$column_c + 0.2 + $cf_w / 2.0}] \
         [expr {$band_1 + $mim_height / 2.0}] $cf_w $cf_l]
 
-    # one n-well over the whole PMOS band
+    # one n-well over both PMOS rows
     set wells [list $cp $mr {*}$loads]
     set well_x0 1e9; set well_y0 1e9; set well_x1 -1e9; set well_y1 -1e9
     foreach device $wells {
@@ -145,7 +136,7 @@ namespace eval ::pecshaper::layout {
         lassign [ring_tie $item bottom] xa ya xb yb
         rect m1 $xa [expr {$rail - 0.1}] $xb $yb
     }
-    lassign [ring_tie $in top 0.5] tie_x0 tie_y0 tie_x1 tie_y1
+    lassign [ring_tie $in top 0.5] tie_x0 tie_y0 tie_x1
     foreach device [list $cn $od $os] {
         lassign [ring_tie $device bottom 0.9] xa ya xb yb
         set middle [expr {($xa + $xb) / 2.0}]
@@ -154,10 +145,13 @@ namespace eval ::pecshaper::layout {
         path m1 0.4 [list $middle $tie_y0 $middle [expr {($ya + $yb) / 2.0}]]
         rect m1 [expr {min($xa, $middle - 0.2)}] $ya [expr {max($xb, $middle + 0.2)}] $yb
     }
-    foreach device $wells {
+    foreach device [list $mr [lindex $loads end]] {
         lassign [ring_tie $device top] xa ya xb yb
         rect m1 $xa $ya $xb [expr {$top + 0.1}]
     }
+    lassign [ring_tie $cp top 0.5] xa ya xb yb
+    lassign [ring_tie $mr bottom 0.5] - - - yb
+    rect m1 $xa $ya $xb $yb
 
     # -----------------------------------------------------------------------
     # Feedback resistor chain, out at the first segment, in at the last
@@ -178,8 +172,8 @@ namespace eval ::pecshaper::layout {
     # Input node: Min gates, Rf, Ccf top plate, Mos drain
     # -----------------------------------------------------------------------
 
-    lassign [dict get $in ring] ring_x0 ring_y0 ring_x1 ring_y1
-    lassign [dict get $in outline] in_x0 in_y0 in_x1 in_y1
+    lassign [dict get $in ring] ring_x0
+    lassign [dict get $in outline] - - in_x1 in_y1
     set strap_x [expr {$in_x1 + 0.6}]
     set gate_low  [mos_gate_bar $in bottom [lindex $rf_in 0] [expr {$strap_x + 0.2}]]
     set gate_high [mos_gate_bar $in top [expr {$ring_x0 - 0.2}] [expr {$strap_x + 0.2}]]
@@ -187,15 +181,14 @@ namespace eval ::pecshaper::layout {
     path m1 0.4 [list $strap_x $gate_low $strap_x $link_y]
 
     set os_drain [lindex [dict get $os columns] 0]
-    mos_strap $os 0 [expr {[lindex [dict get $os diff] 0] + 0.1}] [expr {[dict get $os y] - 0.1}]
+    mos_strap $os 0 [expr {[lindex [dict get $os diff] 0] + 0.1}] [expr {[dict get $os y] - 0.2}]
     path m2 0.4 [list $os_drain [dict get $os y] $os_drain $link_y $strap_x $link_y]
     stack_at m1 m2 $strap_x $link_y 0.4
 
     set plate_y [dict get $in y]
     stack_at m1 m4 $strap_x $plate_y 0.5
-    lassign [dict get $cf top] plate_x0 plate_y0 plate_x1 plate_y1
-    set half 1.0
-    rect m4 [expr {$strap_x - 0.3}] [expr {$plate_y - $half}] [expr {$plate_x0 + 1.0}] [expr {$plate_y + $half}]
+    lassign [dict get $cf top] plate_x0
+    rect m4 [expr {$strap_x - 0.3}] [expr {$plate_y - 1.0}] [expr {$plate_x0 + 1.0}] [expr {$plate_y + 1.0}]
 
     # -----------------------------------------------------------------------
     # Min and Mcn: vss, n1
@@ -234,7 +227,7 @@ namespace eval ::pecshaper::layout {
     set head_y [expr {($ya + $yb) / 2.0}]
     rect m1 [expr {$out_x - 0.3}] [expr {$head_y - 0.3}] $xb [expr {$head_y + 0.3}]
     stack_at m1 m3 $out_x $head_y 0.6
-    lassign [dict get $cf bottom] bottom_x0 bottom_y0 bottom_x1 bottom_y1
+    lassign [dict get $cf bottom] - - bottom_x1 bottom_y1
     set drop_x [expr {$bottom_x1 - 1.5}]
     path m3 0.8 [list $out_x $head_y $out_x $trunk_y $drop_x $trunk_y $drop_x [expr {$bottom_y1 - 0.5}]]
     stack_at m2 m3 [expr {($out_x0 + $out_x1) / 2.0}] $trunk_y 0.8
@@ -243,44 +236,89 @@ namespace eval ::pecshaper::layout {
     # PMOS load: p1, vdd, ibias
     # -----------------------------------------------------------------------
 
+    # Mcp source to the lower load row through a wide bridge, drawn so that
+    # it counts as large metal itself and leaves no narrow neck between the
+    # two p1 plates (met2.3a)
     mos_strap $cp 0 [expr {$cp_middle + 0.4}] [expr {$cp_high - 0.2}]
-    lassign [dict get $cp outline] cp_x0 cp_y0 cp_x1 cp_y1
-    set first [lindex $loads 0]
-    lassign [dict get $first outline] load_x0
+    lassign [dict get $cp outline] - - cp_x1
+    lassign [dict get $lower outline] load_x0 - load_x1
     set bridge_x [expr {($cp_x1 + $load_x0) / 2.0}]
     set bridge_half [expr {min(1.6, ($load_x0 - $cp_x1) / 2.0)}]
-    set p1_high [expr {($cp_middle + $cp_high) / 2.0}]
-    set p1_low  [expr {($cp_low + $cp_middle) / 2.0}]
+    lassign [dict get $lower diff] lower_low lower_high
+    set lower_middle [dict get $lower y]
+    set vdd_x0 [expr {[lindex [mos_columns $lower 0] 0] - 0.2}]
+    set vdd_x1 [expr {[lindex [mos_columns $lower 0] end] + 0.2}]
+    set p1_x1  [expr {[lindex [mos_columns $lower 1] end] + 0.2}]
+    if {$ld_upper > 0} {
+        set vdd_x0 [expr {min($vdd_x0, [lindex [mos_columns $upper 0] 0] - 0.2)}]
+        set vdd_x1 [expr {max($vdd_x1, [lindex [mos_columns $upper 0] end] + 0.2)}]
+        set p1_x1  [expr {max($p1_x1, [lindex [mos_columns $upper 1] end] + 0.2)}]
+    }
+    set p1_x0 [expr {min($vdd_x0, [lindex [mos_columns $lower 1] 0] - 0.2)}]
+    set p1_x1 [expr {max($p1_x1, $vdd_x1)}]
     set last [lindex [mos_columns $cp 0] end]
     rect m2 $last [expr {$cp_middle + 0.4}] [expr {$bridge_x + $bridge_half}] [expr {$cp_high - 0.2}]
+    rect m2 [expr {$bridge_x - $bridge_half}] [expr {($lower_low + $lower_middle) / 2.0}] \
+        [expr {$bridge_x + $bridge_half}] [expr {($cp_middle + $cp_high) / 2.0}]
+    mos_strap $lower 1 [expr {$lower_low + 0.2}] [expr {$lower_middle - 0.4}] \
+        [expr {$bridge_x - $bridge_half}] $p1_x1
 
-    # The bridge is drawn wide, so that it counts as large metal itself and
-    # leaves no narrow neck between the two p1 plates (met2.3a)
-    rect m2 [expr {$bridge_x - $bridge_half}] $p1_low [expr {$bridge_x + $bridge_half}] $p1_high
-
-    foreach device $loads {
-        lassign [dict get $device diff] low high
-        set middle [dict get $device y]
-        mos_strap $device 1 [expr {$low + 0.2}] [expr {$middle - 0.4}]
-        mos_strap $device 0 [expr {$middle + 0.4}] [expr {$high - 0.2}]
+    # vdd plate between the rows, with the facing guard rings
+    mos_strap $lower 0 [expr {$lower_middle + 0.4}] [expr {$lower_high - 0.2}] $vdd_x0 $vdd_x1
+    set plate_low [expr {$lower_middle + 0.4}]
+    lassign [ring_tie $lower top 0.9] xa ya xb yb
+    cut m1 m2 [expr {max($xa, $vdd_x0) + 0.1}] $ya [expr {min($xb, $vdd_x1) - 0.1}] $yb
+    if {$ld_upper > 0} {
+        lassign [dict get $upper diff] upper_low upper_high
+        set upper_middle [dict get $upper y]
+        mos_strap $upper 0 [expr {$upper_low + 0.2}] [expr {$upper_middle - 0.4}] $vdd_x0 $vdd_x1
+        set plate_high [expr {$upper_middle - 0.4}]
+        lassign [ring_tie $upper bottom 0.9] xa ya xb yb
+        cut m1 m2 [expr {max($xa, $vdd_x0) + 0.1}] $ya [expr {min($xb, $vdd_x1) - 0.1}] $yb
+        mos_strap $upper 1 [expr {$upper_middle + 0.4}] [expr {$upper_high - 0.2}] $p1_x0 $p1_x1
+    } else {
+        set plate_high [expr {$band_4 + 1.0}]
     }
-    set last_load [lindex $loads end]
-    rect m2 [expr {$bridge_x - $bridge_half}] [expr {$cp_low + 0.2}] \
-        [expr {[lindex [mos_columns $last_load 1] end] + 0.2}] [expr {$cp_middle - 0.4}]
+    rect m2 $vdd_x0 $plate_low $vdd_x1 $plate_high
 
+    # vdd plate out to a metal3 strap beside the rows, up to the rail
+    set gap_y [expr {($band_3 + $band_3_height + $band_4) / 2.0}]
+    set riser_x [expr {$load_x1 + 1.0}]
+    rect m2 $vdd_x0 [expr {$gap_y - 0.5}] [expr {$riser_x + 0.75}] [expr {$gap_y + 0.5}]
+    stack m2 m3 [expr {$riser_x - 0.75}] [expr {$gap_y - 0.5}] [expr {$riser_x + 0.75}] [expr {$gap_y + 0.5}]
+    stack m2 m3 [expr {$riser_x - 0.75}] [expr {$top + 0.3}] [expr {$riser_x + 0.75}] [expr {$top + $rail - 0.3}]
+    rect m3 [expr {$riser_x - 0.75}] $gap_y [expr {$riser_x + 0.75}] [expr {$top + $rail - 0.3}]
+
+    # metal3 straps for p1 between the rows
+    if {$ld_upper > 0} {
+        set span [expr {$vdd_x1 - $vdd_x0}]
+        set p1_low  [expr {($lower_low + $lower_middle) / 2.0}]
+        set p1_high [expr {($upper_middle + $upper_high) / 2.0}]
+        foreach fraction {0.1 0.5 0.9} {
+            set x [expr {$vdd_x0 + $fraction * $span}]
+            stack m2 m3 [expr {$x - 0.75}] [expr {$p1_low - 0.5}] [expr {$x + 0.75}] [expr {$p1_low + 0.5}]
+            stack m2 m3 [expr {$x - 0.75}] [expr {$p1_high - 0.5}] [expr {$x + 0.75}] [expr {$p1_high + 0.5}]
+            rect m3 [expr {$x - 0.75}] $p1_low [expr {$x + 0.75}] $p1_high
+        }
+    }
+
+    # Mmr: sources to the rail, drains to their own gate bar
     lassign [dict get $mr diff] mr_low mr_high
-    mos_strap $mr 1 [expr {[dict get $mr y] + 0.4}] [expr {$mr_high - 0.2}]
-    set vdd_x0 [expr {[lindex [mos_columns $first 0] 0] - 0.2}]
-    set vdd_x1 [expr {[lindex [mos_columns $last_load 0] end] + 0.2}]
-    rect m2 $vdd_x0 [expr {[dict get $mr y] + 0.4}] $vdd_x1 [expr {$top + 0.1}]
+    set mr_middle [dict get $mr y]
+    mos_strap $mr 1 [expr {$mr_middle + 0.4}] [expr {$mr_high - 0.2}]
+    set columns [mos_columns $mr 1]
+    rect m2 [expr {[lindex $columns 0] - 0.2}] [expr {$mr_middle + 0.4}] \
+        [expr {[lindex $columns end] + 0.2}] [expr {$top + 0.1}]
+    mos_diode $mr 0 bottom
 
-    # Mmr drains join their own gate bar on metal1
-    set diode [lindex [dict get $mr columns] 0]
-    set bias_y [dict get $mr gate_top]
-    mos_diode $mr 0 top
-    lassign [dict get $last_load outline] - - load_x1
-    mos_gate_bar $first top [expr {$diode - 0.2}] [expr {$load_x1 + 0.8}]
-    mos_gate_bar $first top [expr {[lindex [dict get $first gates] 0] - 0.5}] $diode
+    # ibias: mirror and upper row gates on one bar, lower row gates joined
+    # beside the rows
+    set link_x [expr {$load_x0 - 0.6}]
+    set bias_y [dict get $mr gate_bottom]
+    set bias_end [expr {$ld_upper > 0 ? [lindex [dict get $upper gates] end] + 0.5 : $link_x + 0.2}]
+    mos_gate_bar $mr bottom [expr {[lindex [dict get $mr columns] 0] - 0.2}] $bias_end
+    set lower_bias [mos_gate_bar $lower top [expr {$link_x - 0.2}] [expr {$right - 0.2}]]
+    path m1 0.4 [list $link_x $lower_bias $link_x $bias_y]
 
     # -----------------------------------------------------------------------
     # Bias gates: vcasn, vcasp, ioff
@@ -317,9 +355,9 @@ namespace eval ::pecshaper::layout {
     # Ports
     # -----------------------------------------------------------------------
 
-    pin in    1 m4 [expr {$strap_x - 0.3}] [expr {$plate_y - $half}] [expr {$strap_x + 0.7}] [expr {$plate_y + $half}]
+    pin in    1 m4 [expr {$strap_x - 0.3}] [expr {$plate_y - 1.0}] [expr {$strap_x + 0.7}] [expr {$plate_y + 1.0}]
     pin out   2 m3 [expr {$out_x - 0.4}] [expr {$trunk_y - 0.4}] [expr {$out_x + 0.4}] [expr {$trunk_y + 0.4}]
-    pin ibias 3 m1 [expr {$load_x1 + 0.2}] [expr {$bias_y - 0.115}] [expr {$load_x1 + 0.8}] [expr {$bias_y + 0.115}]
+    pin ibias 3 m1 [expr {$right - 0.8}] [expr {$lower_bias - 0.115}] [expr {$right - 0.2}] [expr {$lower_bias + 0.115}]
     pin ioff  4 m1 [expr {$right - 0.8}] [expr {$ioff_y - 0.115}] [expr {$right - 0.2}] [expr {$ioff_y + 0.115}]
     pin vcasn 5 m2 0.0 [expr {$vcasn_y - 0.2}] 0.6 [expr {$vcasn_y + 0.2}]
     pin vcasp 6 m2 0.0 [expr {$vcasp_y - 0.2}] 0.6 [expr {$vcasp_y + 0.2}]

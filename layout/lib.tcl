@@ -2,6 +2,10 @@
 # lib.tcl   shared Magic layout procedures for the channel cells
 # ---------------------------------------------------------------------------
 
+# Magic finds its commands by the name as typed, so a qualified call such
+# as ::label fails without a message, and a procedure here named like a
+# Magic command (contact, wire, snap, port) hides that command inside the
+# namespace. The names below avoid both.
 namespace eval ::pecshaper::layout {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable values {}
@@ -36,7 +40,7 @@ namespace eval ::pecshaper::layout {
         m2,m3 {via2 0.28 0.045 0.045}
         m3,m4 {via3 0.32 0.03 0.03}
     }
-    variable stack {li m1 m2 m3 m4}
+    variable layers {li m1 m2 m3 m4}
 }
 
 # ---------------------------------------------------------------------------
@@ -116,9 +120,9 @@ proc ::pecshaper::layout::cut {lower upper x0 y0 x1 y1} {
 
 # Via stack from layer FROM to layer TO over the given area
 proc ::pecshaper::layout::stack {from to x0 y0 x1 y1} {
-    variable stack
-    set first [lsearch $stack $from]
-    set last  [lsearch $stack $to]
+    variable layers
+    set first [lsearch $layers $from]
+    set last  [lsearch $layers $to]
     if {$first < 0 || $last < 0} {
         error "unknown layer in via stack $from to $to"
     }
@@ -126,7 +130,7 @@ proc ::pecshaper::layout::stack {from to x0 y0 x1 y1} {
         lassign [list $first $last] last first
     }
     for {set index $first} {$index < $last} {incr index} {
-        cut [lindex $stack $index] [lindex $stack [expr {$index + 1}]] \
+        cut [lindex $layers $index] [lindex $layers [expr {$index + 1}]] \
             $x0 $y0 $x1 $y1
     }
 }
@@ -301,8 +305,8 @@ proc ::pecshaper::layout::mos_diode {device parity side} {
 # (or from x0 to x1)
 proc ::pecshaper::layout::mos_strap {device parity y0 y1 {x0 ""} {x1 ""}} {
     lassign [dict get $device diff] bottom top
-    set ya [expr {max(min($y0, $y1), $bottom + 0.1)}]
-    set yb [expr {min(max($y0, $y1), $top - 0.1)}]
+    set ya [expr {max(min($y0, $y1) + 0.05, $bottom + 0.1)}]
+    set yb [expr {min(max($y0, $y1) - 0.05, $top - 0.1)}]
     set columns [mos_columns $device $parity]
     foreach column $columns {
         cut m1 m2 [expr {$column - 0.13}] $ya [expr {$column + 0.13}] $yb
@@ -408,12 +412,23 @@ proc ::pecshaper::layout::mim {name x y width length} {
                     [expr {$strip + 0.24}] [expr {$y + $half_l - 0.1}]]]
 }
 
+# Outline width and height of a MIM capacitor with its bottom plate
+# contact strip
+proc ::pecshaper::layout::mim_extent {width length} {
+    variable rule
+    set strip [expr {$rule(mim_end_space) + $rule(mim_contact) / 2.0 + 0.1}]
+    return [list [expr {$width + 2.0 * $rule(mim_surround) + $strip + $rule(mim_contact) / 2.0}] \
+        [expr {$length + 2.0 * $rule(mim_surround)}]]
+}
+
 # ---------------------------------------------------------------------------
 # Run and write
 # ---------------------------------------------------------------------------
 
-# Run a cell script body; any error ends Magic with exit status 1
+# Run a cell script body; any error ends Magic with exit status 1 and
+# leaves no GDS behind, so that a stale one is never signed off
 proc ::pecshaper::layout::run {cell body} {
+    file delete -force [file join build gds $cell.gds]
     if {[catch {uplevel #0 $body} message options]} {
         puts stderr "layout $cell: $message"
         puts stderr [dict get $options -errorinfo]
