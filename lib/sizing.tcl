@@ -133,6 +133,25 @@ proc ::pecshaper::sizing::number {value} {
 # Charge-sensitive amplifier
 # ---------------------------------------------------------------------------
 
+# Of candidates {tau size}, the narrowest size whose tau lies within the
+# given fraction of the least tau, whatever the order of the list
+proc ::pecshaper::sizing::narrowest {candidates fraction} {
+    if {[llength $candidates] == 0} {
+        error "no candidate sizes"
+    }
+    set least [lindex [lsort -real -index 0 $candidates] 0 0]
+    set chosen {}
+    foreach candidate $candidates {
+        lassign $candidate tau size
+        if {$tau <= (1.0 + $fraction) * $least} {
+            if {$chosen eq "" || [lindex $size 0] < [lindex $chosen 0]} {
+                set chosen $size
+            }
+        }
+    }
+    return $chosen
+}
+
 # Closed-loop time constant of the single-device CSA
 proc ::pecshaper::sizing::csa_tau {gm ct cl cf} {
     return [expr {($ct * $cl + $ct * $cf + $cl * $cf) / ($gm * $cf)}]
@@ -206,13 +225,7 @@ proc ::pecshaper::sizing::csa {charge cdet} {
     if {[llength $best] == 0} {
         error "no input device width found in the nfet table"
     }
-    set least [lindex [lsort -real -index 0 $best] 0 0]
-    foreach candidate $best {
-        if {[lindex $candidate 0] <= 1.02 * $least} {
-            set inputSize [lindex $candidate 1]
-            break
-        }
-    }
+    set inputSize [narrowest $best 0.02]
     set input [fet_point nfet $inputSize $current]
 
     # Bias voltages at the ports. The tables hold Vsb = 0, so the cascodes

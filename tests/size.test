@@ -158,4 +158,28 @@ print abs(imag(i(V2)))/(2*3.14159265358979*1e6)
     removeDirectory passives
 } -result {1 1}
 
+# ---------------------------------------------------------------------------
+# Choice of the input device
+# ---------------------------------------------------------------------------
+
+test size-40 {narrowest width within 2 % of the least time constant} -body {
+    ::pecshaper::sizing::narrowest {{3.10 {100 0.5 5}} {3.00 {200 0.5 10}} {3.05 {160 0.5 8}}} 0.02
+} -result {160 0.5 8}
+
+test size-41 {the same candidates in the other order} -body {
+    ::pecshaper::sizing::narrowest {{3.05 {160 0.5 8}} {3.00 {200 0.5 10}} {3.10 {100 0.5 5}}} 0.02
+} -result {160 0.5 8}
+
+test size-42 {a candidate just past 2 % is not taken} -body {
+    ::pecshaper::sizing::narrowest {{3.0601 {160 0.5 8}} {3.00 {200 0.5 10}}} 0.02
+} -result {200 0.5 10}
+
+test size-43 {a candidate just inside 2 % is taken} -body {
+    ::pecshaper::sizing::narrowest {{3.0599 {160 0.5 8}} {3.00 {200 0.5 10}}} 0.02
+} -result {160 0.5 8}
+
+test size-44 {no candidates fail} -body {
+    ::pecshaper::sizing::narrowest {} 0.02
+} -returnCodes error -result {no candidate sizes}
+
 cleanupTests
