@@ -40,23 +40,11 @@ proc ::pecshaper::csacheck::readFigures {text names} {
 # that starts with "time", then one row of numbers a time point.
 proc ::pecshaper::csacheck::readWaveform {path {column v(out)}} {
     variable rows
-    if {![file readable $path]} {
-        error "waveform file not readable: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [::pecshaper::params::text $path "waveform file not readable: $path"]
     set header {}
     set times [list]
     set values [list]
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::pecshaper::params::lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         if {$header eq ""} {
             if {[lindex $fields 0] ne "time"} {

@@ -128,22 +128,10 @@ proc ::pecshaper::devices::load {type {directory ""}} {
         set directory [default_directory]
     }
     set path [file join $directory [file_name $type]]
-    if {![file readable $path]} {
-        error "device table not readable: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [::pecshaper::params::text $path "device table not readable: $path"]
     set header ""
     set table [dict create]
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::pecshaper::params::lines $text] {
         if {[catch {llength $line}]} {
             error "$path:$number: unparsed line '$line'"
         }
@@ -374,12 +362,7 @@ proc ::pecshaper::devices::parse_sweep {path} {
     variable probes
     variable width
 
-    if {![file readable $path]} {
-        error "ngspice wrote no sweep data: [file tail $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::pecshaper::params::text $path "ngspice wrote no sweep data: [file tail $path]"]
 
     set count [expr {1 + [llength $lengths] * [llength $probes]}]
     set rows [list]

@@ -11,22 +11,35 @@ namespace eval ::pecshaper::params {
 # everything else in SI units. The reader is also sourced by Magic, so it
 # uses nothing beyond plain Tcl 8.6.
 
-proc ::pecshaper::params::read {path} {
+# Whole text of a file, or the given error where it can't be read
+proc ::pecshaper::params::text {path message} {
     if {![file readable $path]} {
-        error "parameter file not readable: $path"
+        error $message
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
 
-    set values [dict create]
+# Line number and text of every line that is neither blank nor a comment
+proc ::pecshaper::params::lines {text} {
+    set result [list]
     set number 0
     foreach line [split $text "\n"] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result $number $line
         }
+    }
+    return $result
+}
+
+proc ::pecshaper::params::read {path} {
+    set text [text $path "parameter file not readable: $path"]
+    set values [dict create]
+    foreach {number line} [lines $text] {
         if {[catch {llength $line} count] || $count != 2} {
             error "$path:$number: expected 'key value', got '$line'"
         }

@@ -98,13 +98,7 @@ proc ::pecshaper::schematic::fill {cell text values} {
 }
 
 proc ::pecshaper::schematic::read_text {path} {
-    if {![file readable $path]} {
-        error "schematic not readable: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::pecshaper::params::text $path "schematic not readable: $path"]
 }
 
 proc ::pecshaper::schematic::write_text {path text} {

@@ -53,25 +53,25 @@ proc ::pecshaper::sizing::mim_value {width length} {
 }
 
 # res_xhigh_po_0p69: two heads plus the body of the effective length
-proc ::pecshaper::sizing::poly_value {length} {
-    variable poly_sheet
+proc ::pecshaper::sizing::poly_terms {} {
     variable poly_width
     variable poly_shrink
-    variable poly_lshrink
     variable poly_head
     set width [expr {$poly_width - $poly_shrink}]
-    set head [expr {$poly_head / ($width + 1.41)}]
+    return [list $width [expr {$poly_head / ($width + 1.41)}]]
+}
+
+proc ::pecshaper::sizing::poly_value {length} {
+    variable poly_sheet
+    variable poly_lshrink
+    lassign [poly_terms] width head
     return [expr {2.0 * $head + $poly_sheet * ($length - $poly_lshrink) / $width}]
 }
 
 proc ::pecshaper::sizing::poly_length {resistance} {
     variable poly_sheet
-    variable poly_width
-    variable poly_shrink
     variable poly_lshrink
-    variable poly_head
-    set width [expr {$poly_width - $poly_shrink}]
-    set head [expr {$poly_head / ($width + 1.41)}]
+    lassign [poly_terms] width head
     set length [expr {($resistance - 2.0 * $head) * $width / $poly_sheet + $poly_lshrink}]
     if {$length < 0.5} {
         error "resistor of $resistance Ohm is shorter than 0.5 um of xhigh_po"
