@@ -14,7 +14,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 PEAKING  := 25n
 CHARGE   := 1p
 
-.PHONY: all size netlists layouts devices test rebuilt tests signoff clean
+.PHONY: all size netlists layouts devices test rebuilt extract tests signoff clean
 
 all: size layouts
 
@@ -58,7 +58,12 @@ rebuilt: all
 	@git diff --exit-code --stat -- sizing xschem \
 		|| { echo "rebuilt files differ from the committed ones"; exit 1; }
 
-tests:
+# The own checks also run on the netlists that signoff extracts from the
+# layouts, so the extraction comes before the tests.
+extract: layouts
+	signoff extract signoff/channel.toml $(CELLS)
+
+tests: extract
 	tclsh tests/all.tcl
 
 signoff:

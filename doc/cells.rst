@@ -167,6 +167,38 @@ values that the tool computed. The CSA runs use the 10 pF detector and a
      - 64.4 dB
      - at least 60 dB
 
+The same checks were run on the netlists that ``signoff extract
+signoff/channel.toml csa amp`` writes from the layouts, with
+``-netlist build/extracted/CELL.spice``. The figures that move are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - CSA time constant, 5 fC
+     - 3.04 ns
+     - 3.14 ns (+5.3 % from the tool)
+   * - CSA step at 1 pC
+     - 0.98 V
+     - 0.94 V
+   * - CSA time constant, 1 pC edge
+     - 2.52 ns
+     - 2.60 ns
+   * - A2 unity-gain frequency
+     - 87.1 MHz
+     - 78.0 MHz (-21.7 % from the tool, past the 15 % of the check)
+   * - A2 phase margin
+     - 64 degrees
+     - 58 degrees
+
+The wiring of the amp cell (about 0.21 pF in all) loads its output and
+first-stage nodes, which the sizing does not yet count. The smaller CSA
+step shows about 4 % of wiring capacitance between in and out in parallel
+with Cf.
+
 The 1 pC edge is faster than the small-signal pole, not slower. The charge
 lifts the gate of Min by about 95 mV before the loop responds, which raises
 its current several times at the start of the edge. The edge is not slew

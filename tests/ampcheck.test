@@ -82,4 +82,14 @@ test ampcheck-20 {amp netlist meets the sizing's unity gain and margin} -setup {
     removeDirectory ampcheck
 } -result {pass {}}
 
+test ampcheck-21 {extracted amp netlist meets the sizing's unity gain and margin} -setup {
+    set directory [makeDirectory ampcheck-extracted]
+} -body {
+    set result [::pecshaper::ampcheck::run [dict create -run $directory \
+        -netlist [file join $::testRoot build extracted amp.spice]]]
+    list [dict get $result verdict] [dict get $result reason]
+} -cleanup {
+    removeDirectory ampcheck-extracted
+} -result {pass {}}
+
 cleanupTests

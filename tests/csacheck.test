@@ -159,4 +159,11 @@ test csacheck-25 {csa netlist passes both checks} -body {
     file delete -force [file join [temporaryDirectory] csacheck]
 } -match regexp -output {small_tau += [0-9.e+-]+\n.*csa check PASS\n$} -result {}
 
+test csacheck-26 {extracted csa netlist passes both checks} -body {
+    ::pecshaper::csacheck::main [list -run [file join [temporaryDirectory] csacheck-extracted] \
+        -netlist [file join $::testRoot build extracted csa.spice]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] csacheck-extracted]
+} -match regexp -output {small_tau += [0-9.e+-]+\n.*csa check PASS\n$} -result {}
+
 cleanupTests
