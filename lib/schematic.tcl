@@ -35,6 +35,8 @@ namespace eval ::pecshaper::schematic {
             Mbias {amp.bias {W w L l nf nf}}
             Ccc   {amp.cc {W w L l}}
             Rz    {amp.rz {L l}}
+            Ccb   {amp.cb {W w L l}}
+            Rb    {amp.rb {L l}}
         }
     }
 }

@@ -22,6 +22,8 @@ namespace eval ::pecshaper::sizing {
         amp_bias_current 10e-6    \
         amp_cload        1.3e-12  \
         amp_split        1.0      \
+        amp_pair_gm_id   15.0     \
+        amp_coupling     2.5      \
     ]
 
     # Kit constants of the passives, from the combined sky130 models
@@ -274,10 +276,10 @@ proc ::pecshaper::sizing::csa {charge cdet} {
 # A2 amplifier of the biquad
 # ---------------------------------------------------------------------------
 
-# Two-stage Miller amplifier. The unity-gain frequency is set at the output
-# pole and Rz puts the zero onto that pole, so the next pole, at Rz and the
-# first-stage node, sets the margin.
-proc ::pecshaper::sizing::amp {} {
+# Two-stage Miller amplifier with a class-AB output. The unity-gain
+# frequency is set at the output pole and Rz puts the zero onto that pole,
+# so the next pole, at Rz and the first-stage node, sets the margin.
+proc ::pecshaper::sizing::amp {peaking} {
     variable target
     set total [dict get $target amp_current]
     set bias [dict get $target amp_bias_current]
@@ -297,7 +299,7 @@ proc ::pecshaper::sizing::amp {} {
     set output [expr {$bias * $sinkFingers / $biasFingers}]
 
     # input pair near weak inversion
-    set pairSize [fet_for nfet 1 [expr {$tail / 2.0}] 15.0 10.0]
+    set pairSize [fet_for nfet 1 [expr {$tail / 2.0}] [dict get $target amp_pair_gm_id] 10.0]
     set pair [fet_point nfet $pairSize [expr {$tail / 2.0}]]
 
     # mirror load and output device, same finger and length, so the output
@@ -318,6 +320,17 @@ proc ::pecshaper::sizing::amp {} {
     set rz [expr {($ccDrawn + $cload) / ([dict get $outPoint gm] * $ccDrawn)}]
     set rzLength [poly_length $rz]
 
+    # The sink's gate is coupled to the first-stage output, so the sink
+    # pulls down harder while the output falls. Its DC bias comes through
+    # Rb from the mirror, with a time constant of four peaking times.
+    set sinkPoint [fet_point nfet $sinkSize $output]
+    set gate [dict get $sinkPoint cgg]
+    set cb [expr {[dict get $target amp_coupling] * $gate}]
+    set cbSide [mim_side $cb]
+    set cbDrawn [mim_value $cbSide $cbSide]
+    set rb [expr {4.0 * $peaking / ($cbDrawn + $gate)}]
+    set rbLength [poly_length $rb]
+
     dict set values amp.current  [number [expr {$bias + $tail + $output}]]
     dict set values amp.ibias    [number $bias]
     dict set values amp.cload    [number $cload]
@@ -334,10 +347,15 @@ proc ::pecshaper::sizing::amp {} {
     dict set values amp.cc.w [number $ccSide]
     dict set values amp.cc.l [number $ccSide]
     dict set values amp.rz.l [number $rzLength]
+    dict set values amp.cb.w [number $cbSide]
+    dict set values amp.cb.l [number $cbSide]
+    dict set values amp.rb.l [number $rbLength]
 
     set report [list \
         [list amp.cc "Cc" $cc $ccDrawn F] \
-        [list amp.rz "Rz" $rz [poly_value $rzLength] Ohm]]
+        [list amp.rz "Rz" $rz [poly_value $rzLength] Ohm] \
+        [list amp.cb "Cb" $cb $cbDrawn F] \
+        [list amp.rb "Rb" $rb [poly_value $rbLength] Ohm]]
     return [list $values $report]
 }
 
@@ -351,6 +369,6 @@ proc ::pecshaper::sizing::design {peaking charge cdet} {
         design.charge  [number $charge]  \
         design.cdet    [number $cdet]]
     lassign [csa $charge $cdet] csaValues csaReport
-    lassign [amp] ampValues ampReport
+    lassign [amp $peaking] ampValues ampReport
     return [list [dict merge $values $csaValues $ampValues] [concat $csaReport $ampReport]]
 }

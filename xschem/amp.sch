@@ -73,7 +73,7 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMsinkD sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMsinkG sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMsinkG sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=lMsinkS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMsinkB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=Mtail
@@ -114,3 +114,19 @@ mult=1}
 C {devices/lab_pin.sym} 740 -130 0 0 {name=lRzP sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lRzM sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lRzB sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -100 0 0 {name=Ccb
+model=cap_mim_m3_1
+W=16.36
+L=16.36
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=lCcbc0 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=lCcbc1 sig_type=std_logic lab=ng}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -100 0 0 {name=Rb
+L=41.53
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=lRbP sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=lRbM sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=lRbB sig_type=std_logic lab=vss}
