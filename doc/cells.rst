@@ -80,11 +80,16 @@ share of its current lost in its own gds against the cascode's source.
 2 Shaper amplifier A2 (amp)
 ===========================
 
-A2 is a two-stage Miller amplifier. An NMOS pair (Mip, Mim) with its common
-mode at 1.55 V drives a PMOS mirror (Mlp, Mlm), and a PMOS common-source
-device (Mout) with an NMOS sink (Msink) forms the output, so the strong
-device pulls the output up. The three NMOS current sources share one finger
-width and length and are mirrored from the diode Mbias on port ibias.
+A2 is a two-stage Miller amplifier with a class-AB output. An NMOS pair
+(Mip, Mim) with its common mode at 1.55 V drives a PMOS mirror (Mlp, Mlm),
+and a PMOS common-source device (Mout) with an NMOS sink (Msink) forms the
+output, so the strong device pulls the output up. The gate of Msink is
+coupled to the first-stage output through Ccb and biased through Rb from the
+mirror diode, so the sink pulls harder while the output falls. With a fixed
+sink the falling part of the full-scale pulse was limited by the sink and
+lengthened the ToT by 1.85 ns at tt (design review, finding 16). The three
+NMOS current sources share one finger width and length and are mirrored
+from the diode Mbias on port ibias.
 
 The ports are listed below.
 
@@ -121,7 +126,10 @@ the output. The mirror load and Mout share one finger and length, with
 twice the finger ratio of the output to the tail current, so the output
 carries its current with no systematic offset. The unity-gain frequency is
 set at the output pole gm(Mout) / 2 pi (CL + Cdd), and the nulling
-resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole.
+resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole. Ccb is
+2.5 times the gate capacitance of Msink, and Rb sets a time constant of four
+peaking times with Ccb and that gate, so the sink's bias does not move
+within a pulse.
 
 3 Measured figures
 ==================

@@ -603,7 +603,72 @@ pending key that stands for it.
        tc1 and tc2 of the kit, and ngspice figures at -40 and 85 C are read as having no
        resistor drift.
 
-6 Study runs
+6 Review of the first cells
+===========================
+
+The plan, the changes of section 3 and the two built cells were given to a fresh
+review, which built a failing case for each fault it suspected. Its runs and figures
+are in the companion document, Channel design review, first cells. The findings are
+listed below with what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - A2 closed as the MFB biquad into an ideal A3 lengthens the ToT by +0.58 ns at
+       0.1 and +1.85 ns at 1.0 of full scale against its own scaled small-signal
+       response (+2.36 ns at ss, 85 C, 3.0 V). Its output sink, at a fixed 60 uA,
+       limits the falling part of the pulse.
+     - high
+     - The sink's gate is coupled to the first-stage output through Cb, with its bias
+       through Rb, so the output is class-AB. The same run then gives +0.31 to
+       +0.90 ns at tt, +0.41 to +1.23 ns at ss and +0.20 to +0.60 ns at ff, with
+       56 degrees of margin at tt. The rest of the spread stays open.
+     - ``pecshaper:model:amplitude``
+   * - 17
+     - The CSA edge shortens with amplitude (10 to 90 % fall 6.42 ns at 1 fC, 5.30 ns
+       at 1 pC), which through an ideal shaper moves the ToT by -0.22 ns at 0.1 and
+       -0.94 ns at 1.0 of full scale. The 1 pC edge check of the CSA fails for the same
+       reason.
+     - high
+     - None yet. The amplitude term must enter the chain model and the ToT budget.
+     - ``pecshaper:model:amplitude``, the listed misses csacheck-25 and csacheck-26
+   * - 18
+     - With ioff fixed, the CSA rest level follows Rf, and at ff, 85 C and 3.0 V with
+       low R the 1.12 pC step reaches 0.48 V with 4.5 % compression.
+     - medium
+     - The bias cell must scale ioff by 1/R (section 4.2 rule), and until it exists
+       a corner bench of the CSA feeds ioff scaled by 1/R.
+     - ``pecshaper:cell:bias``
+   * - 19
+     - With vcasp held to ground, 1 MHz ripple on VDD reaches the output at 38.4 dB,
+       below the 40 dB row. It must follow VDD, against the plan's rule of ground
+       referenced references.
+     - medium
+     - vcasp is VDD-referenced and decoupled to VDD in the bias cell's rules.
+     - ``pecshaper:cell:bias``
+   * - 20
+     - The offset sink adds 0.55 pA/rtHz at the input, six times the noise of Rf, and
+       about 280 to 340 e- in quadrature to the ENC.
+     - low
+     - None yet. A degenerated or longer sink with a filtered gate is the remedy,
+       taken with the noise bench.
+     - ``pecshaper:bench:noise``
+   * - 21
+     - The CSA output needs about 20 us after power-up to settle within 5 mV, and
+       without ioff it rests at its cascode floor.
+     - low
+     - The power bench must report the settling time and check ioff with the bias
+       currents.
+     - ``pecshaper:cell:bias``
+
+7 Study runs
 ============
 
 Every figure above comes from one of the runs listed below. The decks and scripts are
