@@ -182,4 +182,25 @@ test size-44 {no candidates fail} -body {
     ::pecshaper::sizing::narrowest {} 0.02
 } -returnCodes error -result {no candidate sizes}
 
+# ---------------------------------------------------------------------------
+# A2 output coupling
+# ---------------------------------------------------------------------------
+
+test size-50 {Rb with Cb and the sink gate holds four peaking times} -body {
+    lassign [::pecshaper::sizing::amp 25e-9] values
+    set sink [::pecshaper::sizing::fet_point nfet \
+        [list [dict get $values amp.sink.w] [dict get $values amp.sink.l] [dict get $values amp.sink.nf]] \
+        [expr {[dict get $values amp.sink.nf] * [dict get $values amp.ibias] / [dict get $values amp.bias.nf]}]]
+    set gate [dict get $sink cgg]
+    set cb [::pecshaper::sizing::mim_value [dict get $values amp.cb.w] [dict get $values amp.cb.l]]
+    set rb [::pecshaper::sizing::poly_value [dict get $values amp.rb.l]]
+    list [expr {abs($rb * ($cb + $gate) / 100e-9 - 1) < 0.01}] [expr {abs($cb / $gate / 2.5 - 1) < 0.01}]
+} -result {1 1}
+
+test size-51 {a longer peaking time gives a longer Rb} -body {
+    lassign [::pecshaper::sizing::amp 25e-9] short
+    lassign [::pecshaper::sizing::amp 50e-9] long
+    expr {[dict get $long amp.rb.l] > 1.9 * [dict get $short amp.rb.l]}
+} -result 1
+
 cleanupTests
