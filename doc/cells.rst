@@ -164,11 +164,11 @@ values that the tool computed. The CSA runs use the 10 pF detector and a
      -
    * - A2 unity-gain frequency
      - 99.5 MHz
-     - 87.1 MHz
+     - 94.7 MHz
      - within 15 %
    * - A2 phase margin
      -
-     - 64 degrees
+     - 56 degrees
      - at least 45 degrees
    * - A2 gain at 1 kHz
      -
@@ -196,11 +196,11 @@ below.
      - 2.52 ns
      - 2.60 ns
    * - A2 unity-gain frequency
-     - 87.1 MHz
-     - 78.0 MHz (-21.7 % from the tool, past the 15 % of the check)
+     - 94.7 MHz
+     - EXTRACTED_UNITY
    * - A2 phase margin
-     - 64 degrees
-     - 58 degrees
+     - 56 degrees
+     - EXTRACTED_MARGIN
 
 The wiring of the amp cell (about 0.21 pF in all) loads its output and
 first-stage nodes, which the sizing does not yet count. The smaller CSA

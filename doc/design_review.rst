@@ -126,8 +126,8 @@ architecture, and the sections named are those of the pecshaper architecture.
 3 Findings made while building
 ==============================
 
-Three further findings came from the first cells and the studies of section 4. They are
-listed in the same form below.
+Further findings came from the first cells and the studies of section 4. They are
+listed in the same form below, and finding 22 comes from the chain run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,16 @@ listed in the same form below.
        must take the resistor drift from the kit's coefficients outside ngspice until a
        bench can apply it.
      - ``pecshaper:model:res_temperature``
+   * - 22
+     - The csa cell driving the biquad's input resistor Rb1 (13.2 kOhm) directly has a
+       loop gain of only about 5 at the signal frequencies. With the amp cell as the
+       biquad and an ideal A3, full scale at tt is 0.647 V, against 0.735 V with an
+       ideal buffer between the CSA and Rb1, so the load costs 12 % of the charge gain
+       and makes it depend on the CSA's gm.
+     - high
+     - None yet. The biquad needs either a buffer, whose pole joins the chain model, or
+       resistors about ten times larger with capacitors ten times smaller.
+     - ``pecshaper:cell:shaper``
 
 The offset current is set for a rest level of 1.9 V. With the input device at 0.83 V
 (300 uA, tt, 27 C, drain at 0.6 V), Ioff Rf must be about 1.07 V, which is 0.54 uA
@@ -667,6 +677,14 @@ listed below with what became of them.
      - The power bench must report the settling time and check ioff with the bias
        currents.
      - ``pecshaper:cell:bias``
+
+The two cells were also run together: the csa cell into the amp cell closed as the
+biquad, into an ideal A3 with Cz and a copy of Rf, at tt (3.3 V, 27 C), ss (3.0 V,
+85 C) and ff (3.6 V, -40 C), with charges of 1 fC and 0.1 to 1 pC. Against the 1 fC
+response scaled by amplitude, the ToT moved by -0.04 to +0.83 ns at tt, -0.04 to
++0.94 ns at ss and -0.06 to +0.68 ns at ff, so the opposite terms of findings 16 and 17
+cancel only in part. The peak of the same runs lies at 32.8 ns at tt (34.2 ns at ss),
+without predistortion, which is case 1 of section 4 on the built cells.
 
 7 Study runs
 ============
