@@ -197,12 +197,12 @@ below.
      - 2.60 ns
    * - A2 unity-gain frequency
      - 94.7 MHz
-     - EXTRACTED_UNITY
+     - 83.9 MHz (-15.7 % from the tool, past the 15 % of the check)
    * - A2 phase margin
      - 56 degrees
-     - EXTRACTED_MARGIN
+     - 52 degrees
 
-The wiring of the amp cell (about 0.21 pF in all) loads its output and
+The wiring of the amp cell (about 0.26 pF in all) loads its output and
 first-stage nodes, which the sizing does not yet count. The smaller CSA
 step shows about 4 % of wiring capacitance between in and out in parallel
 with Cf.

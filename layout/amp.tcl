@@ -246,6 +246,52 @@ proc ::pecshaper::amp::column {x straps {reach {}}} {
 }
 
 # ---------------------------------------------------------------------------
+# Resistor rows
+# ---------------------------------------------------------------------------
+
+# Fewest series segments of one resistor whose row is no taller than
+# height; the segment length stays on the grid
+proc ::pecshaper::amp::segments {name width length height} {
+    for {set count 1} {$count <= 64} {incr count} {
+        set part [on_grid [expr {double($length) / $count}]]
+        if {$part < 0.5} {
+            break
+        }
+        if {[lindex [resistor_extent $width $part $count] 1] <= $height} {
+            return [list $part $count]
+        }
+    }
+    error "$name: $length um does not fold into rows of $height um"
+}
+
+# Join the segments of a resistor row in series; returns the free heads
+# of the first and the last segment
+proc ::pecshaper::amp::chain {resistor} {
+    set segments [dict get $resistor segments]
+    set count [llength $segments]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set side [resistor_joint $count $index]
+        lassign [dict get [lindex $segments $index] $side] xa ya
+        lassign [dict get [lindex $segments [expr {$index + 1}]] $side] - - xb yb
+        rect m1 $xa $ya $xb $yb
+    }
+    set first [expr {$count % 2 == 0 ? "bottom" : "top"}]
+    return [list [dict get [lindex $segments 0] $first] \
+                 [dict get [lindex $segments end] bottom]]
+}
+
+# Via1 across the full width of a resistor head at height y
+proc ::pecshaper::amp::headVia {head y} {
+    lassign $head x0 - x1
+    cut m1 m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+}
+
+proc ::pecshaper::amp::middle {area} {
+    lassign $area x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
 
@@ -254,15 +300,21 @@ proc ::pecshaper::amp::build {} {
     variable ringGap
     variable columnPitch
     variable railHeight
+    variable strapOffset
+    variable strapPitch
 
     file delete [file join build gds amp.gds]
     load_params sizing/default.params
     foreach device {pair load out sink tail bias} {
         set size($device) [mos_size amp.$device]
     }
-    set capWidth  [param amp.cc.w]
-    set capLength [param amp.cc.l]
-    set resLength [param amp.rz.l]
+    foreach key {cc.w cc.l rz.l cb.w cb.l rb.l} {
+        set value($key) [param amp.$key]
+        if {![string is double -strict $value($key)] || $value($key) <= 0} {
+            error "parameter amp.$key must be a positive number, got '$value($key)'"
+        }
+    }
+    set resWidth 0.69
 
     load amp
 
@@ -270,11 +322,11 @@ proc ::pecshaper::amp::build {} {
     set biasUnits [list \
         [unit Mtail n $size(tail) tail vss ibias] \
         [unit Mbias n $size(bias) ibias vss ibias] \
-        [unit Msink n $size(sink) out vss ibias]]
+        [unit Msink n $size(sink) out vss ng]]
     set pairUnits [matched Mip Mim n $size(pair) o1 x tail inp inn]
     set loadUnits [concat [matched Mlp Mlm p $size(load) o1 x vdd x x] \
                        [list [unit Mout p $size(out) out vdd o1]]]
-    set biasOrder {{vss tail ibias out} {ibias}}
+    set biasOrder {{vss tail ibias out} {ibias ng}}
     set pairOrder {{tail x o1} {inp inn}}
     set loadOrder {{vdd out x o1} {o1 x}}
 
@@ -286,10 +338,35 @@ proc ::pecshaper::amp::build {} {
     lassign [rowExtent $pairUnits {*}$pairOrder] below above
     set pairBase [expr {$nMiddle + $ringClear + $below}]
     set nTop [expr {$pairBase + $above + $ringClear}]
+    lassign [rowExtent $loadUnits {*}$loadOrder] loadBelow loadAbove
+
+    # Passive parts right of the routing channel in two tiers: the sink
+    # bias (Ccb and Rb) level with the bias row, where ng starts, and the
+    # compensation (Rz and Ccc) above it. The lower tier reaches at least
+    # up to the ng strap, so that ng never passes under Ccc. The ibias
+    # strap of the bias row runs on below the lower tier to Rb.
+    set ibiasY [expr {$biasBase - $strapOffset \
+                          - [lsearch [lindex $biasOrder 0] ibias] * $strapPitch}]
+    set ngY [expr {$biasBase + [rowReach $biasUnits] + $strapOffset \
+                       + [lsearch [lindex $biasOrder 1] ng] * $strapPitch}]
+    set lowerBottom [expr {$ibiasY + 0.6}]
+    lassign [mim_extent $value(cb.w) $value(cb.l)] cbWidth cbHeight
+    set lowerHeight [expr {max($cbHeight, $ngY + 1.0 - $lowerBottom)}]
+    lassign [segments Rb $resWidth $value(rb.l) $lowerHeight] rbPart rbCount
+    lassign [resistor_extent $resWidth $rbPart $rbCount] rbWidth rbHeight
+    set lowerTop [expr {$lowerBottom + $lowerHeight}]
+    set upperBottom [expr {$lowerTop + 1.5}]
+    lassign [mim_extent $value(cc.w) $value(cc.l)] ccWidth ccHeight
+    lassign [resistor_extent $resWidth $value(rz.l) 1] rzWidth rzHeight
+    set upperTop [expr {$upperBottom + max($ccHeight, $rzHeight)}]
+    set barY [expr {$upperTop + 0.8}]
+
+    # The n-well ring moves up when the tiers are taller than the rows
     set pBottom [expr {$nTop + $ringGap}]
-    lassign [rowExtent $loadUnits {*}$loadOrder] below above
-    set loadBase [expr {$pBottom + $ringClear + $above}]
-    set pTop [expr {$loadBase + $below + $ringClear}]
+    set pTop [expr {$pBottom + $ringClear + $loadAbove + $loadBelow + $ringClear}]
+    set pBottom [expr {$pBottom + max(0.0, $barY + 1.3 - $pTop)}]
+    set loadBase [expr {$pBottom + $ringClear + $loadAbove}]
+    set pTop [expr {$loadBase + $loadBelow + $ringClear}]
 
     set widths {}
     foreach units [list $biasUnits $pairUnits $loadUnits] {
@@ -322,89 +399,132 @@ proc ::pecshaper::amp::build {} {
         }
     }
 
-    # routing channel right of the rings
+    # routing channel right of the rings, o1 next to the passive parts
     set x [expr {$ringRight + 1.5}]
-    foreach net {tail x ibias o1 out} {
+    foreach net {tail x ibias out o1} {
         set columns($net) $x
         set x [expr {$x + $columnPitch}]
     }
 
-    # The link from o1 to the nulling resistor runs on metal2 under the out
-    # column, so it must stay clear of the out straps: above the bias row
-    # and below the load row's strap side.
-    set resHalf [expr {($resLength - 0.16) / 2.0}]
-    set resOutline [expr {[lindex [resistor_extent 0.69 $resLength 1] 1] / 2.0}]
-    set linkY [expr {$nBottom + 2.0 + $capLength + $resOutline + $resHalf + 1.3}]
-    set linkY [expr {max($biasBase, min($loadBase, $linkY))}]
-    foreach net {tail x ibias o1 out} {
+    # Unrelated metal3 keeps 1.34 um from a MIM (capm.11), which sets the
+    # gap between the o1 column and the tiers.
+    set tierLeft [expr {$columns(o1) + 1.8}]
+
+    # lower tier: Ccb, then Rb
+    set cb [mim Ccb [expr {$tierLeft + 0.2 + $value(cb.w) / 2.0}] \
+                [expr {$lowerBottom + 0.2 + $value(cb.l) / 2.0}] $value(cb.w) $value(cb.l)]
+    set rbLeft [expr {$tierLeft + $cbWidth + 1.0}]
+    set rb [resistor Rb sky130_fd_pr__res_xhigh_po_0p69 [expr {$rbLeft + $rbWidth / 2.0}] \
+                [expr {$lowerBottom + $rbHeight / 2.0}] $resWidth $rbPart $rbCount]
+    lassign [chain $rb] rbNg rbIbias
+
+    # upper tier: Rz, then Ccc
+    set rzX [expr {$tierLeft + $rzWidth / 2.0}]
+    set rz [resistor Rz sky130_fd_pr__res_xhigh_po_0p69 $rzX \
+                [expr {$upperBottom + $rzHeight / 2.0}] $resWidth $value(rz.l) 1]
+    set ccLeft [expr {$tierLeft + $rzWidth + 1.0}]
+    set cc [mim Ccc [expr {$ccLeft + 0.2 + $value(cc.w) / 2.0}] \
+                [expr {$upperBottom + 0.2 + $value(cc.l) / 2.0}] $value(cc.w) $value(cc.l)]
+    set rzSegment [lindex [dict get $rz segments] 0]
+    lassign [middle [dict get $rzSegment top]] - linkY
+
+    # o1 reaches the Ccb top plate on metal4 at the height of its pair strap
+    lassign [dict get $cb top] plateLeft plateBottom - plateTop
+    set o1Strap [lindex [dict get $pairStraps o1] 0 0]
+    set plateY [expr {max($plateBottom + 0.5, min($plateTop - 0.5, $o1Strap))}]
+
+    # columns
+    set reach(o1)  [list $linkY $plateY]
+    set reach(out) [list $barY]
+    foreach net {tail x ibias out o1} {
         set straps {}
         foreach group [list $biasStraps $pairStraps $loadStraps] {
             if {[dict exists $group $net]} {
                 lappend straps {*}[dict get $group $net]
             }
         }
-        set reach [expr {$net eq "o1" ? $linkY : {}}]
-        set spans($net) [column $columns($net) $straps $reach]
+        set spans($net) [column $columns($net) $straps \
+                             [expr {[info exists reach($net)] ? $reach($net) : {}}]]
     }
 
-    # nulling resistor, Miller capacitor below it
-    set resX [expr {$columns(out) + 4.0}]
-    set resY [expr {$linkY - $resHalf - 1.3}]
-    set resistor [resistor Rz sky130_fd_pr__res_xhigh_po_0p69 $resX $resY 0.69 $resLength 1]
-    set segment [lindex [dict get $resistor segments] 0]
-    lassign [dict get $segment top] xa ya xb yb
-    stack m1 m2 $xa [expr {$linkY - 0.13}] $xb [expr {$linkY + 0.13}]
-    path m2 0.4 [list $columns(o1) $linkY $resX $linkY]
+    # o1 to the Ccb top plate and to Rz
+    cut m3 m4 [expr {$columns(o1) - 0.16}] [expr {$plateY - 0.16}] \
+        [expr {$columns(o1) + 0.16}] [expr {$plateY + 0.16}]
+    rect m4 [expr {$columns(o1) - 0.3}] [expr {$plateY - 0.3}] \
+        [expr {$plateLeft + 1.0}] [expr {$plateY + 0.3}]
+    path m2 0.4 [list $columns(o1) $linkY $rzX $linkY]
     cut m2 m3 [expr {$columns(o1) - 0.14}] [expr {$linkY - 0.14}] \
         [expr {$columns(o1) + 0.14}] [expr {$linkY + 0.14}]
+    headVia [dict get $rzSegment top] $linkY
 
-    lassign [dict get $resistor outline] xa resBottom xb yb
-    lassign [dict get $segment bottom] xa ya xb yb
+    # Rz to the Ccc top plate
+    lassign [dict get $rzSegment bottom] - ya
     set stackY [expr {$ya + 0.4}]
-    set capTop [expr {$resBottom - 1.0}]
-    set capX [expr {$columns(out) + 2.0 + $capWidth / 2.0}]
-    set capY [expr {$capTop - $capLength / 2.0}]
-    set cap [mim Ccc $capX $capY $capWidth $capLength]
+    stack_at m1 m4 $rzX $stackY 0.3
+    rect m3 [expr {$rzX - 0.3}] [expr {$stackY - 0.3}] [expr {$rzX + 0.3}] [expr {$stackY + 0.3}]
+    lassign [dict get $cc top] ccPlateLeft
+    rect m4 [expr {$rzX - 0.3}] [expr {$stackY - 0.3}] [expr {$ccPlateLeft + 1.0}] [expr {$stackY + 0.3}]
 
-    # Rz to the top plate through a via stack
-    stack_at m1 m4 $resX $stackY 0.3
-    rect m3 [expr {$resX - 0.3}] [expr {$stackY - 0.3}] [expr {$resX + 0.3}] [expr {$stackY + 0.3}]
-    path m4 0.6 [list $resX $stackY $resX [expr {$capTop - 1.5}]]
-
-    # Out reaches the bottom plate through the generator's metal4 strip,
-    # since metal3 joining the plate from the side breaks capm.11.
-    lassign [dict get $cap strip] sa sb sc sd
-    set barY [expr {$capY - $capLength / 2.0 - 1.5}]
-    lassign $spans(out) y0 y1
-    path m3 0.6 [list $columns(out) [expr {min($y0, $barY - 0.3)}] $columns(out) $y1]
+    # Out reaches the Ccc bottom plate through the generator's metal4 strip
+    # from above, so that it stays clear of the lower tier.
+    lassign [dict get $cc strip] sa sb sc sd
     cut m3 m4 [expr {$columns(out) - 0.16}] [expr {$barY - 0.16}] \
         [expr {$columns(out) + 0.16}] [expr {$barY + 0.16}]
     path m4 0.6 [list $columns(out) $barY [expr {($sa + $sc) / 2.0}] $barY]
-    rect m4 $sa [expr {$barY - 0.3}] $sc [expr {$sb + 1.0}]
+    rect m4 $sa [expr {$sd - 1.0}] $sc [expr {$barY + 0.3}]
 
-    # resistor ring to vss
-    set right [expr {$sc + 1.5}]
-    set tie [ring_tie $resistor right]
-    lassign $tie xa ya xb yb
-    rect m1 $xa [expr {$nBottom - 0.2}] $xb $yb
+    # ng: Msink gates under the Ccb bottom plate, a via2 into the plate
+    # between the capacitor and its strip, on to the free head of Rb
+    set ngStrap [lindex [dict get $biasStraps ng] 0]
+    if {abs([lindex $ngStrap 0] - $ngY) > 0.01} {
+        error "ng strap at [lindex $ngStrap 0] um, planned at $ngY um"
+    }
+    lassign [dict get $cb cap] - - capRight
+    lassign [dict get $cb bottom] - bottomLow - bottomHigh
+    set viaX [expr {$capRight + 0.6}]
+    set viaY [expr {max($bottomLow + 0.4, min($bottomHigh - 0.4, $ngY))}]
+    strapTo $ngStrap $viaX
+    path m2 0.4 [list $viaX $ngY $viaX $viaY]
+    cut m2 m3 [expr {$viaX - 0.14}] [expr {$viaY - 0.14}] [expr {$viaX + 0.14}] [expr {$viaY + 0.14}]
+    lassign [middle $rbNg] headX headY
+    set gapX [expr {$rbLeft - 0.5}]
+    path m2 0.4 [list $viaX $viaY $gapX $viaY $gapX $headY $headX $headY]
+    headVia $rbNg $headY
 
-    # rails and pins
+    # ibias: bias row strap on to the far head of Rb
+    set ibiasStrap [lindex [dict get $biasStraps ibias] 0]
+    lassign [middle $rbIbias] headX headY
+    strapTo $ibiasStrap [expr {$headX + 0.2}]
+    path m2 0.4 [list $headX $ibiasY $headX $headY]
+    headVia $rbIbias $headY
+
+    # rails, resistor rings to vss
+    set right [expr {max($rbLeft + $rbWidth, $sc + 0.5) + 1.5}]
     set left [expr {$ringLeft - 1.5}]
-    rail $left $right [expr {$nBottom - $railHeight + 0.2}] [expr {$nBottom + 0.2}]
+    set railBottom [expr {$nBottom - $railHeight + 0.2}]
+    rail $left $right $railBottom [expr {$nBottom + 0.2}]
     rail $left $right [expr {$pTop - 0.2}] [expr {$pTop + $railHeight - 0.2}]
 
+    lassign [ring_tie $rb right] xa ya xb yb
+    rect m1 $xa [expr {$nBottom - 0.2}] $xb $yb
+    lassign [ring_tie $rz left] xa ya xb
+    set tieX [expr {$tierLeft - 0.7}]
+    rect m1 [expr {$tieX - 0.2}] $ya $xb [expr {$ya + 0.4}]
+    rect m1 [expr {$tieX - 0.2}] [expr {$nBottom - 0.2}] [expr {$tieX + 0.2}] [expr {$ya + 0.4}]
+
+    # pins
     foreach net {inp inn} index {1 2} {
         set strap [lindex [dict get $pairStraps $net] 0]
         strapTo $strap $left
         set y [lindex $strap 0]
         pin $net $index m2 $left [expr {$y - 0.2}] [expr {$left + 0.4}] [expr {$y + 0.2}]
     }
-    set y0 [expr {min([lindex $spans(out) 0], $barY - 0.3)}]
+    set y0 [lindex $spans(out) 0]
     pin out 3 m3 [expr {$columns(out) - 0.3}] $y0 [expr {$columns(out) + 0.3}] [expr {$y0 + 0.6}]
     set y0 [lindex $spans(ibias) 0]
     pin ibias 4 m3 [expr {$columns(ibias) - 0.3}] $y0 [expr {$columns(ibias) + 0.3}] [expr {$y0 + 0.6}]
     pin vdd 5 m2 $left [expr {$pTop - 0.2}] [expr {$left + 1.0}] [expr {$pTop + $railHeight - 0.2}] power
-    pin vss 6 m2 $left [expr {$nBottom - $railHeight + 0.2}] [expr {$left + 1.0}] [expr {$nBottom + 0.2}] ground
+    pin vss 6 m2 $left $railBottom [expr {$left + 1.0}] [expr {$nBottom + 0.2}] ground
 
     write_gds amp
 }
