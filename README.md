@@ -22,6 +22,7 @@ The tool's commands are listed below.
 | `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
 | `./pecshaper devices [-kit NAME] [-out DIR]` | rebuilds the gm/Id tables of the two transistors from the kit's models |
 | `./pecshaper check-csa [-params FILE] [-netlist FILE] [-kit NAME]` | compares the CSA time constant of the sizing with an ngspice run, and checks that the 1 pC edge is not slew limited |
+| `./pecshaper check-amp [-params FILE] [-netlist FILE] [-kit NAME]` | compares the unity-gain frequency of the A2 sizing with an ngspice run, and checks its phase margin and gain |
 
 Values take SI suffixes (25n, 1p). Bad input stops the tool with one line naming the value, and nothing is written.
 
@@ -40,6 +41,6 @@ The cells built so far are listed below with their ports.
 | cell | function | ports |
 |---|---|---|
 | `csa` | charge-sensitive amplifier, one NMOS input device, cascoded PMOS load, Cf and Rf in feedback | in, out, ibias, ioff, vcasn, vcasp, vdd, vss |
-| `amp` | A2, the two-stage Miller amplifier of the MFB biquad | inp, inn, out, ibias, vdd, vss |
+| `amp` | A2, the two-stage Miller amplifier of the MFB biquad, with a class-AB output | inp, inn, out, ibias, vdd, vss |
 
 The bias currents and cascode voltages enter through ports until the bias cell exists. Their values are given in `doc/cells.rst`.
