@@ -125,7 +125,8 @@ Of its 100 uA, 10 uA run in the bias diode, 30 uA in the pair and 60 uA in
 the output. The mirror load and Mout share one finger and length, with
 twice the finger ratio of the output to the tail current, so the output
 carries its current with no systematic offset. The unity-gain frequency is
-set at the output pole gm(Mout) / 2 pi (CL + Cdd), and the nulling
+set at the output pole gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of
+output wiring, and the nulling
 resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole. Ccb is
 2.5 times the gate capacitance of Msink, and Rb sets a time constant of four
 peaking times with Ccb and that gate, so the sink's bias does not move
@@ -163,12 +164,12 @@ values that the tool computed. The CSA runs use the 10 pF detector and a
      - 0.98 V
      -
    * - A2 unity-gain frequency
-     - 99.5 MHz
-     - 94.7 MHz
+     - 95.2 MHz
+     - 92.1 MHz
      - within 15 %
    * - A2 phase margin
      -
-     - 56 degrees
+     - 58 degrees
      - at least 45 degrees
    * - A2 gain at 1 kHz
      -
@@ -196,14 +197,16 @@ below.
      - 2.52 ns
      - 2.60 ns
    * - A2 unity-gain frequency
-     - 94.7 MHz
-     - 83.9 MHz (-15.7 % from the tool, past the 15 % of the check)
+     - 92.1 MHz
+     - 81.8 MHz (-14.1 % from the tool)
    * - A2 phase margin
-     - 56 degrees
-     - 52 degrees
+     - 58 degrees
+     - 54 degrees
 
 The wiring of the amp cell (about 0.26 pF in all) loads its output and
-first-stage nodes, which the sizing does not yet count. The smaller CSA
+first-stage nodes. The sizing counts the 60 fF that the extraction of the
+first amp layout put on the output node, and nothing on the first-stage
+node, which has about 63 fF. The smaller CSA
 step shows about 4 % of wiring capacitance between in and out in parallel
 with Cf.
 

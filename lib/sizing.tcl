@@ -24,6 +24,7 @@ namespace eval ::pecshaper::sizing {
         amp_split        1.0      \
         amp_pair_gm_id   15.0     \
         amp_coupling     2.5      \
+        amp_wiring       0.06e-12 \
     ]
 
     # Kit constants of the passives, from the combined sky130 models
@@ -312,7 +313,9 @@ proc ::pecshaper::sizing::amp {peaking} {
 
     # compensation
     set cload [dict get $target amp_cload]
-    set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + [dict get $outPoint cdd]))}]
+    # The output node's wiring comes from the first extracted layout
+    set wiring [dict get $target amp_wiring]
+    set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + $wiring + [dict get $outPoint cdd]))}]
     set unity [expr {[dict get $target amp_split] * $pole}]
     set cc [expr {[dict get $pair gm] / (2.0 * acos(-1) * $unity)}]
     set ccSide [mim_side $cc]

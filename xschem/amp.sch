@@ -100,14 +100,14 @@ C {devices/lab_pin.sym} 400 -70 0 1 {name=lMbiasS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=lMbiasB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=Ccc
 model=cap_mim_m3_1
-W=13.28
-L=13.28
+W=13.58
+L=13.58
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -130 0 0 {name=lCccc0 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lCccc1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rz
-L=1.75
+L=1.69
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
