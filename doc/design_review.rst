@@ -154,9 +154,10 @@ listed in the same form below, and finding 22 comes from the chain run of sectio
        about as much as the CSA pole. Together with the CSA and A3 the peak moves to
        35.3 ns (section 4.1).
      - high
-     - A2 now has its unity gain at its output pole with the zero on that pole, 87 MHz
-       and 64 degrees into 1.3 pF at tt (``pecshaper check-amp``), about 1.8 ns. The
-       chain still cannot close with the three poles (section 4.1).
+     - A2 now has its unity gain at its output pole with the zero on that pole, 92 MHz
+       and 58 degrees into 1.3 pF at tt (``pecshaper check-amp``), about 1.7 ns, and
+       82 MHz and 54 degrees after extraction. The chain still cannot close with the
+       three poles (section 4.1).
      - ``pecshaper:model:chain``
    * - 15
      - Under ngspice the kit's xhigh_po has no temperature coefficient, because its body
@@ -639,7 +640,7 @@ listed below with what became of them.
      - The sink's gate is coupled to the first-stage output through Cb, with its bias
        through Rb, so the output is class-AB. The same run then gives +0.31 to
        +0.90 ns at tt, +0.41 to +1.23 ns at ss and +0.20 to +0.60 ns at ff, with
-       56 degrees of margin at tt. The rest of the spread stays open.
+       56 degrees of margin at tt in that run. The rest of the spread stays open.
      - ``pecshaper:model:amplitude``
    * - 17
      - The CSA edge shortens with amplitude (10 to 90 % fall 6.42 ns at 1 fC, 5.30 ns
