@@ -557,8 +557,12 @@ three runs). With ``.option seed`` in the deck, every reset draws the same sampl
 deck without mismatch (``tt``) reads 5.488 uA at every step.
 
 The sign-off tool documents that a run is one sample and keeps its mismatch across
-``alterparam`` and ``reset``. That behaviour was not run here. Signed runs are therefore
-already handled. The project's own fallback path (``pecshaper bench``) is not built yet,
+``alterparam`` and ``reset``. A deck that holds the csa schematic at its operating
+point, printing the input level after the first ``op``, after ``reset`` and after
+``alterparam`` with ``reset``, was run by ``signoff sim`` with three mismatch samples at
+tt. Each sample printed one value three times (0.847569, 0.848688 and 0.848103 V), so
+a signed run keeps its sample through a search and the samples differ. Signed runs are
+therefore already handled. The project's own fallback path (``pecshaper bench``) is not built yet,
 and its rule is given in section 5.
 
 4.6 Case 6, start-up ramp
