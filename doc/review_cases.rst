@@ -377,3 +377,37 @@ with SEED = 12. Without the ``.option seed`` line it is mmreset.sp, and with the
    echo "after setseed 11, alterparam and reset id = $&idr uA"
    .endc
    .end
+
+7 Mismatch across reset under the sign-off tool
+===============================================
+
+The deck below was given to ``signoff sim CONFIG mm --corner tt --schematic
+--samples 3`` through a configuration that lists the csa cell and this deck as the
+bench ``mm``. Each sample printed the same input level three times.
+
+.. code-block:: text
+
+   * mismatch kept across reset
+   xdut in out ibias ioff vcasn vcasp vdd vss csa
+   vvdd vdd 0 {vdd}
+   vvss vss 0 0
+   ibias ibias 0 31.15u
+   ioff 0 ioff 0.5388u
+   vcasn vcasn 0 1.428
+   vcasp vcasp 0 {vdd-1.674}
+   .param scale=1
+   .control
+   op
+   let first = v(in)
+   echo "in_first = $&first"
+   reset
+   op
+   let second = v(in)
+   echo "in_second = $&second"
+   alterparam scale=2
+   reset
+   op
+   let third = v(in)
+   echo "in_third = $&third"
+   .endc
+   .end
