@@ -63,7 +63,9 @@ architecture, and the sections named are those of the pecshaper architecture.
      - NMOS input, which sinks many times its bias current when its gate rises
        (section 4.1).
      - The 1 pC transient check in tests/csacheck.test, whose output edge must match
-       the small-signal pole.
+       the small-signal pole within 15 %. The edge is not slew limited, but it is 17 %
+       faster than the pole, so the check fails and stands as a listed miss
+       (finding 17).
    * - 5
      - A PMOS follower driving Cz adds a pole of 1.4 to 5.5 ns outside the
        predistortion model, worth 1.35 ns of ToT or more at tt.
