@@ -176,6 +176,11 @@ values that the tool computed. The CSA runs use the 10 pF detector and a
      - 64.4 dB
      - at least 60 dB
 
+The tool's time constant is a tt figure. ``./pecshaper check-csa -corner ss
+-temp 85 -vdd 3.0`` gives 3.65 ns (1 pC edge 3.10 ns) and ``-corner ff -temp
+-40 -vdd 3.6`` gives 2.41 ns (1.91 ns), so the CSA pole spreads by about
++23 % and -19 % over the corners, with nominal R and C.
+
 The same checks were run on the netlists that ``signoff extract
 signoff/channel.toml csa amp`` writes from the layouts, with
 ``-netlist build/extracted/CELL.spice``. The figures that move are listed
