@@ -625,8 +625,10 @@ pending key that stands for it.
 
 The plan, the changes of section 3 and the two built cells were given to a fresh
 review, which built a failing case for each fault it suspected. Its runs and figures
-are in the companion document, Channel design review, first cells. The findings are
-listed below with what became of them.
+are in the companion document, Channel design review, first cells. The class-AB output
+that came from finding 16 was then given to another fresh review (findings 23 to 26,
+companion document Review of the class-AB output of A2). The findings are listed below
+with what became of them.
 
 .. list-table::
    :header-rows: 1
@@ -683,6 +685,35 @@ listed below with what became of them.
      - low
      - The power bench must report the settling time and check ioff with the bias
        currents.
+     - ``pecshaper:cell:bias``
+   * - 23
+     - The class-AB output's Ccb, in series with the sink's gate, adds about 0.16 pF to
+       the first-stage node, which the sizing does not count. The loop margin falls from
+       65 to 58 degrees at tt and to 46.6 degrees at ss, 3.0 V, -40 C.
+     - medium
+     - None yet. The first-stage node's capacitance must enter the choice of Cc and Rz
+       and the A2 pole of the chain model.
+     - ``pecshaper:model:chain``
+   * - 24
+     - With the coupled sink, the small-signal ToT of the biquad grows by 0.8 to 1.3 ns
+       over the corners, so the gain at full scale only counts once the predistortion
+       takes A2's pole as it now is.
+     - medium
+     - None yet, as for finding 23.
+     - ``pecshaper:model:predistortion``
+   * - 25
+     - After a pulse of three times full scale, Ccb and Rb hold the sink's gate off its
+       bias for about 180 ns, and the output stays more than 0.1 % of full scale off its
+       baseline for about 300 ns longer than with a fixed sink.
+     - medium
+     - None yet. A clamp on the sink's gate or a smaller coupling ratio is the remedy.
+     - ``pecshaper:model:amplitude``
+   * - 26
+     - The coupling puts -9.6 dB of the 1 MHz VDD ripple on the sink's gate and -31 dB on
+       the bias diode node, so the amp's ibias node must never be shared with another
+       cell's mirror.
+     - low
+     - The bias cell gives the amp its own current, not a shared gate line.
      - ``pecshaper:cell:bias``
 
 The two cells were also run together: the csa cell into the amp cell closed as the
