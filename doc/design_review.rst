@@ -627,7 +627,7 @@ The plan, the changes of section 3 and the two built cells were given to a fresh
 review, which built a failing case for each fault it suspected. Its runs and figures
 are in the companion document, Channel design review, first cells. The class-AB output
 that came from finding 16 was then given to another fresh review (findings 23 to 26,
-companion document Review of the class-AB output of A2). The findings are listed below
+companion document Channel design review, class-AB output of A2). The findings are listed below
 with what became of them.
 
 .. list-table::
