@@ -320,13 +320,7 @@ proc ::pecshaper::csacheck::smallSignal {setup} {
         small_shape     [dict get $edge shape] \
         tool_tau        $tool \
         small_deviation [dict get $comparison deviation]]
-    set reason ""
-    if {[dict get $comparison verdict] ne "pass"} {
-        set reason [format "small-signal tau %.3g s is %+.1f %% from the tool's %.3g s (limit %g %%)" \
-            [dict get $edge tau] [expr {100 * [dict get $comparison deviation]}] $tool \
-            [expr {100 * [dict get $limits tau]}]]
-    }
-    return [dict create figures $figures verdict [dict get $comparison verdict] reason $reason]
+    return [outcome $comparison $figures "small-signal tau" "the tool's"]
 }
 
 proc ::pecshaper::csacheck::largeSignal {setup reference} {
@@ -342,11 +336,18 @@ proc ::pecshaper::csacheck::largeSignal {setup reference} {
         large_tau       [dict get $edge tau] \
         large_shape     [dict get $edge shape] \
         large_deviation [dict get $comparison deviation]]
+    return [outcome $comparison $figures "1 pC edge tau" "the small-signal"]
+}
+
+# Verdict and reason of one comparison, with its figures
+proc ::pecshaper::csacheck::outcome {comparison figures measured against} {
     set reason ""
     if {[dict get $comparison verdict] ne "pass"} {
-        set reason [format "1 pC edge tau %.3g s is %+.1f %% from the small-signal %.3g s (limit %g %%)" \
-            [dict get $edge tau] [expr {100 * [dict get $comparison deviation]}] $reference \
-            [expr {100 * [dict get $limits edge]}]]
+        set reason [format "%s %.3g s is %+.1f %% from %s %.3g s (limit %g %%)" \
+            $measured [dict get $comparison measured] \
+            [expr {100 * [dict get $comparison deviation]}] \
+            $against [dict get $comparison reference] \
+            [expr {100 * [dict get $comparison limit]}]]
     }
     return [dict create figures $figures verdict [dict get $comparison verdict] reason $reason]
 }
