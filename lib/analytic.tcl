@@ -15,9 +15,11 @@ namespace eval ::pecshaper::analytic {
         k1im   -0.115  \
         alpha  1e-8    \
         gain   3.0     \
+        tpeak  25e-9   \
     ]
 
-    # Empirical fit of the note, ToT = (a + b A) - c exp(-d A) in ns
+    # Empirical fit of the note at 25 ns, ToT = (a + b A) - c exp(-d A) in
+    # ns. At other peaking times it is stretched with the time scale.
     variable fit [dict create a 61.8 b 19.1 c 64.1 d 10.9]
 
     variable amplitudes {0.1 0.2 0.3 0.5 0.7 1.0}
@@ -266,10 +268,10 @@ proc ::pecshaper::analytic::pulse {poles peaking {spacing ""}} {
 # The note's fit and its own program
 # ---------------------------------------------------------------------------
 
-proc ::pecshaper::analytic::fit_tot {amplitude} {
+proc ::pecshaper::analytic::fit_tot {amplitude {stretch 1.0}} {
     variable fit
     lassign [lmap key {a b c d} {dict get $fit $key}] a b c d
-    return [expr {($a + $b * $amplitude) - $c * exp(-$d * $amplitude)}]
+    return [expr {$stretch * (($a + $b * $amplitude) - $c * exp(-$d * $amplitude))}]
 }
 
 # Peak of the response as the note's appendix program computes it, with
@@ -439,8 +441,9 @@ proc ::pecshaper::analytic::report {options} {
     set programThreshold [expr {$threshold / ([dict get $note gain] * $programPeak)}]
     set programCurve [curve_ns $pulse $amplitudes $programThreshold]
 
-    # the text's alpha of 10 ns in place of peaking / 1.5
-    set textScale [expr {[dict get $note alpha] / $alpha}]
+    # the text's alpha of 10 ns for 25 ns in place of 25 ns / 1.5
+    set stretch [expr {$peaking / [dict get $note tpeak]}]
+    set textScale [expr {[dict get $note alpha] / [alpha [dict get $note tpeak]]}]
     set textPulse [pulse [shaper_poles $peaking $textScale] $peaking]
     set textCurve [curve_ns $textPulse {1.0} $threshold]
 
@@ -466,12 +469,13 @@ proc ::pecshaper::analytic::report {options} {
         program_threshold  [number $programThreshold] \
         text_alpha_peak_ns [number [expr {[dict get $textPulse peak] * 1e9}]] \
         text_alpha_tot_ns  [number [lindex $textCurve 1] 3] \
+        fit_stretch        [number $stretch] \
     ]
 
     set differences [list]
     set rows [list]
     foreach {amplitude tot} $curve {- programTot} $programCurve {
-        set fitTot [fit_tot $amplitude]
+        set fitTot [fit_tot $amplitude $stretch]
         if {$tot eq "below"} {
             set difference below
         } else {

@@ -160,6 +160,22 @@ test analytic-12 {the three properties of the note are reported} -body {
          [within [expr {0.6 * 77.50}] [dict get $figures text_alpha_tot_ns] 0.05]
 } -result {0.4118 1 1}
 
+# Hand values of the program column from a separate numpy evaluation of
+# the closed form on a 10 ps step at a threshold of 0.05 / (3 x 0.41182)
+test analytic-35 {ToT at the program's threshold matches a second evaluation} -body {
+    lassign [parseReport [lindex [runTool analytic] 1]] figures rows
+    set hand {0.1 43.845 0.2 57.795 0.3 64.368 0.5 71.569 0.7 75.790 1.0 79.879}
+    lmap row [dict get $rows tot] {
+        within [dict get $hand [lindex $row 0]] [lindex $row 4] 0.01
+    }
+} -result {1 1 1 1 1 1}
+
+test analytic-36 {at 50 ns the note's fit is stretched by two} -body {
+    lassign [parseReport [lindex [runTool analytic -peaking 50n -amplitudes 0.1,1.0] 1]] figures rows
+    list [dict get $figures fit_stretch] \
+         [lmap row [dict get $rows tot] {within [expr {2 * [::pecshaper::analytic::fit_tot [lindex $row 0]]}] [lindex $row 2] 0.002}]
+} -result {2.0000 {1 1}}
+
 test analytic-13 {extra pole report gives the hand figures} -body {
     lassign [runTool analytic -extra 2.5n -scale 0.985] status output
     lassign [parseReport $output] figures rows
