@@ -368,7 +368,13 @@ proc ::pecshaper::analytic::options {arguments} {
         dict set options -threshold [expr {double($text)}]
     }
     if {[dict exists $given -extra]} {
-        dict set options -extra [time_list -extra [dict get $given -extra]]
+        set constants [time_list -extra [dict get $given -extra]]
+        foreach constant $constants text [split [dict get $given -extra] ,] {
+            if {$constant > [dict get $options -peaking]} {
+                error "-extra: time constant above the peaking time: '$text'"
+            }
+        }
+        dict set options -extra $constants
     }
     if {[dict exists $given -scale]} {
         set text [dict get $given -scale]
@@ -406,9 +412,6 @@ proc ::pecshaper::analytic::time_list {option text} {
         set value [::pecshaper::size::quantity $option $part]
         if {$value <= 0} {
             error "$option: time constant must be positive: '$part'"
-        }
-        if {$value > 1e-6} {
-            error "$option: time constant above 1 us: '$part'"
         }
         lappend values $value
     }

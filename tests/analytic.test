@@ -221,6 +221,7 @@ set badCases {
     32 {-amplitudes 0.1,,1}        {-amplitudes is not a list of numbers: '0.1,,1'}
     33 {-amplitudes 0.1,1.5}       {-amplitudes: each amplitude must lie above 0 and at most 1: '1.5'}
     34 {-peaking 9.99n}            {-peaking outside 10 ns to 500 ns: 9.99n}
+    37 {-extra 2n,25.01n}          {-extra: time constant above the peaking time: '25.01n'}
 }
 foreach {number arguments message} $badCases {
     test analytic-$number "bad input $arguments gives one line" -body {
