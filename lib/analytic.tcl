@@ -370,7 +370,7 @@ proc ::pecshaper::analytic::options {arguments} {
     if {[dict exists $given -extra]} {
         set constants [time_list -extra [dict get $given -extra]]
         foreach constant $constants text [split [dict get $given -extra] ,] {
-            if {$constant > [dict get $options -peaking]} {
+            if {$constant > [dict get $options -peaking] * (1.0 + 1e-9)} {
                 error "-extra: time constant above the peaking time: '$text'"
             }
         }
