@@ -337,18 +337,7 @@ proc ::pecshaper::analytic::options {arguments} {
     variable peaking
     variable threshold
     set options [dict create -peaking $peaking -threshold $threshold -extra "" -scale 1.0]
-    set given [dict create]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option ni {-peaking -threshold -extra -scale -amplitudes}} {
-            error "unknown option '$option'"
-        }
-        if {[llength $arguments] == 0} {
-            error "option $option needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set given $option $value
-    }
+    set given [::pecshaper::size::options $arguments {-peaking -threshold -extra -scale -amplitudes}]
     if {[dict exists $given -peaking]} {
         set text [dict get $given -peaking]
         set value [::pecshaper::size::quantity -peaking $text]
