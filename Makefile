@@ -14,9 +14,9 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 PEAKING  := 25n
 CHARGE   := 1p
 
-.PHONY: all size netlists layouts devices test rebuilt extract tests signoff clean
+.PHONY: all size netlists layouts plots devices test rebuilt extract tests signoff clean
 
-all: size layouts
+all: size layouts plots
 
 # ---------------------------------------------------------------------------
 # Sizing and netlists
@@ -47,15 +47,22 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl lib/params.tcl sizing/default.param
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.out; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Documents
+# ---------------------------------------------------------------------------
+
+plots:
+	tclsh doc/tot_curve.tcl
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 test: all rebuilt tests signoff
 
-# The rebuild must give back the committed parameters, schematics and
-# device tables byte for byte.
+# The rebuild must give back the committed parameters, schematics,
+# device tables and ToT plot byte for byte.
 rebuilt: all
-	@git diff --exit-code --stat -- sizing xschem \
+	@git diff --exit-code --stat -- sizing xschem doc/tot_curve.svg \
 		|| { echo "rebuilt files differ from the committed ones"; exit 1; }
 
 # The own checks also run on the netlists that signoff extracts from the

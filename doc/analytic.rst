@@ -1,0 +1,308 @@
+==========================================
+pecshaper analytic model: shaper and ToT
+==========================================
+
+1 Transfer function and poles
+=============================
+
+The shaper is a complex-pole shaper of order 3, with one real pole and one
+complex-conjugate pair, as given in "Time over threshold with the VMM1
+ASIC", section 2. Its transfer function and poles are::
+
+    T(s)  = 1 / ((s + p0) ((s + r1)^2 + c1^2))
+    alpha = t_peak / 1.5
+    p0    = 1.263 / alpha
+    r1    = 1.149 / alpha
+    c1    = 0.786 / alpha
+
+Every response below is normalised to its own peak, so the gain of T(s)
+enters no figure. The poles for a peaking time of 25 ns are listed below,
+from ``./pecshaper analytic``, with the name of each figure in its report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - report name
+   * - alpha
+     - 16.667 ns
+     - alpha_ns
+   * - p0
+     - 0.07578 per ns (12.06 MHz)
+     - real_pole_per_ns, real_pole_mhz
+   * - r1
+     - 0.06894 per ns
+     - complex_re_per_ns
+   * - c1
+     - 0.04716 per ns
+     - complex_im_per_ns
+   * - tau0 = 1 / p0
+     - 13.20 ns
+     - tau0_ns
+   * - f0 of the complex pair
+     - 13.29 MHz
+     - f0_mhz
+   * - Q of the complex pair
+     - 0.606
+     - q
+
+2 Residues
+==========
+
+The impulse response is the sum of the residue terms of T(s)::
+
+    h(t) = K0 exp(-p0 t) + 2 |K1| exp(-r1 t) cos(c1 t + arg K1)
+
+K0 and K1 are in units of alpha squared, and K1 is the residue at the pole
+-r1 + j c1. The tool recomputes both from the rounded poles and stops if
+either part differs from the note's value by more than 0.005. The
+recomputed residues from ``./pecshaper analytic`` are compared below with
+those of section 2 of the note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - residue
+     - recomputed
+     - note
+     - difference
+   * - K0
+     - 1.5853
+     - 1.584
+     - +0.0013
+   * - Re K1
+     - -0.7927
+     - -0.792
+     - -0.0007
+   * - Im K1
+     - -0.1150
+     - -0.115
+     - 0.0000
+
+3 Peak time
+===========
+
+With the poles rounded to three decimals as the note gives them, the
+response peaks at 24.73 ns and not at 1.5 alpha = 25 ns (``peak_ns`` of
+``./pecshaper analytic``). The peak is found by bisection on the slope
+between the samples next to the largest one, and every ToT figure below
+uses the response scaled to that peak.
+
+4 ToT curve
+===========
+
+The reference ToT curve is the response scaled so that its peak at
+amplitude 1 equals full scale, crossed at 0.05 of full scale. Both
+crossings are interpolated linearly between samples 10 ps apart. At
+amplitude 0.05 the peak only touches the threshold, and the tool reports
+``below``.
+
+The reference is listed below at the amplitudes of the ToT row, with the
+note's empirical fit from its section 3 (a = 61.8, b = 19.1, c = 64.1,
+d = 10.9). All figures are in ns and come from ``./pecshaper analytic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude
+     - reference ToT
+     - note's fit
+     - fit minus reference
+   * - 0.1
+     - 38.469
+     - 42.159
+     - 3.689
+   * - 0.2
+     - 53.976
+     - 58.374
+     - 4.398
+   * - 0.3
+     - 61.050
+     - 65.094
+     - 4.044
+   * - 0.5
+     - 68.715
+     - 71.075
+     - 2.360
+   * - 0.7
+     - 73.181
+     - 75.139
+     - 1.958
+   * - 1.0
+     - 77.500
+     - 80.899
+     - 3.399
+
+The fit is compared and reported, and never gates a result. Figure 1
+shows the three curves of ``./pecshaper analytic -amplitudes`` with the
+amplitudes 0.05 to 1.00 in steps of 0.01, drawn by ``doc/tot_curve.tcl``
+(``make plots``). The dotted curve is the reference at the threshold of
+the note's program, which section 5 explains. The markers sit at the six
+amplitudes of the table.
+
+.. image:: tot_curve.svg
+
+Figure 1: ToT against amplitude for 25 ns.
+
+5 Difference from the note's fit
+================================
+
+The note's fit lies 1.96 to 4.40 ns above the reference. Three properties
+of the note bear on it.
+
+1. The rounded poles peak at 24.73 ns, not 25 ns. The reference uses the
+   same rounded poles as the note's program, so this moves the peaking
+   time but none of the ToT figures.
+2. The appendix program takes the gain divided by 3 as the amplitude,
+   while its response peaks at 0.4118 (``program_peak``) and not at 1/3.
+   Its threshold of 0.05 is therefore 0.05 / (3 x 0.4118) = 4.05 % of the
+   peak at amplitude 1 (``program_threshold``), not 5 %.
+3. The text gives alpha = 1e-8 s for 25 ns. With that alpha the response
+   peaks at 14.84 ns and the ToT at amplitude 1 is 46.5 ns
+   (``text_alpha_peak_ns`` and ``text_alpha_tot_ns`` of
+   ``./pecshaper analytic``), far from the fit's 80.9 ns. The fit was
+   made with alpha = 25 ns / 1.5, as the program sets it.
+
+The difference splits into three parts, listed below in ns. The threshold
+part is the ``program_threshold_tot_ns`` column of ``./pecshaper analytic``
+less its ToT column. The grid part is the ToT of the appendix program on
+its own time grid, from ``tclsh doc/note_program.tcl``, less the
+``program_threshold_tot_ns`` column. The residual is the note's fit less
+the program's ToT. The parts are taken from columns rounded to 0.001 ns
+and add up to the difference within 0.001 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude
+     - fit minus reference
+     - threshold of 4.05 %
+     - 0.625 ns grid
+     - fit residual
+   * - 0.1
+     - 3.689
+     - 5.376
+     - -0.095
+     - -1.591
+   * - 0.2
+     - 4.398
+     - 3.819
+     - 0.330
+     - 0.249
+   * - 0.3
+     - 4.044
+     - 3.318
+     - 0.007
+     - 0.719
+   * - 0.5
+     - 2.360
+     - 2.854
+     - -0.319
+     - -0.175
+   * - 0.7
+     - 1.958
+     - 2.609
+     - -0.165
+     - -0.486
+   * - 1.0
+     - 3.399
+     - 2.379
+     - 0.121
+     - 0.899
+
+The lower threshold accounts for 2.38 to 5.38 ns, which is most of the
+difference and more than all of it at amplitudes 0.1, 0.5 and 0.7. The
+rest, -1.69 to +1.02 ns, comes from the program's grid and from the fit
+itself. The program samples its response every 0.625 ns and keeps the
+first sample past each crossing with no interpolation, so every width is
+a whole number of grid steps. Against interpolated crossings this moves
+the ToT by -0.32 to +0.33 ns, a part that also holds the program's
+rounded residues. The fit's four parameters leave residuals of -1.59 to
++0.90 ns on the program's points, the largest at amplitude 0.1 where the
+curve bends most.
+
+A least-squares fit of the same function to the program's 115 widths
+from amplitude 0.05 to 1 gives a = 61.864, b = 19.093, c = 64.102 and
+d = 10.947 (``tclsh doc/note_program.tcl``). These lie within 0.07 of the
+note's parameters, and the rms residual is 0.81 ns with either set.
+
+6 Response with extra poles
+===========================
+
+The response model places first-order poles after the ideal shaper
+(``-extra``) and can multiply the time scale alpha by a factor
+(``-scale``), which divides all three shaper poles by it. The ToT error is
+the model's ToT less the reference at the same threshold of 0.05. An extra
+pole delays both edges by about its time constant, so the peak moves later
+while the ToT changes little. The scaled alpha is the simplest
+predistortion, and the fit of the real pole in the sizing does better
+because it moves that pole on its own.
+
+One 2.5 ns pole with alpha multiplied by 0.985 leaves at most 0.16 ns of
+ToT error over 0.1 to 1.0, with the peak at 27.0 ns. With the pole at
+-20 % and +20 % and the scale held, the errors span -0.38 to +0.63 ns and
+the peak 26.5 to 27.6 ns. The three runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - peak
+     - least error
+     - largest error
+   * - ``./pecshaper analytic -extra 2n -scale 0.985``
+     - 26.49 ns
+     - -0.379 ns
+     - -0.283 ns
+   * - ``./pecshaper analytic -extra 2.5n -scale 0.985``
+     - 27.05 ns
+     - -0.163 ns
+     - +0.143 ns
+   * - ``./pecshaper analytic -extra 3n -scale 0.985``
+     - 27.61 ns
+     - +0.048 ns
+     - +0.630 ns
+
+The error at each amplitude is given below in ns, from the ``model`` rows
+of the same three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude
+     - 2.0 ns pole
+     - 2.5 ns pole
+     - 3.0 ns pole
+   * - 0.1
+     - -0.328
+     - -0.163
+     - +0.048
+   * - 0.2
+     - -0.379
+     - -0.119
+     - +0.197
+   * - 0.3
+     - -0.375
+     - -0.067
+     - +0.300
+   * - 0.5
+     - -0.347
+     - +0.015
+     - +0.438
+   * - 0.7
+     - -0.319
+     - +0.076
+     - +0.531
+   * - 1.0
+     - -0.283
+     - +0.143
+     - +0.630
+
+7 Second evaluation in ngspice
+==============================
+
+``./pecshaper check-analytic`` runs the same transfer function in ngspice
+with XSPICE s_xfer elements and holds its ToT curve to the closed form
+within 0.1 ns. This checks the tool's residues, normalisation and crossing
+search. That command prints its own figures, which are not repeated here.
