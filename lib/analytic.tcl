@@ -339,15 +339,7 @@ proc ::pecshaper::analytic::options {arguments} {
     set options [dict create -peaking $peaking -threshold $threshold -extra "" -scale 1.0]
     set given [::pecshaper::size::options $arguments {-peaking -threshold -extra -scale -amplitudes}]
     if {[dict exists $given -peaking]} {
-        set text [dict get $given -peaking]
-        set value [::pecshaper::size::quantity -peaking $text]
-        if {$value <= 0} {
-            error "-peaking must be positive: $text"
-        }
-        if {$value < 10e-9 || $value > 500e-9} {
-            error "-peaking outside 10 ns to 500 ns: $text"
-        }
-        dict set options -peaking $value
+        dict set options -peaking [::pecshaper::size::peaking [dict get $given -peaking]]
     }
     if {[dict exists $given -threshold]} {
         set text [dict get $given -threshold]

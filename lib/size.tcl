@@ -17,6 +17,20 @@ proc ::pecshaper::size::quantity {option text} {
     return $value
 }
 
+# Peaking time from its option text. A suffix scales the mantissa by a
+# power of ten in floating point (500n is 5.000000000000001e-07), so the
+# range is held with a margin of 1e-9 of the bound.
+proc ::pecshaper::size::peaking {text} {
+    set value [quantity -peaking $text]
+    if {$value <= 0} {
+        error "-peaking must be positive: $text"
+    }
+    if {$value < 10e-9 * (1.0 - 1e-9) || $value > 500e-9 * (1.0 + 1e-9)} {
+        error "-peaking outside 10 ns to 500 ns: $text"
+    }
+    return $value
+}
+
 proc ::pecshaper::size::options {arguments allowed} {
     set options [dict create]
     while {[llength $arguments] > 0} {
@@ -40,17 +54,11 @@ proc ::pecshaper::size::main {arguments} {
             error "missing $required"
         }
     }
-    set peaking [quantity -peaking [dict get $options -peaking]]
+    set peaking [peaking [dict get $options -peaking]]
     set charge  [quantity -charge [dict get $options -charge]]
     set cdet 10e-12
     if {[dict exists $options -cdet]} {
         set cdet [quantity -cdet [dict get $options -cdet]]
-    }
-    if {$peaking <= 0} {
-        error "-peaking must be positive: [dict get $options -peaking]"
-    }
-    if {$peaking < 10e-9 || $peaking > 500e-9} {
-        error "-peaking outside 10 ns to 500 ns: [dict get $options -peaking]"
     }
     if {$charge <= 0} {
         error "-charge must be positive: [dict get $options -charge]"

@@ -64,7 +64,8 @@ proc ::pecshaper::tot::width {times values level} {
 
 # ToT at each amplitude of a pulse normalised to a peak of 1, for a
 # threshold given as a fraction of full scale. An amplitude whose peak
-# stays below the threshold gives "below" in place of a width.
+# does not pass the threshold gives "below" in place of a width, also
+# where a sample touches it exactly.
 proc ::pecshaper::tot::curve {times values amplitudes threshold} {
     set result [list]
     set peak [tcl::mathfunc::max {*}$values]
@@ -73,7 +74,7 @@ proc ::pecshaper::tot::curve {times values amplitudes threshold} {
             error "amplitude must be a positive number: '$amplitude'"
         }
         set level [expr {double($threshold) / $amplitude}]
-        if {$level > $peak} {
+        if {$level >= $peak} {
             lappend result $amplitude below
         } else {
             lappend result $amplitude [width $times $values $level]

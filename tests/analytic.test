@@ -197,6 +197,11 @@ test analytic-15 {amplitudes in both orders give the same rows} -body {
     expr {[lsort [dict get $rising tot]] eq [lsort [dict get $falling tot]]}
 } -result 1
 
+test analytic-39 {both ends of the peaking range are accepted} -body {
+    list [lindex [runTool analytic -peaking 10n -amplitudes 1.0] 0] \
+         [lindex [runTool analytic -peaking 500n -amplitudes 1.0] 0]
+} -result {0 0}
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
@@ -221,6 +226,7 @@ set badCases {
     32 {-amplitudes 0.1,,1}        {-amplitudes is not a list of numbers: '0.1,,1'}
     33 {-amplitudes 0.1,1.5}       {-amplitudes: each amplitude must lie above 0 and at most 1: '1.5'}
     34 {-peaking 9.99n}            {-peaking outside 10 ns to 500 ns: 9.99n}
+    38 {-peaking 500.01n}          {-peaking outside 10 ns to 500 ns: 500.01n}
     37 {-extra 2n,25.01n}          {-extra: time constant above the peaking time: '25.01n'}
 }
 foreach {number arguments message} $badCases {

@@ -81,6 +81,11 @@ test size-16 {smallest charge still sizes} -body {
     expr {[dict get $values csa.cf.w] > 0}
 } -result 1
 
+test size-18 {both ends of the peaking range are read as inside it} -body {
+    list [::pecshaper::size::peaking 10n] [::pecshaper::size::peaking 500n] \
+         [catch {::pecshaper::size::peaking 500.01n}] [catch {::pecshaper::size::peaking 9.99n}]
+} -result {1e-8 5.000000000000001e-7 1 1}
+
 test size-17 {unknown command fails in one line} -body {
     lassign [runTool resize] status output
     list $status [string match "pecshaper: unknown command 'resize'*" $output] [llength [split $output \n]]

@@ -93,6 +93,11 @@ test tot-9 {amplitude just below the threshold gives below, just above a width} 
     list [lindex $curve 1] [expr {[lindex $curve 3] < 0.1}]
 } -result {below 1}
 
+test tot-14 {level exactly on the peak sample gives below} -body {
+    lassign [triangle] times values
+    lindex [::pecshaper::tot::curve $times $values {0.5} 0.5] 1
+} -result below
+
 test tot-10 {amplitudes in both orders give the same width at each} -body {
     lassign [triangle] times values
     set rising [::pecshaper::tot::curve $times $values {0.2 0.5 1.0} 0.05]
