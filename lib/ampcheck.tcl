@@ -72,9 +72,5 @@ proc ::pecshaper::ampcheck::main {arguments} {
     dict for {name value} [dict get $result figures] {
         puts [format "%-15s = %.4g" $name $value]
     }
-    if {[dict get $result verdict] ne "pass"} {
-        puts "amp check FAIL: [dict get $result reason]"
-        return -code error [dict get $result reason]
-    }
-    puts "amp check PASS"
+    ::pecshaper::csacheck::conclude "amp check" $result
 }

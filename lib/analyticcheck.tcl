@@ -23,14 +23,7 @@ namespace eval ::pecshaper::analyticcheck {
 # One "name = value" figure. With below allowed, the word below stands
 # for an amplitude whose peak stays under the threshold.
 proc ::pecshaper::analyticcheck::figure {text name {below 0}} {
-    set found [regexp -all -line -inline "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $text]
-    if {[llength $found] == 0} {
-        error "ngspice printed no figure $name"
-    }
-    if {[llength $found] > 2} {
-        error "ngspice printed figure $name more than once"
-    }
-    set value [lindex $found 1]
+    set value [::pecshaper::csacheck::figureText $text $name]
     if {$below && $value eq "below"} {
         return below
     }
@@ -322,10 +315,5 @@ proc ::pecshaper::analyticcheck::main {arguments} {
         puts "analytic check FAIL: $message"
         return -code error $message
     }
-    if {[dict get $result verdict] ne "pass"} {
-        puts "analytic check FAIL: [dict get $result reason]"
-        return -code error [dict get $result reason]
-    }
-    puts "analytic check PASS"
-    return
+    ::pecshaper::csacheck::conclude "analytic check" $result
 }

@@ -16,18 +16,23 @@ namespace eval ::pecshaper::csacheck {
 # Reading ngspice output
 # ---------------------------------------------------------------------------
 
-# Figures are the "name = value" lines that the bench prints.
+# Figures are the "name = value" lines that the bench prints, each
+# printed once.
+proc ::pecshaper::csacheck::figureText {text name} {
+    set found [regexp -all -line -inline "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $text]
+    if {[llength $found] == 0} {
+        error "ngspice printed no figure $name"
+    }
+    if {[llength $found] > 2} {
+        error "ngspice printed figure $name more than once"
+    }
+    return [lindex $found 1]
+}
+
 proc ::pecshaper::csacheck::readFigures {text names} {
     set figures [dict create]
     foreach name $names {
-        set found [regexp -all -line -inline "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $text]
-        if {[llength $found] == 0} {
-            error "ngspice printed no figure $name"
-        }
-        if {[llength $found] > 2} {
-            error "ngspice printed figure $name more than once"
-        }
-        set value [lindex $found 1]
+        set value [figureText $text $name]
         if {![string is double -strict $value]} {
             error "figure $name is not a number: '$value'"
         }
@@ -238,6 +243,16 @@ proc ::pecshaper::csacheck::verdict {checks} {
     return [dict create verdict fail reason [join $reasons "; "]]
 }
 
+# Last line of a check command: PASS, or FAIL with the reason as the
+# command's error
+proc ::pecshaper::csacheck::conclude {label result} {
+    if {[dict get $result verdict] ne "pass"} {
+        puts "$label FAIL: [dict get $result reason]"
+        return -code error [dict get $result reason]
+    }
+    puts "$label PASS"
+}
+
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
@@ -387,10 +402,5 @@ proc ::pecshaper::csacheck::main {arguments} {
         puts "csa check FAIL: $message"
         return -code error $message
     }
-    if {[dict get $result verdict] ne "pass"} {
-        puts "csa check FAIL: [dict get $result reason]"
-        return -code error [dict get $result reason]
-    }
-    puts "csa check PASS"
-    return
+    conclude "csa check" $result
 }
