@@ -302,7 +302,57 @@ of the same three runs.
 7 Second evaluation in ngspice
 ==============================
 
-``./pecshaper check-analytic`` runs the same transfer function in ngspice
-with XSPICE s_xfer elements and holds its ToT curve to the closed form
-within 0.1 ns. This checks the tool's residues, normalisation and crossing
-search. That command prints its own figures, which are not repeated here.
+``./pecshaper check-analytic`` runs the same transfer function in ngspice,
+as a real-pole and a biquad XSPICE s_xfer section driven by a 1 V pulse of
+9 ps area, with a maximum step of 10 ps and reltol tightened to 1e-5.
+ngspice finds the peak and both crossings at each amplitude with its own
+``meas`` statements, so the tool's crossing search takes no part in the
+ngspice figures. The ngspice ToT must lie within 0.1 ns of the closed form,
+and the peak, taken from the pulse centre, within 0.1 ns times the ratio
+of peak to the longest ToT (0.032 ns at 25 ns). The tool's crossing search
+is also run on the ngspice samples and held to the ngspice crossings.
+
+The figures of ``./pecshaper check-analytic`` at 25 ns are listed below
+in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude
+     - closed form
+     - ngspice
+     - difference
+   * - 0.1
+     - 38.4691
+     - 38.4609
+     - -0.0082
+   * - 0.2
+     - 53.9760
+     - 53.9670
+     - -0.0090
+   * - 0.3
+     - 61.0501
+     - 61.0417
+     - -0.0084
+   * - 0.5
+     - 68.7145
+     - 68.7078
+     - -0.0068
+   * - 0.7
+     - 73.1813
+     - 73.1761
+     - -0.0052
+   * - 1.0
+     - 77.5002
+     - 77.4971
+     - -0.0031
+   * - peak
+     - 24.7303
+     - 24.7164
+     - -0.0138
+
+The largest ToT difference is -0.009 ns at amplitude 0.2, and the search
+on the ngspice samples agrees with ngspice's crossings within 1e-5 ns.
+With the bench's step parameter set to 5 ps and to 2 ps, the largest ToT
+difference fell to -0.0045 and -0.0018 ns, so the remainder comes from
+the integration in ngspice and not from the closed form.
