@@ -354,5 +354,5 @@ in ns.
 The largest ToT difference is -0.009 ns at amplitude 0.2, and the search
 on the ngspice samples agrees with ngspice's crossings within 1e-5 ns.
 With the bench's step parameter set to 5 ps and to 2 ps, the largest ToT
-difference fell to -0.0045 and -0.0018 ns, so the remainder comes from
+difference fell to -0.004 and -0.002 ns, so the remainder comes from
 the integration in ngspice and not from the closed form.
