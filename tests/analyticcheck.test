@@ -169,6 +169,13 @@ test analyticcheck-19 {search on samples gives the triangle's ToT} -body {
     lmap {amplitude tot} $curve {format "%s %.6f" $amplitude $tot}
 } -result {{0.1 30.000000} {0.5 54.000000} {1.0 57.000000}}
 
+test analyticcheck-29 {missing or garbled sample file fails} -body {
+    list [catch {::pecshaper::analyticcheck::searchSamples [file join $cases analyticcheck-none.data] \
+             10e-9 {0.1} 0.05} missing] [string match {waveform file not readable:*analyticcheck-none.data} $missing] \
+         [catch {::pecshaper::analyticcheck::searchSamples [file join $cases analyticcheck-garbled.data] \
+             10e-9 {0.1} 0.05} garbled] [string match {*analyticcheck-garbled.data:6: not a number:*} $garbled]
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------------------
 # Command entry
 # ---------------------------------------------------------------------------
