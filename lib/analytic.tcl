@@ -297,14 +297,18 @@ proc ::pecshaper::analytic::program_peak {} {
 # Reference curve and the response model with extra poles
 # ---------------------------------------------------------------------------
 
-# ToT curve of a pulse in ns
-proc ::pecshaper::analytic::curve_ns {pulse amplitudes threshold} {
-    set curve [::pecshaper::tot::curve [dict get $pulse times] [dict get $pulse values] $amplitudes $threshold]
+# A ToT curve in seconds given in ns
+proc ::pecshaper::analytic::nanoseconds {curve} {
     set result [list]
     foreach {amplitude tot} $curve {
         lappend result $amplitude [expr {$tot eq "below" ? "below" : $tot * 1e9}]
     }
     return $result
+}
+
+# ToT curve of a pulse in ns
+proc ::pecshaper::analytic::curve_ns {pulse amplitudes threshold} {
+    return [nanoseconds [::pecshaper::tot::curve [dict get $pulse times] [dict get $pulse values] $amplitudes $threshold]]
 }
 
 proc ::pecshaper::analytic::reference {peaking threshold amplitudes} {
@@ -313,12 +317,15 @@ proc ::pecshaper::analytic::reference {peaking threshold amplitudes} {
 
 # Peak and ToT of the shaper with its time scale multiplied by scale and
 # the extra poles after it, with the error against the reference at each
-# amplitude
-proc ::pecshaper::analytic::extra_model {peaking threshold amplitudes constants scale} {
+# amplitude. A reference curve already computed on the same amplitudes
+# may be passed in.
+proc ::pecshaper::analytic::extra_model {peaking threshold amplitudes constants scale {reference ""}} {
     set poles [concat [shaper_poles $peaking $scale] [extra_poles $constants]]
     set pulse [pulse $poles $peaking]
     set curve [curve_ns $pulse $amplitudes $threshold]
-    set reference [reference $peaking $threshold $amplitudes]
+    if {$reference eq ""} {
+        set reference [reference $peaking $threshold $amplitudes]
+    }
     set errors [list]
     foreach {amplitude tot} $curve {amplitude wanted} $reference {
         if {$tot eq "below" || $wanted eq "below"} {
@@ -399,9 +406,11 @@ proc ::pecshaper::analytic::time_list {option text} {
     return $values
 }
 
+# A figure as printed: below and none stay words
 proc ::pecshaper::analytic::number {value {digits 4}} {
-    if {$value eq "below"} {
-        return below
+    switch -- $value {
+        ""    { return none }
+        below { return below }
     }
     return [format %.${digits}f $value]
 }
@@ -477,7 +486,7 @@ proc ::pecshaper::analytic::report {options} {
     set scale [dict get $options -scale]
     set modelRows [list]
     if {[llength $extra] > 0 || $scale != 1.0} {
-        set result [extra_model $peaking $threshold $amplitudes $extra $scale]
+        set result [extra_model $peaking $threshold $amplitudes $extra $scale $curve]
         set errors [dict get $result errors]
         lappend figures \
             model_extra_ns [join [lmap constant $extra {number [expr {$constant * 1e9}] 3}] ,] \

@@ -73,15 +73,7 @@ proc ::pecshaper::analyticcheck::searchSamples {path centre amplitudes threshold
     }
     set shifted [lmap time $times {expr {$time - $centre}}]
     set normalised [lmap value $values {expr {$value / $peak}}]
-    return [nanoseconds [::pecshaper::tot::curve $shifted $normalised $amplitudes $threshold]]
-}
-
-proc ::pecshaper::analyticcheck::nanoseconds {curve} {
-    set result [list]
-    foreach {amplitude tot} $curve {
-        lappend result $amplitude [expr {$tot eq "below" ? "below" : $tot * 1e9}]
-    }
-    return $result
+    return [::pecshaper::analytic::nanoseconds [::pecshaper::tot::curve $shifted $normalised $amplitudes $threshold]]
 }
 
 # ---------------------------------------------------------------------------
@@ -193,11 +185,7 @@ proc ::pecshaper::analyticcheck::judge {reference ngspice search searchLimit} {
 }
 
 proc ::pecshaper::analyticcheck::number {value {digits 4}} {
-    switch -- $value {
-        ""    { return none }
-        below { return below }
-    }
-    return [format %.${digits}f $value]
+    return [::pecshaper::analytic::number $value $digits]
 }
 
 proc ::pecshaper::analyticcheck::difference {differences amplitude {digits 4}} {
@@ -251,7 +239,7 @@ proc ::pecshaper::analyticcheck::run {options} {
     set pulse [::pecshaper::analytic::pulse [::pecshaper::analytic::shaper_poles $peaking] $peaking]
     set reference [dict create \
         peak [expr {[dict get $pulse peak] * 1e9}] \
-        tot  [::pecshaper::analytic::reference $peaking $threshold $amplitudes]]
+        tot  [::pecshaper::analytic::curve_ns $pulse $amplitudes $threshold]]
 
     # ngspice
     set output [simulate $folder $peaking $threshold]
@@ -260,7 +248,7 @@ proc ::pecshaper::analyticcheck::run {options} {
     set centre [dict get $figures pulse_centre]
     set ngspice [dict create \
         peak [expr {[dict get $figures peak_time] * 1e9}] \
-        tot  [nanoseconds [dict get $figures tot]]]
+        tot  [::pecshaper::analytic::nanoseconds [dict get $figures tot]]]
 
     # search on the ngspice samples
     set search [searchSamples [file join $folder analytic_xfer.data] $centre $amplitudes $threshold]
