@@ -1,0 +1,1082 @@
+# ---------------------------------------------------------------------------
+# chain.tcl   chain model of the CSA and the shaper candidates
+# ---------------------------------------------------------------------------
+
+namespace eval ::pecshaper::chain {
+
+    # Corners of the specification. The passives' factors are those of the
+    # kit's corner files (xhigh_po sheet 2000 +-300 Ohm, MIM +11.5 and -11 %).
+    variable corners {
+        tt {process tt vdd 3.3 temp 27  res typical cap typical rscale 1.0  cscale 1.0}
+        ss {process ss vdd 3.0 temp 85  res high    cap high    rscale 1.15 cscale 1.115}
+        ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89}
+    }
+
+    # Bias currents against tt, as the Vgs over R reference gives them
+    variable bias {tt 1.0 ss 0.816 ff 1.258}
+
+    # Currents of the study and the A2 load besides the network
+    variable study {
+        csa_current      420e-6
+        csa_mirror       21
+        amp_current      170e-6
+        amp_bias_current 17e-6
+    }
+    variable outputLoad 1e-12
+    variable offsetMirror 10
+
+    variable amplitudes {0.1 0.15 0.2 0.3 0.4 0.5 0.7 0.85 1.0}
+    variable threshold  0.05
+    variable small      0.01
+    variable start      5e-9
+    variable centroid   5.75e-9
+    variable window     400e-9
+
+    # Filtered references: a source resistance, then an RC low-pass
+    variable reference {source 100e3 filter 100e3 cap 10e-12}
+
+    # Swing plan at the slow and cold crossing
+    variable swing {vdd 3.0 overdrive 1.12 floor 0.6 rail 0.4}
+
+    variable candidates {1 2 3 4}
+
+    # Latest small-signal peak of the fit at tt, in ns
+    variable latest 26.5
+}
+
+# ---------------------------------------------------------------------------
+# Polynomials, lowest power first
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::polyAdd {a b} {
+    set result [list]
+    for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+        set x [expr {$i < [llength $a] ? [lindex $a $i] : 0.0}]
+        set y [expr {$i < [llength $b] ? [lindex $b $i] : 0.0}]
+        lappend result [expr {$x + $y}]
+    }
+    return $result
+}
+
+proc ::pecshaper::chain::polyMul {a b} {
+    set result [lrepeat [expr {[llength $a] + [llength $b] - 1}] 0.0]
+    set i 0
+    foreach x $a {
+        set j 0
+        foreach y $b {
+            lset result [expr {$i + $j}] [expr {[lindex $result [expr {$i + $j}]] + $x * $y}]
+            incr j
+        }
+        incr i
+    }
+    return $result
+}
+
+proc ::pecshaper::chain::polyScale {a factor} {
+    return [lmap x $a {expr {$x * $factor}}]
+}
+
+# Monic polynomial of a real pole and a complex pair
+proc ::pecshaper::chain::target {real f0 q} {
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set p  [expr {2.0 * acos(-1) * $real}]
+    return [polyMul [list $p 1.0] [list [expr {$w0 * $w0}] [expr {$w0 / $q}] 1.0]]
+}
+
+# ---------------------------------------------------------------------------
+# Newton solve in log space
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::linear {matrix vector} {
+    set n [llength $vector]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) < 1e-300} {
+            error "singular matrix in the network solve"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $vector $k]
+            lset vector $k [lindex $vector $pivot]
+            lset vector $pivot $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+proc ::pecshaper::chain::norm {vector} {
+    set sum 0.0
+    foreach x $vector {
+        set sum [expr {$sum + $x * $x}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# The residual command takes a list of values and returns a list of
+# relative errors as long as the list of values.
+proc ::pecshaper::chain::solve {residual start {count 60}} {
+    set x [lmap value $start {expr {log($value)}}]
+    set values [lmap value $x {expr {exp($value)}}]
+    set r [{*}$residual $values]
+    for {set iteration 0} {$iteration < $count && [norm $r] > 1e-10} {incr iteration} {
+        set jacobian [list]
+        foreach index [lsearch -all $x *] {
+            set shifted $x
+            lset shifted $index [expr {[lindex $x $index] + 1e-6}]
+            set rs [{*}$residual [lmap value $shifted {expr {exp($value)}}]]
+            lappend jacobian [lmap a $rs b $r {expr {($a - $b) / 1e-6}}]
+        }
+        set matrix [list]
+        foreach i [lsearch -all $r *] {
+            lappend matrix [lmap column $jacobian {lindex $column $i}]
+        }
+        set step [linear $matrix [lmap value $r {expr {-$value}}]]
+        set damping 1.0
+        while {1} {
+            set trial [lmap a $x b $step {expr {$a + $damping * min(max($b, -1.0), 1.0)}}]
+            set rt [{*}$residual [lmap value $trial {expr {exp($value)}}]]
+            if {[norm $rt] < [norm $r] || $damping < 1e-3} {
+                break
+            }
+            set damping [expr {$damping / 2.0}]
+        }
+        set x $trial
+        set r $rt
+    }
+    if {[norm $r] > 1e-6} {
+        error "network solve did not converge (residual [format %.3g [norm $r]])"
+    }
+    return [lmap value $x {expr {exp($value)}}]
+}
+
+# Starts from the guess and from it scaled up and down, because a far
+# start can leave the damped Newton steps in a valley without a root
+proc ::pecshaper::chain::solveNear {residual guess} {
+    set failure ""
+    foreach factor {1.0 0.5 2.0 0.25 4.0} {
+        set start [lmap value $guess {expr {$value * $factor}}]
+        if {![catch {solve $residual $start} result]} {
+            return $result
+        }
+        if {$failure eq ""} {
+            set failure $result
+        }
+    }
+    error $failure
+}
+
+# Relative errors of a cubic against the target, both made monic
+proc ::pecshaper::chain::misfit {denominator wanted} {
+    set lead [lindex $denominator end]
+    set result [list]
+    foreach index {0 1 2} {
+        lappend result [expr {[lindex $denominator $index] / $lead / [lindex $wanted $index] - 1.0}]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Networks
+# ---------------------------------------------------------------------------
+
+# Each network is sized with an ideal A2 and an ideal CSA of output
+# -V/(s + 1/tau), where Rz Cz cancels tau. The chain fit absorbs the rest.
+# Elements are {name node node value kind}, kind R (pole-setting, trimmed),
+# Z (PZC, follows the resistor corner) or C.
+
+proc ::pecshaper::chain::peakOf {wanted} {
+    # Peak of the impulse response of 1/wanted, from the analytic model
+    lassign [roots $wanted] real pair
+    set model [::pecshaper::analytic::model [list [list [expr {-$real}] 0.0] $pair [list [lindex $pair 0] [expr {-[lindex $pair 1]}]]]]
+    set end [expr {20.0 / $real + 20.0 / abs([lindex $pair 0])}]
+    lassign [::pecshaper::analytic::samples $model [expr {$end / 20000.0}] $end] times values
+    set best 0.0
+    foreach value $values {
+        set best [expr {max($best, $value)}]
+    }
+    return $best
+}
+
+# Real pole and upper complex pole of a monic cubic made by target
+proc ::pecshaper::chain::roots {wanted} {
+    lassign $wanted a0 a1 a2
+    # Newton on the real root from above, then deflation
+    set p [expr {$a2}]
+    for {set i 0} {$i < 100} {incr i} {
+        set f [expr {-$p * $p * $p + $a2 * $p * $p - $a1 * $p + $a0}]
+        set d [expr {-3.0 * $p * $p + 2.0 * $a2 * $p - $a1}]
+        set p [expr {$p - $f / $d}]
+    }
+    set b1 [expr {$a2 - $p}]
+    set b0 [expr {$a0 / $p}]
+    set re [expr {-$b1 / 2.0}]
+    set im [expr {sqrt(max(0.0, $b0 - $re * $re))}]
+    return [list $p [list $re $im]]
+}
+
+proc ::pecshaper::chain::network {candidate poles csa} {
+    lassign $poles real f0 q
+    set wanted [target $real $f0 $q]
+    set tauf [dict get $csa tauf]
+    set step [dict get $csa step]
+    set full 0.8
+    set height [peakOf $wanted]
+    set taur [expr {1.0 / (2.0 * acos(-1) * $real)}]
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+
+    switch -- $candidate {
+        1 {
+            # PZC into VREFD, then an inverting MFB low-pass with gain
+            set cz 0.5e-12
+            set rz [expr {$tauf / $cz}]
+            set rin [expr {4.0 * $taur / $cz}]
+            set rv $rin
+            set residual [list apply {{cz rz rin rv wanted height step full values} {
+                lassign $values rp cg cfb rfb
+                set gz [expr {1.0 / $rz}]; set gp [expr {1.0 / $rp}]
+                set gin [expr {1.0 / $rin}]; set gv [expr {1.0 / $rv}]; set gfb [expr {1.0 / $rfb}]
+                set m [list [expr {$gfb * $gv}] [expr {$cfb * ($gin + $gfb + $gv)}] [expr {$cfb * $cg}]]
+                set d [::pecshaper::chain::polyAdd \
+                    [::pecshaper::chain::polyMul $m [list [expr {$gz + $gp + $gin}] $cz]] \
+                    [list 0.0 [expr {-$cfb * $gin * $gin}]]]
+                set gain [expr {$step * $gv * $gin / ($cfb * $cg) * $height / $full - 1.0}]
+                return [concat [::pecshaper::chain::misfit $d $wanted] [list $gain]]
+            }} $cz $rz $rin $rv $wanted $height $step $full]
+            set guess [list [expr {$taur / $cz}] 0.2e-12 0.03e-12 [expr {2.0 * $rin}]]
+            lassign [solveNear $residual $guess] rp cg cfb rfb
+            set elements [list \
+                [list Cz cout a $cz C] [list Rz cout a $rz Z] [list Rp a vrefd $rp R] \
+                [list Rin a x $rin R] [list Cg x 0 $cg C] [list Rfb x aout $rfb R] \
+                [list Rv x an $rv R] [list Cfb an aout $cfb C]]
+            return [dict create elements $elements inverting 1 follower 0 \
+                references {vref vrefd} load $cfb]
+        }
+        2 {
+            # passive real pole, then an MFB band-pass with Cz || Rz into A2
+            set cz 1e-12
+            set cr 2e-12
+            set rz [expr {$tauf / $cz}]
+            set residual [list apply {{cz cr rz wanted height step full values} {
+                lassign $values rr r1 r2 cb
+                set gz [expr {1.0 / $rz}]; set gr [expr {1.0 / $rr}]
+                set g1 [expr {1.0 / $r1}]; set g2 [expr {1.0 / $r2}]
+                set d [list \
+                    [expr {$g2 * ($gr * $g1 + $gz * $gr + $gz * $g1)}] \
+                    [expr {$g2 * (($g1 + $gz) * $cr + ($cz + $cb) * ($gr + $g1)) + $cb * ($gr + $g1) * $gz}] \
+                    [expr {$g2 * ($cz + $cb) * $cr + $cb * ($cr * $gz + $cz * ($gr + $g1))}] \
+                    [expr {$cb * $cr * $cz}]]
+                set gain [expr {$step * $gr * $g1 / ($cb * $cr) * $height / $full - 1.0}]
+                return [concat [::pecshaper::chain::misfit $d $wanted] [list $gain]]
+            }} $cz $cr $rz $wanted $height $step $full]
+            set guess [list [expr {$taur / $cr}] [expr {$taur / $cr}] 50e3 0.5e-12]
+            lassign [solveNear $residual $guess] rr r1 r2 cb
+            set elements [list \
+                [list Rr cout n1 $rr R] [list Cr n1 0 $cr C] [list R1 n1 x $r1 R] \
+                [list Cz x an $cz C] [list Rz x an $rz Z] [list Cb x aout $cb C] \
+                [list R2 aout an $r2 R]]
+            return [dict create elements $elements inverting 1 follower 0 \
+                references {vref} load $cb]
+        }
+        3 {
+            # the CSA's Rf Cf as the real pole, a unity-gain Sallen-Key
+            set cf [dict get $csa cf]
+            set rf [expr {$taur / $cf}]
+            # R1 carries the CSA's fast edge into C1 and the A2 output, so
+            # it is made large to keep that feed-through below threshold
+            set r 60e3
+            set c1 [expr {2.0 * $q / ($w0 * $r)}]
+            set c2 [expr {1.0 / (2.0 * $q * $w0 * $r)}]
+            set elements [list \
+                [list Rf in cout $rf R] [list R1 cout m $r R] [list C1 m aout $c1 C] \
+                [list R2 m ap $r R] [list C2 ap 0 $c2 C]]
+            return [dict create elements $elements inverting 0 follower 1 \
+                references {} load $c1 rf $rf]
+        }
+        4 {
+            # PZC into VREFD, then a unity-gain Sallen-Key, as one network
+            set cz 0.5e-12
+            set rz [expr {$tauf / $cz}]
+            set r [expr {4.0 * $taur / $cz}]
+            set residual [list apply {{cz rz r wanted values} {
+                lassign $values rp c1 c2
+                set gz [expr {1.0 / $rz}]; set gp [expr {1.0 / $rp}]; set g [expr {1.0 / $r}]
+                set q2 [list [expr {$g * $g}] [expr {$c2 * 2.0 * $g}] [expr {$c1 * $c2}]]
+                set d [::pecshaper::chain::polyAdd \
+                    [::pecshaper::chain::polyMul $q2 [list [expr {$gz + $gp + $g}] $cz]] \
+                    [list [expr {-$g * $g * $g}] [expr {-$g * $g * $c2}]]]
+                return [::pecshaper::chain::misfit $d $wanted]
+            }} $cz $rz $r $wanted]
+            set guess [list [expr {$taur / $cz}] [expr {2.0 * $q / ($w0 * $r)}] [expr {1.0 / (2.0 * $q * $w0 * $r)}]]
+            lassign [solveNear $residual $guess] rp c1 c2
+            set elements [list \
+                [list Cz cout a $cz C] [list Rz cout a $rz Z] [list Rp a vrefd $rp R] \
+                [list R1 a m $r R] [list C1 m aout $c1 C] [list R2 m ap $r R] [list C2 ap 0 $c2 C]]
+            return [dict create elements $elements inverting 0 follower 1 \
+                references {vrefd} load $c1]
+        }
+        default {
+            error "-candidate must be one of 1 2 3 4: $candidate"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Cells at the study currents
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::cornerOf {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "-corners: unknown corner '$name' (tt, ss, ff)"
+    }
+    return [dict get $corners $name]
+}
+
+# The two transistor models of the signal path, cut from the kit's model
+# file, so that each run loads in about a second instead of six
+proc ::pecshaper::chain::models {root} {
+    set trimmed [file join $root fet5v.spice]
+    if {[file exists $trimmed]} {
+        return $trimmed
+    }
+    set source [file join [file dirname [::pecshaper::kit::models]] continuous models_fet.spice]
+    set text [::pecshaper::params::text $source "kit model file not readable: $source"]
+    set keep [list "* cut by pecshaper chain from $source"]
+    set inside 0
+    set found 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.subckt\s+sky130_fd_pr__[np]fet_g5v0d10v5\s} $line]} {
+            set inside 1
+            incr found
+        }
+        if {$inside} {
+            lappend keep $line
+            if {[regexp {^\.ends} $line]} {
+                set inside 0
+            }
+        }
+    }
+    if {$found != 2} {
+        error "kit model file holds $found of the two g5v0d10v5 models"
+    }
+    file mkdir $root
+    set partial $trimmed.[pid]
+    set channel [open $partial w]
+    puts $channel [join $keep "\n"]
+    close $channel
+    file rename -force $partial $trimmed
+    return $trimmed
+}
+
+proc ::pecshaper::chain::header {folder root corner} {
+    set kit [file dirname [::pecshaper::kit::models]]
+    set files {typical nom high high low low}
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    set lines [list "* generated by pecshaper chain: models of one corner"]
+    foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $parameter"
+    }
+    lappend lines ".include \"$kit/continuous/parameters_fet_[dict get $corner process].spice\""
+    lappend lines ".include \"$kit/continuous/parameters_res_[dict get $files $res].spice\""
+    lappend lines ".include \"$kit/continuous/parameters_cap_[dict get $files $cap].spice\""
+    lappend lines ".include \"$kit/continuous/models_global.spice\""
+    lappend lines ".include \"[models $root]\""
+    lappend lines ".include \"$kit/continuous/models_resistors.spice\""
+    lappend lines ".include \"$kit/continuous/models_capacitors.spice\""
+    lappend lines ".include \"$kit/rescap/res_${res}__cap_${cap}.spice\""
+    file mkdir $folder
+    set channel [open [file join $folder models.spice] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+# CSA and A2 sized by the tool's rules at the study currents, with the A2
+# load and Cf of the candidate
+proc ::pecshaper::chain::cells {folder candidate load} {
+    variable study
+    variable outputLoad
+    variable offsetMirror
+    set saved $::pecshaper::sizing::target
+    dict for {key value} $study {
+        dict set ::pecshaper::sizing::target $key $value
+    }
+    dict set ::pecshaper::sizing::target amp_cload [expr {$outputLoad + $load}]
+    if {$candidate == 2} {
+        dict set ::pecshaper::sizing::target csa_step 0.5
+    }
+    set status [catch {::pecshaper::sizing::design 25e-9 1e-12 10e-12} result]
+    set ::pecshaper::sizing::target $saved
+    if {$status} {
+        error $result
+    }
+    lassign $result values report
+
+    # The offset sink of candidate 3 carries about 100 uA, mirrored 10:1
+    if {$candidate == 3} {
+        foreach {key value} {csa.os.w 40 csa.os.l 1 csa.os.nf 4 csa.od.w 4 csa.od.l 1 csa.od.nf 1} {
+            dict set values $key $value
+        }
+    }
+
+    set root $::pecshaper::root
+    file mkdir $folder
+    foreach cell {csa amp} {
+        set source [::pecshaper::schematic::read_text [file join $root xschem $cell.sch]]
+        set text [::pecshaper::schematic::fill $cell $source $values]
+        ::pecshaper::schematic::write_text [file join $folder $cell.sch] $text
+        ::pecshaper::schematic::netlist [file join $folder $cell.sch] [file join $folder netlist]
+    }
+
+    # Candidate 3 takes Rf out of the cell, as a trimmed bench element
+    if {$candidate == 3} {
+        set path [file join $folder netlist csa.spice]
+        set lines [split [::pecshaper::params::text $path "no csa netlist"] "\n"]
+        set kept [lsearch -all -inline -not -regexp $lines {^XRf[0-9]}]
+        set channel [open $path w]
+        puts $channel [join $kept "\n"]
+        close $channel
+    }
+
+    set cf [::pecshaper::sizing::mim_value [dict get $values csa.cf.w] [dict get $values csa.cf.l]]
+    set rf [expr {[dict get $values csa.rf.segments] * [::pecshaper::sizing::poly_value [dict get $values csa.rf.l]]}]
+    set vgs [expr {[dict get $::pecshaper::sizing::target csa_rest] - [dict get $values csa.ioff] * $rf}]
+    set csa [dict create cf $cf tauf [expr {$rf * $cf}] step [expr {1e-12 / $cf}] vgs $vgs]
+    return [list $values $csa]
+}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::si {value} {
+    return [format %.6g $value]
+}
+
+# Reference nodes of a design: cascode gates, filtered voltages and the
+# diodes of the bias mirrors
+proc ::pecshaper::chain::referenceNodes {design} {
+    return [concat {vcasn vcasp cib cio aib} [dict get $design net references]]
+}
+
+proc ::pecshaper::chain::netlist {design corner analysis charge} {
+    variable reference
+    variable outputLoad
+    variable offsetMirror
+    variable start
+    set values [dict get $design values]
+    set net [dict get $design net]
+    set ratio [dict get $corner ratio]
+    set vdd [dict get $corner vdd]
+    if {$analysis eq "swing"} {
+        set vdd [dict get $::pecshaper::chain::swing vdd]
+    }
+    set cells [dict get $design cells]
+
+    set lines [list "* pecshaper chain: candidate [dict get $design candidate], corner [dict get $corner name], $analysis"]
+    lappend lines ".include \"models.spice\""
+    lappend lines ".include \"$cells/netlist/csa.spice\""
+    lappend lines ".include \"$cells/netlist/amp.spice\""
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+
+    # supplies: CSA, A2 and the bench's bias sources apart
+    lappend lines "Vdd  vdd  0 [si $vdd]"
+    lappend lines "Vdda vdda 0 [si $vdd]"
+    lappend lines "Vddb vddb 0 [si $vdd]"
+
+    lappend lines "Xcsa in cout cib cio vcasn vcasp vdd 0 csa"
+    lappend lines "Xamp ap ag aout aib vdda 0 amp"
+    set feedback [expr {[dict get $net follower] ? "aout" : "an"}]
+    set injection [expr {$analysis eq "loop" ? 1 : 0}]
+    lappend lines "Vloop ag $feedback dc 0 ac $injection"
+    lappend lines "Cdet in 0 10p"
+    lappend lines "Cload aout 0 [si $outputLoad]"
+    set acInput [expr {$analysis eq "noise" ? 1 : 0}]
+    lappend lines "Iq 0 in dc 0 ac $acInput pulse(0 [si [expr {$charge / 1e-9}]] [si $start] 0.5n 0.5n 0.5n 1)"
+
+    # bias currents as the reference gives them at this corner
+    set ioff [dict get $values csa.ioff]
+    if {[dict exists $net rf]} {
+        set ioff [expr {([dict get $design rest] - [dict get $design csa vgs]) / [dict get $net rf] / $offsetMirror}]
+    }
+    lappend lines "Icib cib 0 [si [expr {$ratio * [dict get $values csa.ibias]}]]"
+    lappend lines "Icio vddb cio [si [expr {$ratio * $ioff}]]"
+    lappend lines "Iaib vddb aib [si [expr {$ratio * [dict get $values amp.ibias]}]]"
+
+    # filtered references
+    set sources [dict create \
+        vcasn [list 0 [dict get $values csa.vcasn]] \
+        vcasp [list vdd [expr {-[dict get $values csa.vcasp_drop]}]] \
+        vref  [list 0 1.55] \
+        vrefd [list 0 1.55]]
+    foreach node [concat {vcasn vcasp} [dict get $net references]] {
+        lassign [dict get $sources $node] return level
+        lappend lines "Vs_$node ${node}_s $return [si $level]"
+        lappend lines "Rs_$node ${node}_s ${node}_r [si [dict get $reference source]]"
+        lappend lines "Rl_$node ${node}_r $node [si [dict get $reference filter]]"
+        lappend lines "Cl_$node $node $return [si [dict get $reference cap]]"
+    }
+    if {"vref" in [dict get $net references]} {
+        lappend lines "Vap ap vref dc 0"
+    }
+
+    # ngspice gives the body of an xhigh_po no thermal noise, so the cell's
+    # Rf gets a twin that carries only its noise: both ends sit at v(in)
+    if {$analysis eq "noise" && ![dict exists $net rf]} {
+        set rf [expr {[dict get $design csa tauf] / [dict get $design csa cf] * [dict get $corner rscale]}]
+        lappend lines "Rfn in fn [si $rf]" "Efn fn 0 in 0 1"
+    }
+
+    # network, trimmed so that R C is nominal; Rz follows Rf
+    foreach element [dict get $net elements] {
+        lassign $element name plus minus value kind
+        switch -- $kind {
+            R { set value [expr {$value / [dict get $corner cscale]}] }
+            Z { set value [expr {$value * [dict get $corner rscale]}] }
+            C { set value [expr {$value * [dict get $corner cscale]}] }
+        }
+        lappend lines "$name $plus $minus [si $value]"
+    }
+    return $lines
+}
+
+# Resistors whose noise is listed: the network's and the twin of Rf
+proc ::pecshaper::chain::noisy {design} {
+    set names [list]
+    foreach element [dict get $design net elements] {
+        if {[lindex $element 4] in {R Z}} {
+            lappend names [string tolower [lindex $element 0]]
+        }
+    }
+    if {![dict exists $design net rf]} {
+        lappend names rfn
+    }
+    return $names
+}
+
+proc ::pecshaper::chain::write {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+proc ::pecshaper::chain::saved {design} {
+    return [concat {v(aout) v(cout) v(in)} [lmap node [referenceNodes $design] {string cat v( $node )}]]
+}
+
+proc ::pecshaper::chain::tran {} {
+    variable window
+    return "tran 20p [si $window] 0 50p"
+}
+
+proc ::pecshaper::chain::run {folder design corner analysis} {
+    variable amplitudes
+    variable small
+    variable swing
+    set full 1e-12
+    set lines [list]
+    switch -- $analysis {
+        small {
+            set lines [netlist $design $corner small [expr {$small * $full}]]
+            lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+            lappend lines [tran] "wrdata small.data v(aout) v(cout)" ".endc" ".end"
+        }
+        pulse {
+            set lines [netlist $design $corner pulse $full]
+            lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+            set index 0
+            foreach amplitude $amplitudes {
+                set current [si [expr {$amplitude * $full / 1e-9}]]
+                lappend lines "alter @iq\[pulse\] = \[ 0 $current [si $::pecshaper::chain::start] 0.5n 0.5n 0.5n 1 \]"
+                lappend lines [tran] "wrdata pulse$index.data [join [saved $design]]" "destroy all"
+                incr index
+            }
+            lappend lines ".endc" ".end"
+        }
+        swing {
+            set lines [netlist $design $corner swing [expr {[dict get $swing overdrive] * $full}]]
+            lappend lines ".control" [tran]
+            foreach {name vector function} {
+                csa_min v(cout) min csa_max v(cout) max amp_min v(aout) min amp_max v(aout) max in_max v(in) max
+            } {
+                lappend lines "meas tran $name $function $vector"
+            }
+            lappend lines ".endc" ".end"
+        }
+        loop {
+            set lines [netlist $design $corner loop 0.0]
+            set back [expr {[dict get $design net follower] ? "aout" : "an"}]
+            lappend lines ".control" "ac dec 50 1e5 1e9"
+            # Return ratio of A2 through both inputs: the network carries the
+            # injected signal from the output to the feedback node and to ap
+            lappend lines "let loop = (v($back) - v(ap))/(v(ap) - v(ag))" "let loopmag = mag(loop)" "let loopphase = 180/pi*cph(loop)"
+            lappend lines "meas ac loop_gain find loopmag at=[si [dict get $design f0]]"
+            lappend lines "meas ac loop_phase_deg find loopphase at=[si [dict get $design f0]]"
+            lappend lines "meas ac loop_unity_hz when loopmag=1"
+            lappend lines ".endc" ".end"
+        }
+        noise {
+            set lines [netlist $design $corner noise 0.0]
+            lappend lines ".control" "noise v(aout) iq dec 20 1e3 1e9 1" "print noise2.onoise_total"
+            foreach name [noisy $design] {
+                lappend lines "print noise2.onoise_total_$name"
+            }
+            lappend lines "setplot noise2" "print all > noise2.txt" ".endc" ".end"
+        }
+        op {
+            set lines [netlist $design $corner op 0.0]
+            lappend lines ".control" "op"
+            foreach {name vector} {supply_csa -i(vdd) supply_amp -i(vdda) supply_bias -i(vddb) rest_cout v(cout) rest_aout v(aout) rest_in v(in)} {
+                lappend lines "let $name = $vector" "print $name"
+            }
+            lappend lines ".endc" ".end"
+        }
+        default {
+            error "no analysis $analysis"
+        }
+    }
+    set deck [write [file join $folder $analysis.sp] $lines]
+    set output [::pecshaper::kit::ngspice $deck $folder]
+    write [file join $folder $analysis.out] [list $output]
+    return $output
+}
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+# Deviation from the rest level in the pulse's own sense
+proc ::pecshaper::chain::deviation {path column sense} {
+    variable start
+    lassign [::pecshaper::csacheck::readWaveform $path $column] times values
+    set base ""
+    foreach time $times value $values {
+        if {$time >= $start} {
+            break
+        }
+        set base $value
+    }
+    if {$base eq ""} {
+        error "$path: no sample before the charge"
+    }
+    return [list $times [lmap value $values {expr {$sense * ($value - $base)}}]]
+}
+
+# Largest sample, refined by a parabola through its neighbours
+proc ::pecshaper::chain::crest {times values} {
+    set largest [tcl::mathfunc::max {*}$values]
+    set index [lsearch -exact -real $values $largest]
+    if {$index <= 0 || $index >= [llength $values] - 1} {
+        error "pulse peak at the end of the window"
+    }
+    lassign [lrange $times [expr {$index - 1}] [expr {$index + 1}]] t0 t1 t2
+    lassign [lrange $values [expr {$index - 1}] [expr {$index + 1}]] y0 y1 y2
+    set d1 [expr {($y1 - $y0) / ($t1 - $t0)}]
+    set d2 [expr {($y2 - $y1) / ($t2 - $t1)}]
+    set curvature [expr {($d2 - $d1) / (($t2 - $t0) / 2.0)}]
+    if {$curvature >= 0} {
+        return [list $t1 $y1]
+    }
+    set time [expr {($t0 + $t1) / 2.0 - $d1 / $curvature}]
+    set value [expr {$y1 + 0.5 * $curvature * ($time - $t1) ** 2 + ($d1 + $d2) / 2.0 * ($time - $t1)}]
+    return [list [expr {min(max($time, $t0), $t2)}] [expr {max($value, $y1)}]]
+}
+
+# A pulse read in the wrong sense shows its real lobe below zero
+proc ::pecshaper::chain::lobe {times values} {
+    set result [crest $times $values]
+    set least [tcl::mathfunc::min {*}$values]
+    if {-$least > 0.5 * [lindex $result 1]} {
+        error "pulse runs against its sense: [format %.3g $least] below the rest, peak [format %.3g [lindex $result 1]]"
+    }
+    return $result
+}
+
+proc ::pecshaper::chain::sense {design} {
+    return [expr {[dict get $design net inverting] ? 1.0 : -1.0}]
+}
+
+proc ::pecshaper::chain::referenceCurve {} {
+    variable amplitudes
+    variable threshold
+    variable referenceCache
+    if {![info exists referenceCache]} {
+        set referenceCache [::pecshaper::analytic::reference 25e-9 $threshold $amplitudes]
+    }
+    return $referenceCache
+}
+
+# Errors of a ToT curve in ns against the analytic one, as {amplitude error}
+proc ::pecshaper::chain::errors {curve} {
+    set result [list]
+    foreach {amplitude tot} $curve {wanted ref} [referenceCurve] {
+        if {$tot eq "below" || $ref eq "below"} {
+            error "amplitude $amplitude does not pass the threshold"
+        }
+        lappend result $amplitude [expr {$tot - $ref}]
+    }
+    return $result
+}
+
+# The small-signal pulse: peak, ToT curve at its own threshold and errors
+proc ::pecshaper::chain::smallFigures {folder design} {
+    variable amplitudes
+    variable threshold
+    variable centroid
+    lassign [deviation [file join $folder small.data] v(aout) [sense $design]] times values
+    lassign [lobe $times $values] time height
+    set normalised [lmap value $values {expr {$value / $height}}]
+    set curve [::pecshaper::analytic::nanoseconds [::pecshaper::tot::curve $times $normalised $amplitudes $threshold]]
+    set errors [errors $curve]
+    return [dict create peak_ns [expr {($time - $centroid) * 1e9}] height $height curve $curve errors $errors \
+        worst [::pecshaper::tot::worst $errors]]
+}
+
+proc ::pecshaper::chain::pulseFigures {folder design} {
+    variable amplitudes
+    variable threshold
+    variable centroid
+    set sense [sense $design]
+    set last [expr {[llength $amplitudes] - 1}]
+    set path [file join $folder pulse$last.data]
+    lassign [deviation $path v(aout) $sense] times values
+    lassign [lobe $times $values] time full
+    set curve [list]
+    set index 0
+    foreach amplitude $amplitudes {
+        lassign [deviation [file join $folder pulse$index.data] v(aout) $sense] t v
+        set level [expr {$threshold * $full}]
+        if {[tcl::mathfunc::max {*}$v] <= $level} {
+            lappend curve $amplitude below
+        } else {
+            lappend curve $amplitude [expr {[::pecshaper::tot::width $t $v $level] * 1e9}]
+        }
+        incr index
+    }
+    set errors [errors $curve]
+
+    # reference droop during the full-scale pulse
+    set droop [dict create]
+    foreach node [referenceNodes $design] {
+        lassign [deviation $path v($node) 1.0] t v
+        set largest 0.0
+        foreach value $v {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        dict set droop $node $largest
+    }
+    set ownTot [expr {[::pecshaper::tot::width $times $values [expr {$threshold * $full}]] * 1e9}]
+    return [dict create peak_ns [expr {($time - $centroid) * 1e9}] full $full curve $curve \
+        errors $errors worst [::pecshaper::tot::worst $errors] droop $droop tot_full_ns $ownTot]
+}
+
+# The three devices of largest output noise, from the noise2 listing
+proc ::pecshaper::chain::largestNoise {path} {
+    set text [::pecshaper::params::text $path "noise listing not readable: $path"]
+    set found [list]
+    foreach line [split $text "\n"] {
+        # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise,
+        # so a negative term voids the sum
+        if {[regexp {^onoise_total\S*\s+=\s+(-\S+)$} $line -> value] && $value < 0} {
+            error "$path: negative noise term: $line"
+        }
+        if {[regexp {^onoise_total\.m\.(\S+?)\.msky130\S*_g5v0d10v5\s+=\s+(\S+)$} $line -> device value]} {
+            lappend found [list $device $value]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$path: no device noise listed"
+    }
+    return [concat {*}[lrange [lsort -real -decreasing -index 1 $found] 0 2]]
+}
+
+proc ::pecshaper::chain::figures {output names} {
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [::pecshaper::csacheck::figureText $output $name]
+    }
+    return $result
+}
+
+# Swing margins at the overdriven charge: the CSA output above the cascode
+# floor, and the A2 output away from either rail
+proc ::pecshaper::chain::margins {figures} {
+    variable swing
+    set low [expr {[dict get $figures amp_min] - [dict get $swing rail]}]
+    set high [expr {[dict get $swing vdd] - [dict get $swing rail] - [dict get $figures amp_max]}]
+    return [dict create csa_margin_v [expr {[dict get $figures csa_min] - [dict get $swing floor]}] \
+        amp_margin_v [expr {min($low, $high)}]]
+}
+
+# ---------------------------------------------------------------------------
+# Designs and the fit on the chain
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::shaper {factors} {
+    return [::pecshaper::fit::pole_figures [::pecshaper::fit::poles 25e-9 $factors]]
+}
+
+proc ::pecshaper::chain::prepare {root candidate factors} {
+    set poles [shaper $factors]
+    set cells [file join $root cells]
+    lassign [cells $cells $candidate 0.5e-12] values csa
+    set net [network $candidate $poles $csa]
+    lassign [cells $cells $candidate [dict get $net load]] values csa
+    set net [network $candidate $poles $csa]
+    return [dict create candidate $candidate cells [file normalize $cells] values $values csa $csa \
+        net $net factors $factors f0 [lindex $poles 1] rest 1.75]
+}
+
+proc ::pecshaper::chain::redesign {design factors} {
+    set poles [shaper $factors]
+    dict set design net [network [dict get $design candidate] $poles [dict get $design csa]]
+    dict set design factors $factors
+    dict set design f0 [lindex $poles 1]
+    return $design
+}
+
+proc ::pecshaper::chain::corner {name} {
+    variable bias
+    set corner [cornerOf $name]
+    dict set corner name $name
+    dict set corner ratio [dict get $bias $name]
+    return $corner
+}
+
+# Largest ToT error of the small-signal chain at tt, with the peak held at
+# or below 26.5 ns by a penalty
+proc ::pecshaper::chain::objective {root design factors} {
+    variable trail
+    if {[catch {redesign $design $factors} changed]} {
+        lappend trail [list $factors failed $changed]
+        return 1e3
+    }
+    set folder [file join $root fit]
+    header $folder [file dirname $root] [corner tt]
+    if {[catch {
+        run $folder $changed [corner tt] small
+        smallFigures $folder $changed
+    } small]} {
+        lappend trail [list $factors failed $small]
+        return 1e3
+    }
+    set error [expr {abs([lindex [dict get $small worst] 1])}]
+    set peak [dict get $small peak_ns]
+    lappend trail [list $factors $peak $error]
+    return [score $peak $error]
+}
+
+proc ::pecshaper::chain::score {peak error} {
+    variable latest
+    return [expr {$error + ($peak > $latest ? 5.0 * ($peak - $latest) : 0.0)}]
+}
+
+proc ::pecshaper::chain::fit {root design count} {
+    variable trail
+    set trail [list]
+    set values [dict get $design values]
+    set extra [list [dict get $values csa.tau] [expr {1.0 / (2.0 * acos(-1) * [dict get $values amp.unity])}]]
+    set ideal [::pecshaper::fit::run 25e-9 $extra]
+    set start [dict get $ideal factors]
+
+    # Two steps on the common time scale bring the peak near 25.5 ns
+    # before the simplex, which then only shapes the pulse
+    for {set step 0} {$step < 2} {incr step} {
+        objective $root $design $start
+        set peak [lindex $trail end 1]
+        if {![string is double -strict $peak]} {
+            break
+        }
+        set scale [expr {$peak / 25.5}]
+        set start [list [expr {[lindex $start 0] * $scale}] [expr {[lindex $start 1] * $scale}] [lindex $start 2]]
+    }
+    set search [::pecshaper::fit::simplex [list [namespace current]::objective $root $design] \
+        $start {0.05 0.05 0.05} $count]
+    return [dict create start $start extra $extra factors [dict get $search point] \
+        value [dict get $search value] evaluations [dict get $search evaluations] trail $trail]
+}
+
+# ---------------------------------------------------------------------------
+# Figures at one corner
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::evaluate {root design name} {
+    variable swing
+    set corner [corner $name]
+    set folder [file join $root $name]
+    header $folder [file dirname $root] $corner
+    set result [dict create]
+
+    set op [figures [run $folder $design $corner op] {supply_csa supply_amp supply_bias rest_cout rest_aout rest_in}]
+    run $folder $design $corner small
+    set small [smallFigures $folder $design]
+    run $folder $design $corner pulse
+    set pulse [pulseFigures $folder $design]
+    set swingFigures [figures [run $folder $design $corner swing] {csa_min csa_max amp_min amp_max in_max}]
+    set loop [figures [run $folder $design $corner loop] {loop_gain loop_phase_deg}]
+    set noiseNames [concat noise2.onoise_total [lmap name [noisy $design] {string cat noise2.onoise_total_ $name}]]
+    set noise [figures [run $folder $design $corner noise] $noiseNames]
+
+    # power with the planned bias core of 35 uA following the reference
+    set vdd [dict get $corner vdd]
+    set core [expr {35e-6 * [dict get $corner ratio]}]
+    set current [expr {[dict get $op supply_csa] + [dict get $op supply_amp] + [dict get $op supply_bias] + $core}]
+    dict set result power_mw [expr {1e3 * $vdd * $current}]
+    dict set result current_ua [expr {1e6 * $current}]
+    foreach key {supply_csa supply_amp supply_bias} {
+        dict set result ${key}_ua [expr {1e6 * [dict get $op $key]}]
+    }
+    dict set result bias_core_ua [expr {1e6 * $core}]
+
+    dict set result small_peak_ns [dict get $small peak_ns]
+    dict set result small_tot_error_ns [lindex [dict get $small worst] 1]
+    dict set result peak_ns [dict get $pulse peak_ns]
+    dict set result full_scale_v [dict get $pulse full]
+    lassign [dict get $pulse worst] amplitude error
+    dict set result tot_error_ns $error
+    dict set result tot_error_amplitude $amplitude
+    set smallFull [dict get [dict get $small curve] 1.0]
+    dict set result amplitude_term_ns [expr {[dict get $pulse tot_full_ns] - $smallFull}]
+    set largest 0.0
+    dict for {node value} [dict get $pulse droop] {
+        dict set result droop_${node}_mv [expr {1e3 * $value}]
+        set largest [expr {max($largest, $value)}]
+    }
+    dict set result droop_pct [expr {100.0 * $largest / [dict get $pulse full]}]
+
+    dict set result loop_gain [dict get $loop loop_gain]
+    dict set result loop_phase_deg [dict get $loop loop_phase_deg]
+
+    dict for {key value} [margins $swingFigures] {
+        dict set result $key $value
+    }
+
+    # ENC: output noise over the peak of one electron
+    set perElectron [expr {[dict get $small height] / ($::pecshaper::chain::small * 1e-12 / 1.602176634e-19)}]
+    dict set result enc_e [expr {[dict get $noise noise2.onoise_total] / $perElectron}]
+    set sum 0.0
+    foreach name [noisy $design] {
+        set enc [expr {[dict get $noise noise2.onoise_total_$name] / $perElectron}]
+        dict set result enc_${name}_e $enc
+        set sum [expr {$sum + $enc * $enc}]
+    }
+    dict set result enc_resistors_e [expr {sqrt($sum)}]
+    set devices [list]
+    foreach {device value} [largestNoise [file join $folder noise2.txt]] {
+        lappend devices [format %s:%.0f $device [expr {$value / $perElectron}]]
+    }
+    dict set result enc_largest [join $devices " "]
+    dict set result errors [dict get $pulse errors]
+    dict set result small_errors [dict get $small errors]
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc ::pecshaper::chain::number {value} {
+    return [::pecshaper::analytic::number $value]
+}
+
+proc ::pecshaper::chain::main {arguments} {
+    variable candidates
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors}]
+    if {![dict exists $options -candidate]} {
+        error "missing -candidate"
+    }
+    set candidate [dict get $options -candidate]
+    if {$candidate ni $candidates} {
+        error "-candidate must be one of [join $candidates {, }]: $candidate"
+    }
+    set names {tt ss ff}
+    if {[dict exists $options -corners]} {
+        set names [split [dict get $options -corners] ,]
+        foreach name $names {
+            cornerOf $name
+        }
+    }
+    set count 30
+    if {[dict exists $options -count]} {
+        set count [dict get $options -count]
+        if {![string is integer -strict $count] || $count < 0} {
+            error "-count must be a whole number: $count"
+        }
+    }
+    set root [file normalize [file join build chain candidate$candidate]]
+    if {[dict exists $options -run]} {
+        set root [file normalize [dict get $options -run]]
+    }
+    file mkdir $root
+
+    if {[dict exists $options -factors]} {
+        set factors [split [dict get $options -factors] ,]
+        ::pecshaper::fit::poles 25e-9 $factors
+    } else {
+        set factors [dict get [::pecshaper::fit::run 25e-9 {2.2e-9 1.1e-9}] factors]
+    }
+    set design [prepare $root $candidate $factors]
+    if {$count > 0} {
+        set search [fit $root $design $count]
+        set factors [dict get $search factors]
+        set design [redesign $design $factors]
+        puts "fit_start = [join [lmap value [dict get $search start] {format %.4f $value}] ,]"
+        puts "fit_extra_ns = [join [lmap value [dict get $search extra] {format %.3f [expr {$value * 1e9}]}] ,]"
+        puts "fit_evaluations = [dict get $search evaluations]"
+        puts "fit_value_ns = [number [dict get $search value]]"
+        foreach entry [dict get $search trail] {
+            puts "fit_trail = $entry"
+        }
+    }
+    lassign [shaper $factors] real f0 q
+    puts "candidate = $candidate"
+    puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"
+    puts "real_pole_hz = [number $real]"
+    puts "f0_hz = [number $f0]"
+    puts "q = [number $q]"
+    foreach element [dict get $design net elements] {
+        lassign $element name plus minus value kind
+        puts "element.$name = [format %.4g $value]"
+    }
+    puts "csa.current = [dict get $design values csa.current]"
+    puts "csa.tau = [dict get $design values csa.tau]"
+    puts "amp.current = [dict get $design values amp.current]"
+    puts "amp.unity = [dict get $design values amp.unity]"
+    foreach name $names {
+        set result [evaluate $root $design $name]
+        dict for {key value} $result {
+            if {$key in {errors small_errors}} {
+                puts "$name.$key = [join [lmap {a e} $value {format %s:%.3f $a $e}] { }]"
+            } elseif {[string is double -strict $value]} {
+                puts "$name.$key = [number $value]"
+            } else {
+                puts "$name.$key = $value"
+            }
+        }
+    }
+}

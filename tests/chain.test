@@ -1,0 +1,282 @@
+# ---------------------------------------------------------------------------
+# chain.test   shaper networks, chain measurements and chain options
+# ---------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set tool [file join $::testRoot pecshaper]
+
+proc runTool {args} {
+    set status [catch {exec [info nameofexecutable] $::tool {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $status [string trim $output]]
+}
+
+proc within {expected actual tolerance} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
+
+proc chainFolder {name} {
+    set folder [file join [::tcltest::temporaryDirectory] chain $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Waveform file of the closed-form pulse, delayed to the chain's charge
+proc writePulse {path poles scale sense} {
+    set model [::pecshaper::analytic::model $poles]
+    set lines [list "time v(aout) v(cout)"]
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        set value 0.0
+        if {$time > $::pecshaper::chain::centroid} {
+            set value [::pecshaper::analytic::value $model [expr {$time - $::pecshaper::chain::centroid}]]
+        }
+        lappend lines [format "%.6e %.10e 0" $time [expr {1.5 + $sense * $scale * $value}]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+# Ideal chain: the CSA an integrator of gain 1e6, A2 a VCVS of gain 1e6,
+# the network as sized; returns {peak time, height} of the output pulse
+proc idealPulse {folder candidate net csa} {
+    set lines [list "* ideal chain of candidate $candidate"]
+    lappend lines "Iq 0 in pulse(0 1m 5n 0.5n 0.5n 0.5n 1)" "Cdet in 0 10p"
+    lappend lines "Ecsa cout 0 0 in 1e6" "Ccf in cout [dict get $csa cf]"
+    if {![dict exists $net rf]} {
+        lappend lines "Rfc in cout [expr {[dict get $csa tauf] / [dict get $csa cf]}]"
+    }
+    set back [expr {[dict get $net follower] ? "aout" : "an"}]
+    lappend lines "Eamp aout 0 ap ag 1e6" "Vloop ag $back 0"
+    if {"vref" in [dict get $net references]} {
+        lappend lines "Vap ap 0 0"
+    }
+    if {"vrefd" in [dict get $net references]} {
+        lappend lines "Vrd vrefd 0 0"
+    }
+    foreach element [dict get $net elements] {
+        lappend lines [join [lrange $element 0 3]]
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    lappend lines "tran 5p 200n 0 10p" "wrdata ideal.data v(aout)" ".endc" ".end"
+    set deck [file join $folder ideal.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    ::pecshaper::kit::ngspice $deck $folder
+    set sense [expr {[dict get $net inverting] ? 1.0 : -1.0}]
+    lassign [::pecshaper::chain::deviation [file join $folder ideal.data] v(aout) $sense] times values
+    return [::pecshaper::chain::crest $times $values]
+}
+
+set csaOne {cf 1.0008e-12 tauf 2e-6 step 0.9992 vgs 0.85}
+set csaTwo {cf 2.0e-12 tauf 2e-6 step 0.5 vgs 0.85}
+set fitted {19.0e6 14.0e6 0.57}
+
+# ---------------------------------------------------------------------------
+# Polynomials and the network solve
+# ---------------------------------------------------------------------------
+
+test chain-1 {product of two polynomials, lowest power first} -body {
+    ::pecshaper::chain::polyMul {1 2} {3 0 1}
+} -result {3.0 6.0 1.0 2.0}
+
+test chain-2 {cubic of a real pole and a complex pair, and its roots back} -body {
+    set wanted [::pecshaper::chain::target 12e6 13e6 0.6]
+    lassign [::pecshaper::chain::roots $wanted] real pair
+    set w0 [expr {hypot([lindex $pair 0], [lindex $pair 1])}]
+    list [within [expr {2 * acos(-1) * 12e6}] $real 1e-3] \
+        [within [expr {2 * acos(-1) * 13e6}] $w0 1e-2] \
+        [within 0.6 [expr {$w0 / (-2.0 * [lindex $pair 0])}] 1e-9]
+} -result {1 1 1}
+
+test chain-3 {the network solve finds a product and a ratio} -body {
+    set residual {apply {{values} {
+        lassign $values x y
+        list [expr {$x * $y / 6.0 - 1.0}] [expr {$x / $y / 1.5 - 1.0}]
+    }}}
+    lmap value [::pecshaper::chain::solve $residual {1.0 1.0}] {format %.6f $value}
+} -result {3.000000 2.000000}
+
+test chain-4 {a network solve without a solution fails} -body {
+    set residual {apply {{values} {
+        lassign $values x y
+        list [expr {$x * $y + 1.0}] [expr {$x / $y - 1.0}]
+    }}}
+    ::pecshaper::chain::solve $residual {1.0 1.0} 20
+} -returnCodes error -match glob -result {*network solve*}
+
+test chain-5 {an unknown candidate is refused} -body {
+    ::pecshaper::chain::network 5 $fitted $csaOne
+} -returnCodes error -result {-candidate must be one of 1 2 3 4: 5}
+
+# ---------------------------------------------------------------------------
+# Networks against an ideal chain in ngspice
+# ---------------------------------------------------------------------------
+
+# The ideal chain must peak where the closed form of the wanted poles
+# peaks, and candidates 1 and 2 must give 0.8 V for 1 pC
+foreach {name candidate csa gain} {6 1 csaOne 1 7 2 csaTwo 1 8 3 csaOne 0 9 4 csaOne 0} {
+    test chain-$name "ideal chain of candidate $candidate peaks as its wanted poles" -body {
+        set csa [set $csa]
+        set net [::pecshaper::chain::network $candidate $fitted $csa]
+        lassign [idealPulse [chainFolder ideal$candidate] $candidate $net $csa] time height
+        lassign [::pecshaper::chain::roots [::pecshaper::chain::target {*}$fitted]] real pair
+        set poles [list [list [expr {-$real}] 0.0] $pair [list [lindex $pair 0] [expr {-[lindex $pair 1]}]]]
+        set model [::pecshaper::analytic::model $poles]
+        lassign [::pecshaper::analytic::samples $model 1e-11 200e-9] times values
+        lassign [::pecshaper::analytic::peak $model $times $values] wanted
+        set result [within $wanted [expr {$time - $::pecshaper::chain::centroid}] 0.02e-9]
+        if {$gain} {
+            lappend result [within 0.8 $height 0.008]
+        }
+        set result
+    } -result [expr {$gain ? {1 1} : {1}}]
+}
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+test chain-10 {the closed-form pulse read back gives its own peak and no ToT error} -body {
+    set folder [chainFolder analytic]
+    set poles [::pecshaper::analytic::shaper_poles 25e-9]
+    writePulse [file join $folder small.data] $poles 1e15 1.0
+    set small [::pecshaper::chain::smallFigures $folder {net {inverting 1}}]
+    set largest 0.0
+    foreach {amplitude error} [dict get $small errors] {
+        set largest [expr {max($largest, abs($error))}]
+    }
+    list [within 24.7303 [dict get $small peak_ns] 0.005] [expr {$largest < 0.01}]
+} -result {1 1}
+
+test chain-11 {a pulse of the other sense is read in its own direction} -body {
+    set folder [chainFolder sense]
+    writePulse [file join $folder small.data] [::pecshaper::analytic::shaper_poles 25e-9] 1e15 -1.0
+    set small [::pecshaper::chain::smallFigures $folder {net {inverting 0}}]
+    within 24.7303 [dict get $small peak_ns] 0.005
+} -result 1
+
+test chain-12 {a pulse read in the wrong sense fails} -body {
+    set folder [chainFolder wrongsense]
+    writePulse [file join $folder small.data] [::pecshaper::analytic::shaper_poles 25e-9] 1e15 -1.0
+    ::pecshaper::chain::smallFigures $folder {net {inverting 1}}
+} -returnCodes error -match glob -result {pulse runs against its sense*}
+
+test chain-13 {a missing waveform fails} -body {
+    ::pecshaper::chain::deviation [file join [chainFolder missing] small.data] v(aout) 1.0
+} -returnCodes error -match glob -result {waveform file not readable*}
+
+test chain-14 {a waveform that starts after the charge fails} -body {
+    set path [file join [chainFolder late] late.data]
+    set channel [open $path w]
+    puts $channel "time v(aout)"
+    for {set index 0} {$index < 20} {incr index} {
+        puts $channel "[expr {6e-9 + $index * 1e-9}] 1.0"
+    }
+    close $channel
+    ::pecshaper::chain::deviation $path v(aout) 1.0
+} -returnCodes error -match glob -result {*no sample before the charge}
+
+test chain-15 {the crest of sampled parabola is its vertex} -body {
+    set times {0 1 2 3 4}
+    set values [lmap t $times {expr {1.0 - ($t - 2.3) ** 2}}]
+    lmap value [::pecshaper::chain::crest $times $values] {format %.6f $value}
+} -result {2.300000 1.000000}
+
+test chain-16 {a crest at the end of the window fails} -body {
+    ::pecshaper::chain::crest {0 1 2} {0.1 0.2 0.3}
+} -returnCodes error -result {pulse peak at the end of the window}
+
+test chain-17 {an amplitude below the threshold fails the error list} -body {
+    set ::pecshaper::chain::referenceCache [::pecshaper::chain::referenceCurve]
+    ::pecshaper::chain::errors {0.1 below 0.15 40 0.2 50 0.3 60 0.4 65 0.5 68 0.7 73 0.85 75 1.0 77}
+} -returnCodes error -result {amplitude 0.1 does not pass the threshold}
+
+test chain-18 {the worst ToT error is picked in both orders} -body {
+    list [::pecshaper::tot::worst {0.1 -0.30 1.0 0.29}] [::pecshaper::tot::worst {0.1 0.29 1.0 -0.30}]
+} -result {{0.1 -0.30} {1.0 -0.30}}
+
+test chain-19 {the fit score holds the peak at 26.5 ns} -body {
+    list [::pecshaper::chain::score 26.5 0.4] [format %.3f [::pecshaper::chain::score 26.51 0.4]]
+} -result {0.4 0.450}
+
+test chain-20 {swing margins just inside and just past each limit} -body {
+    set inside [::pecshaper::chain::margins {csa_min 0.601 amp_min 0.401 amp_max 2.599}]
+    set past [::pecshaper::chain::margins {csa_min 0.599 amp_min 1.0 amp_max 2.601}]
+    set low [::pecshaper::chain::margins {csa_min 1.0 amp_min 0.399 amp_max 1.0}]
+    list [lmap {key value} $inside {expr {$value > 0}}] [lmap {key value} $past {expr {$value > 0}}] \
+        [expr {[dict get $low amp_margin_v] < 0}]
+} -result {{1 1} {0 0} 1}
+
+test chain-21 {the three noisiest devices, in both orders} -body {
+    set folder [chainFolder noise]
+    set first [file join $folder first.txt]
+    set second [file join $folder second.txt]
+    set rows {
+        {onoise_total.m.xcsa.xmin.msky130_fd_pr__nfet_g5v0d10v5 = 3.0e-04}
+        {onoise_total.m.xcsa.xmin.msky130_fd_pr__nfet_g5v0d10v5.id = 2.9e-04}
+        {onoise_total.m.xamp.xmip.msky130_fd_pr__nfet_g5v0d10v5 = 1.0e-04}
+        {onoise_total.m.xcsa.xmld.msky130_fd_pr__pfet_g5v0d10v5 = 2.0e-04}
+        {onoise_total.m.xamp.xmim.msky130_fd_pr__nfet_g5v0d10v5 = 0.5e-04}
+        {onoise_total_r1 = 9.0e-04}
+    }
+    foreach {path order} [list $first $rows $second [lreverse $rows]] {
+        set channel [open $path w]
+        puts $channel [join $order "\n"]
+        close $channel
+    }
+    list [::pecshaper::chain::largestNoise $first] [::pecshaper::chain::largestNoise $second]
+} -result [lrepeat 2 {xcsa.xmin 3.0e-04 xcsa.xmld 2.0e-04 xamp.xmip 1.0e-04}]
+
+test chain-22 {a noise listing without devices fails} -body {
+    set path [file join [chainFolder emptynoise] noise2.txt]
+    set channel [open $path w]
+    puts $channel "onoise_total = 1e-3"
+    close $channel
+    ::pecshaper::chain::largestNoise $path
+} -returnCodes error -match glob -result {*no device noise listed}
+
+test chain-29 {a negative noise term fails the listing} -body {
+    set path [file join [chainFolder negative] noise2.txt]
+    set channel [open $path w]
+    puts $channel "onoise_total.m.xcsa.xmin.msky130_fd_pr__nfet_g5v0d10v5 = 3.0e-04"
+    puts $channel "onoise_total.m.xsw.xm1.msky130_fd_pr__nfet_g5v0d10v5.id = -2.0e-05"
+    close $channel
+    ::pecshaper::chain::largestNoise $path
+} -returnCodes error -match glob -result {*negative noise term*}
+
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+test chain-23 {a missing candidate stops the command} -body {
+    runTool chain
+} -result {1 {pecshaper: missing -candidate}}
+
+test chain-24 {an unknown candidate stops the command} -body {
+    runTool chain -candidate 5
+} -result {1 {pecshaper: -candidate must be one of 1, 2, 3, 4: 5}}
+
+test chain-25 {an unknown corner stops the command} -body {
+    runTool chain -candidate 3 -corners tt,nokit
+} -result {1 {pecshaper: -corners: unknown corner 'nokit' (tt, ss, ff)}}
+
+test chain-26 {a garbled count stops the command} -body {
+    list [runTool chain -candidate 3 -count 2.5] [runTool chain -candidate 3 -count x]
+} -result {{1 {pecshaper: -count must be a whole number: 2.5}} {1 {pecshaper: -count must be a whole number: x}}}
+
+test chain-27 {garbled factors stop the command} -body {
+    runTool chain -candidate 3 -factors 1,x,1 -count 0
+} -returnCodes ok -match glob -result {1 {pecshaper: *}}
+
+test chain-28 {a kit option is refused} -body {
+    runTool chain -candidate 3 -kit nokit
+} -result {1 {pecshaper: unknown option '-kit'}}
+
+cleanupTests
