@@ -33,7 +33,7 @@ namespace eval ::pecshaper::chain {
     variable window     400e-9
 
     # Filtered references: a source resistance, then an RC low-pass
-    variable reference {source 100e3 filter 100e3 cap 10e-12}
+    variable reference {source 100e3 filter 100e3 cap 10e-12 buffer 100 bufferCurrent 40e-6}
 
     # Swing plan at the slow and cold crossing
     variable swing {vdd 3.0 overdrive 1.12 floor 0.6 rail 0.4}
@@ -535,6 +535,11 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     foreach node [concat {vcasn vcasp} [dict get $net references]] {
         lassign [dict get $sources $node] return level
         lappend lines "Vs_$node ${node}_s $return [si $level]"
+        if {$node eq "vrefd" && [dict get $design buffered]} {
+            # a buffer's output resistance in place of the filter
+            lappend lines "Rs_$node ${node}_s $node [si [dict get $reference buffer]]"
+            continue
+        }
         lappend lines "Rs_$node ${node}_s ${node}_r [si [dict get $reference source]]"
         lappend lines "Rl_$node ${node}_r $node [si [dict get $reference filter]]"
         lappend lines "Cl_$node $node $return [si [dict get $reference cap]]"
@@ -849,7 +854,7 @@ proc ::pecshaper::chain::prepare {root candidate factors} {
     lassign [cells $cells $candidate [dict get $net load]] values csa
     set net [network $candidate $poles $csa]
     return [dict create candidate $candidate cells [file normalize $cells] values $values csa $csa \
-        net $net factors $factors f0 [lindex $poles 1] rest 1.75]
+        net $net factors $factors f0 [lindex $poles 1] rest 1.5 buffered 0]
 }
 
 proc ::pecshaper::chain::redesign {design factors} {
@@ -896,29 +901,44 @@ proc ::pecshaper::chain::score {peak error} {
     return [expr {$error + ($peak > $latest ? 5.0 * ($peak - $latest) : 0.0)}]
 }
 
+proc ::pecshaper::chain::logObjective {root design logs} {
+    return [objective $root $design [lmap value $logs {expr {exp($value)}}]]
+}
+
+# The simplex runs on the logarithms of the factors from two starts: the
+# ideal fit around the CSA pole and the A2 unity-gain time constant, and
+# that point with its time scale set by two steps on the measured peak.
+# Each start gets half of the count.
 proc ::pecshaper::chain::fit {root design count} {
     variable trail
     set trail [list]
     set values [dict get $design values]
     set extra [list [dict get $values csa.tau] [expr {1.0 / (2.0 * acos(-1) * [dict get $values amp.unity])}]]
-    set ideal [::pecshaper::fit::run 25e-9 $extra]
-    set start [dict get $ideal factors]
+    set ideal [dict get [::pecshaper::fit::run 25e-9 $extra] factors]
 
-    # Two steps on the common time scale bring the peak near 25.5 ns
-    # before the simplex, which then only shapes the pulse
+    set scaled $ideal
     for {set step 0} {$step < 2} {incr step} {
-        objective $root $design $start
+        objective $root $design $scaled
         set peak [lindex $trail end 1]
         if {![string is double -strict $peak]} {
             break
         }
         set scale [expr {$peak / 25.5}]
-        set start [list [expr {[lindex $start 0] * $scale}] [expr {[lindex $start 1] * $scale}] [lindex $start 2]]
+        set scaled [list [expr {[lindex $scaled 0] * $scale}] [expr {[lindex $scaled 1] * $scale}] [lindex $scaled 2]]
     }
-    set search [::pecshaper::fit::simplex [list [namespace current]::objective $root $design] \
-        $start {0.05 0.05 0.05} $count]
-    return [dict create start $start extra $extra factors [dict get $search point] \
-        value [dict get $search value] evaluations [dict get $search evaluations] trail $trail]
+
+    set best ""
+    foreach start [list $ideal $scaled] {
+        set search [::pecshaper::fit::simplex [list [namespace current]::logObjective $root $design] \
+            [lmap value $start {expr {log($value)}}] {0.15 0.15 0.1} [expr {max(4, $count / 2)}]]
+        if {$best eq "" || [dict get $search value] < [dict get $best value]} {
+            set best $search
+            dict set best start $start
+        }
+    }
+    set factors [lmap value [dict get $best point] {expr {exp($value)}}]
+    return [dict create start [dict get $best start] extra $extra factors $factors \
+        value [dict get $best value] evaluations [llength $trail] trail $trail]
 }
 
 # ---------------------------------------------------------------------------
@@ -927,24 +947,19 @@ proc ::pecshaper::chain::fit {root design count} {
 
 proc ::pecshaper::chain::evaluate {root design name} {
     variable swing
+    variable small
     set corner [corner $name]
     set folder [file join $root $name]
     header $folder [file dirname $root] $corner
     set result [dict create]
 
-    set op [figures [run $folder $design $corner op] {supply_csa supply_amp supply_bias rest_cout rest_aout rest_in}]
-    run $folder $design $corner small
-    set small [smallFigures $folder $design]
-    run $folder $design $corner pulse
-    set pulse [pulseFigures $folder $design]
-    set swingFigures [figures [run $folder $design $corner swing] {csa_min csa_max amp_min amp_max in_max}]
-    set loop [figures [run $folder $design $corner loop] {loop_gain loop_phase_deg}]
-    set noiseNames [concat noise2.onoise_total [lmap name [noisy $design] {string cat noise2.onoise_total_ $name}]]
-    set noise [figures [run $folder $design $corner noise] $noiseNames]
-
     # power with the planned bias core of 35 uA following the reference
+    set op [figures [run $folder $design $corner op] {supply_csa supply_amp supply_bias rest_cout rest_aout rest_in}]
     set vdd [dict get $corner vdd]
     set core [expr {35e-6 * [dict get $corner ratio]}]
+    if {[dict get $design buffered]} {
+        set core [expr {$core + [dict get $::pecshaper::chain::reference bufferCurrent] * [dict get $corner ratio]}]
+    }
     set current [expr {[dict get $op supply_csa] + [dict get $op supply_amp] + [dict get $op supply_bias] + $core}]
     dict set result power_mw [expr {1e3 * $vdd * $current}]
     dict set result current_ua [expr {1e6 * $current}]
@@ -952,32 +967,68 @@ proc ::pecshaper::chain::evaluate {root design name} {
         dict set result ${key}_ua [expr {1e6 * [dict get $op $key]}]
     }
     dict set result bias_core_ua [expr {1e6 * $core}]
-
-    dict set result small_peak_ns [dict get $small peak_ns]
-    dict set result small_tot_error_ns [lindex [dict get $small worst] 1]
-    dict set result peak_ns [dict get $pulse peak_ns]
-    dict set result full_scale_v [dict get $pulse full]
-    lassign [dict get $pulse worst] amplitude error
-    dict set result tot_error_ns $error
-    dict set result tot_error_amplitude $amplitude
-    set smallFull [dict get [dict get $small curve] 1.0]
-    dict set result amplitude_term_ns [expr {[dict get $pulse tot_full_ns] - $smallFull}]
-    set largest 0.0
-    dict for {node value} [dict get $pulse droop] {
-        dict set result droop_${node}_mv [expr {1e3 * $value}]
-        set largest [expr {max($largest, $value)}]
+    foreach key {rest_cout rest_aout rest_in} {
+        dict set result ${key}_v [dict get $op $key]
     }
-    dict set result droop_pct [expr {100.0 * $largest / [dict get $pulse full]}]
 
+    # small-signal pulse: its height always, its ToT curve where it closes
+    run $folder $design $corner small
+    lassign [deviation [file join $folder small.data] v(aout) [sense $design]] times values
+    lassign [lobe $times $values] time height
+    dict set result small_peak_ns [expr {($time - $::pecshaper::chain::centroid) * 1e9}]
+    set smallCurve ""
+    if {[catch {smallFigures $folder $design} smallResult]} {
+        dict set result small_failed $smallResult
+    } else {
+        dict set result small_tot_error_ns [lindex [dict get $smallResult worst] 1]
+        dict set result small_errors [dict get $smallResult errors]
+        set smallCurve [dict get $smallResult curve]
+    }
+
+    # large pulses: peak, full scale and droop, then the ToT curve
+    run $folder $design $corner pulse
+    set last [expr {[llength $::pecshaper::chain::amplitudes] - 1}]
+    set path [file join $folder pulse$last.data]
+    lassign [deviation $path v(aout) [sense $design]] times values
+    lassign [lobe $times $values] time full
+    dict set result peak_ns [expr {($time - $::pecshaper::chain::centroid) * 1e9}]
+    dict set result full_scale_v $full
+    set largest 0.0
+    foreach node [referenceNodes $design] {
+        lassign [deviation $path v($node) 1.0] t v
+        set droop 0.0
+        foreach value $v {
+            set droop [expr {max($droop, abs($value))}]
+        }
+        dict set result droop_${node}_mv [expr {1e3 * $droop}]
+        set largest [expr {max($largest, $droop)}]
+    }
+    dict set result droop_pct [expr {100.0 * $largest / $full}]
+    if {[catch {pulseFigures $folder $design} pulse]} {
+        dict set result pulse_failed $pulse
+    } else {
+        lassign [dict get $pulse worst] amplitude error
+        dict set result tot_error_ns $error
+        dict set result tot_error_amplitude $amplitude
+        if {$smallCurve ne ""} {
+            dict set result amplitude_term_ns [expr {[dict get $pulse tot_full_ns] - [dict get $smallCurve 1.0]}]
+        }
+        dict set result errors [dict get $pulse errors]
+    }
+
+    set loop [figures [run $folder $design $corner loop] {loop_gain loop_phase_deg}]
     dict set result loop_gain [dict get $loop loop_gain]
     dict set result loop_phase_deg [dict get $loop loop_phase_deg]
 
+    set swingFigures [figures [run $folder $design $corner swing] {csa_min csa_max amp_min amp_max in_max}]
     dict for {key value} [margins $swingFigures] {
         dict set result $key $value
     }
 
     # ENC: output noise over the peak of one electron
-    set perElectron [expr {[dict get $small height] / ($::pecshaper::chain::small * 1e-12 / 1.602176634e-19)}]
+    set noiseNames [concat noise2.onoise_total [lmap name [noisy $design] {string cat noise2.onoise_total_ $name}]]
+    set noise [figures [run $folder $design $corner noise] $noiseNames]
+    set perElectron [expr {$height / ($small * 1e-12 / 1.602176634e-19)}]
     dict set result enc_e [expr {[dict get $noise noise2.onoise_total] / $perElectron}]
     set sum 0.0
     foreach name [noisy $design] {
@@ -991,8 +1042,6 @@ proc ::pecshaper::chain::evaluate {root design name} {
         lappend devices [format %s:%.0f $device [expr {$value / $perElectron}]]
     }
     dict set result enc_largest [join $devices " "]
-    dict set result errors [dict get $pulse errors]
-    dict set result small_errors [dict get $small errors]
     return $result
 }
 
@@ -1006,7 +1055,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1041,6 +1090,16 @@ proc ::pecshaper::chain::main {arguments} {
         set factors [dict get [::pecshaper::fit::run 25e-9 {2.2e-9 1.1e-9}] factors]
     }
     set design [prepare $root $candidate $factors]
+    if {[dict exists $options -buffer]} {
+        set buffer [dict get $options -buffer]
+        if {$buffer ni {yes no}} {
+            error "-buffer must be yes or no: $buffer"
+        }
+        if {$buffer eq "yes" && "vrefd" ni [dict get $design net references]} {
+            error "-buffer yes: candidate $candidate has no reference that carries signal current"
+        }
+        dict set design buffered [expr {$buffer eq "yes"}]
+    }
     if {$count > 0} {
         set search [fit $root $design $count]
         set factors [dict get $search factors]

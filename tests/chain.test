@@ -139,6 +139,44 @@ foreach {name candidate csa gain} {6 1 csaOne 1 7 2 csaTwo 1 8 3 csaOne 0 9 4 cs
     } -result [expr {$gain ? {1 1} : {1}}]
 }
 
+# A2 as a one-pole gain of 10 behind an ideal buffer, in the Sallen-Key of
+# candidate 3: the deck's loop figure against A(jw) (1 - H(jw)) by hand,
+# where H is the network's transfer from the output to the + input
+test chain-30 {loop gain of the follower against a hand calculation} -body {
+    set folder [chainFolder loop]
+    set net [::pecshaper::chain::network 3 $fitted $csaOne]
+    set lines [list "* loop of candidate 3 with a one-pole A2" "Vcsa cout 0 0" "Vin in 0 0"]
+    lappend lines "Gm 0 x ap ag 1m" "Rx x 0 10k" "Cx x 0 1p" "Eout aout 0 x 0 1" "Vloop ag aout dc 0 ac 1"
+    foreach element [lrange [dict get $net elements] 1 end] {
+        lappend lines [join [lrange $element 0 3]]
+    }
+    set f0 [lindex $fitted 1]
+    lappend lines ".control" "ac lin 1 $f0 $f0"
+    lappend lines "let loop = (v(aout) - v(ap))/(v(ap) - v(ag))"
+    lappend lines "let loopmag = mag(loop)" "print loopmag" ".endc" ".end"
+    set deck [file join $folder loop.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    set measured [::pecshaper::csacheck::figureText [::pecshaper::kit::ngspice $deck $folder] loopmag]
+
+    # by hand: A = 10 / (1 + j w 10 ns); H through C1, R1 || (R2 + C2), R2 and C2
+    foreach element [dict get $net elements] {
+        set [lindex $element 0] [lindex $element 3]
+    }
+    set w [expr {2.0 * acos(-1) * $f0}]
+    set a [::pecshaper::analytic::cdiv {10.0 0.0} [list 1.0 [expr {$w * 1e-8}]]]
+    set zc1 [list 0.0 [expr {-1.0 / ($w * $C1)}]]
+    set zc2 [list 0.0 [expr {-1.0 / ($w * $C2)}]]
+    set branch [list $R2 [lindex $zc2 1]]
+    set parallel [::pecshaper::analytic::cdiv [::pecshaper::analytic::cmul [list $R1 0.0] $branch] [list [expr {$R1 + $R2}] [lindex $zc2 1]]]
+    set toM [::pecshaper::analytic::cdiv $parallel [list [expr {[lindex $parallel 0]}] [expr {[lindex $parallel 1] + [lindex $zc1 1]}]]]
+    set toP [::pecshaper::analytic::cmul $toM [::pecshaper::analytic::cdiv $zc2 $branch]]
+    set hand [::pecshaper::analytic::cmul $a [list [expr {1.0 - [lindex $toP 0]}] [expr {-[lindex $toP 1]}]]]
+    set handMagnitude [expr {hypot([lindex $hand 0], [lindex $hand 1])}]
+    within $handMagnitude $measured [expr {0.005 * $handMagnitude}]
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
