@@ -12,7 +12,13 @@ namespace eval ::pecshaper::chain {
         ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89}
     }
 
-    # Bias currents against tt, as the Vgs over R reference gives them
+    # Bias currents against tt, as the Vgs over R reference gives them in
+    # ngspice (bench/reference_corners.sp), and as a Vgs over a resistor
+    # trimmed to hold R C would give them (hand figure from the same runs)
+    variable biasLaws {
+        reference {tt 1.0 ss 0.816 ff 1.258}
+        trimmed   {tt 1.0 ss 1.046 ff 0.952}
+    }
     variable bias {tt 1.0 ss 0.816 ff 1.258}
 
     # Currents of the study and the A2 load besides the network
@@ -500,7 +506,9 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     lappend lines ".include \"$cells/netlist/csa.spice\""
     lappend lines ".include \"$cells/netlist/amp.spice\""
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+    # Dynamic gmin stepping can overflow the kit's xhigh_po body at ss and
+    # ff, so the operating point goes to source stepping instead
+    lappend lines ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18 gminsteps=0"
 
     # supplies: CSA, A2 and the bench's bias sources apart
     lappend lines "Vdd  vdd  0 [si $vdd]"
@@ -512,6 +520,10 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     set feedback [expr {[dict get $net follower] ? "aout" : "an"}]
     set injection [expr {$analysis eq "loop" ? 1 : 0}]
     lappend lines "Vloop ag $feedback dc 0 ac $injection"
+    # starting levels of the operating point
+    set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
+    set output [expr {[dict get $net follower] ? ([dict exists $net rf] ? $rest : 1.55) : 1.55}]
+    lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output]"
     lappend lines "Cdet in 0 10p"
     lappend lines "Cload aout 0 [si $outputLoad]"
     set acInput [expr {$analysis eq "noise" ? 1 : 0}]
@@ -1055,7 +1067,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1076,6 +1088,25 @@ proc ::pecshaper::chain::main {arguments} {
         if {![string is integer -strict $count] || $count < 0} {
             error "-count must be a whole number: $count"
         }
+    }
+    variable biasLaws
+    variable bias
+    set law reference
+    if {[dict exists $options -bias]} {
+        set law [dict get $options -bias]
+        if {![dict exists $biasLaws $law]} {
+            error "-bias must be reference or trimmed: $law"
+        }
+    }
+    set bias [dict get $biasLaws $law]
+    variable study
+    if {[dict exists $options -amp]} {
+        set current [::pecshaper::size::quantity -amp [dict get $options -amp]]
+        if {$current < 50e-6 || $current > 400e-6} {
+            error "-amp outside 50 to 400 uA: [dict get $options -amp]"
+        }
+        dict set study amp_current $current
+        dict set study amp_bias_current [expr {$current / 10.0}]
     }
     set root [file normalize [file join build chain candidate$candidate]]
     if {[dict exists $options -run]} {
@@ -1108,12 +1139,11 @@ proc ::pecshaper::chain::main {arguments} {
         puts "fit_extra_ns = [join [lmap value [dict get $search extra] {format %.3f [expr {$value * 1e9}]}] ,]"
         puts "fit_evaluations = [dict get $search evaluations]"
         puts "fit_value_ns = [number [dict get $search value]]"
-        foreach entry [dict get $search trail] {
-            puts "fit_trail = $entry"
-        }
     }
     lassign [shaper $factors] real f0 q
     puts "candidate = $candidate"
+    puts "bias_law = $law"
+    puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
     puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"
     puts "real_pole_hz = [number $real]"
     puts "f0_hz = [number $f0]"
