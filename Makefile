@@ -57,7 +57,7 @@ plots:
 # Chain study, outside CI: about ten minutes a candidate on one core
 # ---------------------------------------------------------------------------
 
-STUDY     := 1 2 3 4 1b 4b 3t 3ta
+STUDY     := 1 2 3 4 1b 4b 3t 3ta 4bta
 STUDY_1   := -candidate 1
 STUDY_2   := -candidate 2
 STUDY_3   := -candidate 3
@@ -66,6 +66,7 @@ STUDY_1b  := -candidate 1 -buffer yes
 STUDY_4b  := -candidate 4 -buffer yes
 STUDY_3t  := -candidate 3 -bias trimmed
 STUDY_3ta := -candidate 3 -bias trimmed -amp 250u
+STUDY_4bta := -candidate 4 -buffer yes -bias trimmed -amp 250u
 
 chain-study: $(STUDY:%=doc/chain/candidate%.txt)
 
