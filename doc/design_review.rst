@@ -753,3 +753,75 @@ reproduced in the companion document, Channel design review, study decks.
        largest pole sum that closes both rows
    * - mmreset.sp, mmreset_optseed.sp, mmreset_optseed12.sp
      - one nfet on the mismatch library through op, reset and alterparam
+
+8 Second round on the plan
+==========================
+
+After the first cells, the plan was changed to two amplifiers in the signal path and
+a fit of the shaper poles, and one fresh review hunted faults in the changed plan with
+small ngspice and numpy models. Its six findings are listed below under their numbers
+in the plan's own review. The sections named are those of the pecshaper architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - CSA 3.0 ns, A2 1.8 ns and an A3 near 4 ns: the best fit of the real pole, f0
+       and Q with the peak held at 26.5 ns leaves 4.4 ns of ToT error at tt, and 7.2 ns
+       with the poles 25 % slow.
+     - high
+     - One amplifier in the shaper, whose own real pole absorbs the extra poles
+       (section 4.2).
+     - ``pecshaper fit`` against the rows of section 4.2 (tests/fit.test, ``make
+       test``), and the chain study, Chain model and shaper topology study, section 3.
+   * - 14
+     - In the MFB fed by a 0.2 pF Cz, A2 at 114 MHz has a loop gain of 1.1 to 2.4 at
+       f0, and ngspice puts the peak at 31.7 and 37.9 ns where the one-pole model gives
+       26.6 ns.
+     - high
+     - The chain model carries A2's transistors inside the network, and a candidate
+       needs a loop gain of at least 10 at f0 (section 4.3).
+     - The loop gain of every candidate in the chain study, section 3, measured as
+       the return ratio of A2 (test chain-30 holds the measurement to a hand
+       calculation).
+   * - 15
+     - Bias currents from a Vgs over R reference fall to 0.83 of tt at ss, 85 C and
+       high R, and the fitted shaper then peaks at 27.84 ns.
+     - high
+     - The chain study runs every candidate with the measured reference currents, and
+       weighs currents taken from the trimmed resistor (section 5.3).
+     - The reference over the corners (bench/reference_corners.sp, 0.816 at ss and
+       1.258 at ff) and the ss column of the chain study, section 3. Later
+       ``channel:spec:peaking_time``.
+   * - 16
+     - Power at ff, -40 C, 3.6 V and low R is 3.10 mW once the CSA's load-mirror diode
+       (31 uA) is counted.
+     - high
+     - Every branch listed, at most 640 uA at tt, and a load mirror of 30:1 or larger
+       (section 5.3).
+     - The branch list and power of every candidate in the chain study, section 3.
+       The study's load mirror is 21:1, because at 30:1 the sizing rounds the load to
+       1170 um, above the 1.01 mm width bin of the kit's model (``pecshaper:cell:csa``).
+   * - 17
+     - The real-pole resistor returns 0.067 pC into VREFD per full-scale pulse, which
+       droops 3.4 mV behind 20 pF and shortens the ToT at full scale by 1.14 ns.
+     - high
+     - No reference node carries signal current unless a buffer drives it (sections
+       4.4 and 5.5).
+     - The droop of every reference node in the chain study, section 3. Candidate 4
+       with a filtered VREFD shows the fault whole: its pulse does not return below
+       the threshold.
+   * - 18
+     - The ToT budget summed to 2.75 ns at amplitude 1 once the trim residual and the
+       measured amplitude term were entered.
+     - medium
+     - An 8-bit code, the extra-pole term at 0.70 ns and the amplitude term at
+       0.30 ns, to be measured on the chosen chain (sections 5.1 and 6).
+     - The amplitude term of every candidate in the chain study, section 3, and later
+       ``channel:spec:tot_error``.
