@@ -519,7 +519,7 @@ proc ::pecshaper::fit::report {peaking constants fit} {
 # ---------------------------------------------------------------------------
 
 proc ::pecshaper::fit::options {arguments} {
-    set given [::pecshaper::size::options $arguments {-peaking -extra}]
+    set given [::pecshaper::size::options $arguments {-peaking -extra -factors}]
     foreach required {-peaking -extra} {
         if {![dict exists $given $required]} {
             error "missing $required"
@@ -533,10 +533,51 @@ proc ::pecshaper::fit::options {arguments} {
             error "-extra: time constant above the peaking time: '$part'"
         }
     }
-    return [list $peaking $constants]
+    set factors ""
+    if {[dict exists $given -factors]} {
+        set text [dict get $given -factors]
+        set factors [split $text ,]
+        if {[llength $factors] != 3 || "" in $factors} {
+            error "-factors is not a list of three factors: '$text'"
+        }
+        foreach factor $factors {
+            if {![string is double -strict $factor] || $factor <= 0} {
+                error "-factors: each factor must be a positive number: '$factor'"
+            }
+        }
+        set factors [lmap factor $factors {expr {double($factor)}}]
+    }
+    return [list $peaking $constants $factors]
+}
+
+# The figures of run at given factors, without a search: the check of a
+# chain against the ideal model with the poles measured on it
+proc ::pecshaper::fit::evaluate {peaking constants factors} {
+    variable amplitudes
+    variable threshold
+    variable corners
+    variable invalid
+    set context [context $peaking $constants]
+    set value [objective $context $factors]
+    if {$value >= $invalid} {
+        error "-factors: the response cannot be measured at these factors"
+    }
+    set reference [::pecshaper::analytic::reference $peaking $threshold $amplitudes]
+    set result [final $peaking $factors $constants $reference]
+    set cornerResults [dict create]
+    foreach corner $corners {
+        set scaled [lmap constant $constants {expr {$constant * $corner}}]
+        dict set cornerResults $corner [final $peaking $factors $scaled $reference]
+    }
+    return [dict create factors $factors search [dict create value $value evaluations 0] \
+        result $result corners $cornerResults difference 0.0 limit [dict get $context limit]]
 }
 
 proc ::pecshaper::fit::main {arguments} {
-    lassign [options $arguments] peaking constants
-    puts [report $peaking $constants [run $peaking $constants]]
+    lassign [options $arguments] peaking constants factors
+    if {$factors eq ""} {
+        puts [report $peaking $constants [run $peaking $constants]]
+    } else {
+        puts [report $peaking $constants [evaluate $peaking $constants $factors]]
+    }
 }

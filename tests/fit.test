@@ -268,6 +268,34 @@ test fit-20 {reported figures agree with the 10 ps evaluation of the printed fac
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 # ---------------------------------------------------------------------------
+# Evaluation at given factors
+# ---------------------------------------------------------------------------
+
+test fit-34 {-factors at the fitted factors gives back the fit's figures without a search} -body {
+    set figures [parseReport [lindex [toolFit 2n,1n] 1]]
+    set factors [join [lmap name {real_factor f0_factor q_factor} {dict get $figures $name}] ,]
+    lassign [runTool fit -peaking 25n -extra 2n,1n -factors $factors] status output
+    set given [parseReport $output]
+    set checks [list $status [dict get $given evaluations]]
+    foreach name {peak_ns peak_ns_0.8 peak_ns_1.25 f0_hz} {
+        lappend checks [within [dict get $figures $name] [dict get $given $name] [expr {$name eq "f0_hz" ? 50 : 0.0011}]]
+    }
+    # rounding the factors may move the worst to another balanced amplitude
+    lappend checks [within [expr {abs([dict get $figures tot_error_ns])}] [expr {abs([dict get $given tot_error_ns])}] 0.002]
+} -result {0 0 1 1 1 1 1}
+
+# Factors of 1 are the analytic poles: peak and error of analytic -extra,
+# a second computation of the same figures
+test fit-35 {-factors 1,1,1 gives the figures of analytic -extra} -body {
+    lassign [runTool fit -peaking 25n -extra 2n,1n -factors 1,1,1] status output
+    set given [parseReport $output]
+    lassign [runTool analytic -extra 2n,1n -amplitudes [join $nineAmplitudes ,]] status2 output2
+    set figures [parseReport [join [lsearch -all -inline -not -regexp [split $output2 "\n"] {^(tot|model) }] "\n"]]
+    list $status $status2 [expr {[dict get $given peak_ns] eq [dict get $figures model_peak_ns]}] \
+        [expr {[dict get $given tot_error_ns] eq [dict get $figures model_error_ns]}]
+} -result {0 0 1 1}
+
+# ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
 
@@ -285,6 +313,12 @@ set badCases {
     31 {-peaking 25x -extra 2n}            {-peaking: not a number: '25x'}
     32 {-peaking 9.99n -extra 2n}          {-peaking outside 10 ns to 500 ns: 9.99n}
     33 {-peaking -extra 2n}                {option -peaking needs a value}
+    36 {-peaking 25n -extra 2n -factors 1,1}       {-factors is not a list of three factors: '1,1'}
+    37 {-peaking 25n -extra 2n -factors 1,,1}      {-factors is not a list of three factors: '1,,1'}
+    38 {-peaking 25n -extra 2n -factors 1,0,1}     {-factors: each factor must be a positive number: '0'}
+    39 {-peaking 25n -extra 2n -factors 1,1,-1e-9} {-factors: each factor must be a positive number: '-1e-9'}
+    40 {-peaking 25n -extra 2n -factors 1,x,1}     {-factors: each factor must be a positive number: 'x'}
+    41 {-peaking 25n -extra 2n -factors 1,1,0.01}  {-factors: the response cannot be measured at these factors}
 }
 foreach {number arguments message} $badCases {
     test fit-$number "bad input $arguments gives one line" -body {
