@@ -103,15 +103,15 @@ The ports are listed below.
    * - inp
      - input
      - 1.55 V
-     - non-inverting input (VREF2 in the biquad)
+     - non-inverting input (the C2 node of the Sallen-Key)
    * - inn
      - input
      -
-     - inverting input (virtual ground of the biquad)
+     - inverting input (tied to out, as a follower)
    * - out
      - output
      - 1.3 pF load (amp.cload)
-     - Cz of A3 and Cb2
+     - C1 of the Sallen-Key and the 1 pF channel load
    * - ibias
      - current, into the cell
      - 10 uA (amp.ibias)

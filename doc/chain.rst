@@ -106,3 +106,65 @@ cell, the noise deck adds a twin of Rf whose two ends sit at the CSA input (one 
 through a unity-gain source), so that it carries only its noise. No switch is in any
 candidate, so the negative noise of a fully-on nfet_g5v0d10v5 cannot enter; the noise
 reader fails on any negative term.
+
+3 Candidates
+============
+
+The four candidates of section 4.4 of the plan are built as below. In each, the
+network's elements are solved from the fitted poles with every loading of the
+network, and A2 is the sized amp cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - network
+     - gain to the output
+     - references
+   * - 1
+     - Cz (0.5 pF) parallel Rz from the CSA output into node a, Rp from a to VREFD,
+       then an inverting MFB low-pass around A2 (Rin, Cg, Rfb, Rv, Cfb)
+     - solved for 0.8 V at 1 pC
+     - VREF at A2, VREFD at Rp (carries signal current)
+   * - 1b
+     - candidate 1 with VREFD driven by a buffer
+     - as 1
+     - VREFD behind 100 Ohm
+   * - 2
+     - a passive real pole Rr, Cr (2 pF) after the CSA, then Cz (1 pF) parallel Rz into
+       A2's virtual ground, an MFB band-pass with Cb and R2
+     - solved for 0.8 V at 1 pC
+     - VREF at A2
+   * - 3
+     - the CSA's Rf Cf as the real pole, Rf trimmed; then a unity-gain Sallen-Key
+       (R1 = R2 = 60 kOhm, C1, C2) with A2 as a follower. The CSA output rests at
+       1.5 V by an offset current of 10:1 from a 40 um / 1 um sink
+     - none: the Sallen-Key has unity gain
+     - none in the signal path
+   * - 4
+     - Cz (0.5 pF) parallel Rz from the CSA output into node a, Rp from a to VREFD,
+       and from a a unity-gain Sallen-Key; the PZC and the Sallen-Key are solved as
+       one network
+     - none
+     - VREFD (carries signal current)
+   * - 4b
+     - candidate 4 with VREFD driven by a buffer
+     - none
+     - VREFD behind 100 Ohm
+   * - 3t, 3ta, 4bta
+     - candidates 3 and 4b with the bias currents from the trimmed resistor, and
+       ("a") with A2 at 250 uA instead of 170 uA
+     - as 3 and 4b
+     - as 3 and 4b
+
+Candidate 4 of the plan is a third-order single-amplifier filter. Candidate 4 here is
+that filter with the PZC's own node as its first pole, which is the smallest such
+network on one amplifier.
+
+The tables below are generated from the study's outputs by ``tclsh
+doc/chain_tables.tcl``, and each output names its command in its first line. The ToT
+error column is the figure of section 4.4 of the plan, whose limit is 0.7 ns; the
+small-signal ToT error is that of the 1 % pulse against the reference, which is what
+the fit minimised at tt.
+
+.. include:: chain/tables.rst
