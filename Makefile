@@ -57,9 +57,11 @@ plots:
 # Chain study, outside CI: about ten minutes a candidate on one core
 # ---------------------------------------------------------------------------
 
-STUDY     := 1 2 3 4 1b 4b 3t 3ta 4bta
+STUDY     := 1 2 3 4 1b 4b 3t 3ta 4bta 3p 4bp
 STUDY_1   := -candidate 1
-STUDY_2   := -candidate 2
+# At ff the operating point of candidate 2 fails source stepping (singular
+# matrix at the body node of Rf), which the tool takes as a failed run
+STUDY_2   := -candidate 2 -corners tt,ss
 STUDY_3   := -candidate 3
 STUDY_4   := -candidate 4
 STUDY_1b  := -candidate 1 -buffer yes
@@ -67,6 +69,8 @@ STUDY_4b  := -candidate 4 -buffer yes
 STUDY_3t  := -candidate 3 -bias trimmed
 STUDY_3ta := -candidate 3 -bias trimmed -amp 250u
 STUDY_4bta := -candidate 4 -buffer yes -bias trimmed -amp 250u
+STUDY_3p  := -candidate 3 -peak 25.7n
+STUDY_4bp := -candidate 4 -buffer yes -peak 25.7n
 
 chain-study: $(STUDY:%=doc/chain/candidate%.txt)
 

@@ -886,7 +886,7 @@ proc ::pecshaper::chain::corner {name} {
 }
 
 # Largest ToT error of the small-signal chain at tt, with the peak held at
-# or below 26.5 ns by a penalty
+# or below the latest peak (26.5 ns unless -peak) by a penalty
 proc ::pecshaper::chain::objective {root design factors} {
     variable trail
     if {[catch {redesign $design $factors} changed]} {
@@ -1067,7 +1067,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1081,6 +1081,14 @@ proc ::pecshaper::chain::main {arguments} {
         foreach name $names {
             cornerOf $name
         }
+    }
+    variable latest
+    if {[dict exists $options -peak]} {
+        set peak [::pecshaper::size::quantity -peak [dict get $options -peak]]
+        if {$peak < 23e-9 || $peak > 26.5e-9} {
+            error "-peak outside 23 ns to 26.5 ns: [dict get $options -peak]"
+        }
+        set latest [expr {$peak * 1e9}]
     }
     set count 30
     if {[dict exists $options -count]} {
@@ -1142,6 +1150,7 @@ proc ::pecshaper::chain::main {arguments} {
     }
     lassign [shaper $factors] real f0 q
     puts "candidate = $candidate"
+    puts "peak_limit_ns = [number $latest]"
     puts "bias_law = $law"
     puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
     puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"

@@ -313,6 +313,19 @@ test chain-27 {garbled factors stop the command} -body {
     runTool chain -candidate 3 -factors 1,x,1 -count 0
 } -returnCodes ok -match glob -result {1 {pecshaper: *}}
 
+test chain-31 {a peak target just past either end stops the command} -body {
+    list [runTool chain -candidate 3 -peak 22.99n -count 0] [runTool chain -candidate 3 -peak 26.51n -count 0] \
+        [runTool chain -candidate 3 -peak 25x -count 0]
+} -result {{1 {pecshaper: -peak outside 23 ns to 26.5 ns: 22.99n}} {1 {pecshaper: -peak outside 23 ns to 26.5 ns: 26.51n}} {1 {pecshaper: -peak: not a number: '25x'}}}
+
+test chain-32 {the fit score holds the peak at the given target} -body {
+    set saved $::pecshaper::chain::latest
+    set ::pecshaper::chain::latest 25.0
+    set result [list [::pecshaper::chain::score 25.0 0.4] [format %.3f [::pecshaper::chain::score 25.01 0.4]]]
+    set ::pecshaper::chain::latest $saved
+    set result
+} -result {0.4 0.450}
+
 test chain-28 {a kit option is refused} -body {
     runTool chain -candidate 3 -kit nokit
 } -result {1 {pecshaper: unknown option '-kit'}}
