@@ -219,7 +219,8 @@ The 1 pC edge is faster than the small-signal pole, not slower. The charge
 lifts the gate of Min by about 95 mV before the loop responds, which raises
 its current several times at the start of the edge. The edge is not slew
 limited, but the CSA pole depends on the amplitude, which the chain model
-must carry (pending row ``pecshaper:model:chain``).
+must carry. The chain study measures it as the amplitude term (pending row
+``pecshaper:model:amplitude``).
 
 4 Layout
 ========

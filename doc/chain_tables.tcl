@@ -11,6 +11,8 @@
 # ---------------------------------------------------------------------------
 
 set here   [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require pecshaper
 set order  {1 1b 2 3 3t 3ta 4 4b 4bta}
 set corners {tt ss ff}
 
@@ -91,6 +93,48 @@ proc table {title header rows} {
     return [join $lines "\n"]
 }
 
+# Error list "a:e a:e ..." of one figure as a dict
+proc errorList {figures key} {
+    if {![dict exists $figures $key]} {
+        return ""
+    }
+    set errors [dict create]
+    foreach item [dict get $figures $key] {
+        if {![regexp {^([0-9.]+):(-?[0-9.]+)$} $item -> amplitude error]} {
+            error "$key: unparsed item '$item'"
+        }
+        dict set errors $amplitude $error
+    }
+    return $errors
+}
+
+# The 1 pC pulses and the ideal model of the fit (the fitted poles times
+# the CSA pole and the A2 unity-gain time constant) against the chain's
+# small-signal pulse at tt
+proc modelRow {name figures} {
+    set small [errorList $figures tt.small_errors]
+    set large [errorList $figures tt.errors]
+    if {$small eq "" || $large eq ""} {
+        return [list $name "failed (a)" "" "" ""]
+    }
+    set factors [split [dict get $figures factors] ,]
+    set extra [lmap value [split [dict get $figures fit_extra_ns] ,] {expr {$value * 1e-9}}]
+    set reference [::pecshaper::analytic::reference 25e-9 0.05 [dict keys $small]]
+    set ideal [::pecshaper::fit::final 25e-9 $factors $extra $reference]
+    set idealErrors [dict get $ideal errors]
+    set smallPeak [dict get $figures tt.small_peak_ns]
+    set peaks [format "%.2f / %.2f / %.2f" [expr {[dict get $ideal peak] * 1e9}] $smallPeak \
+        [dict get $figures tt.peak_ns]]
+    set pulse [list]
+    set model [list]
+    foreach amplitude {0.1 0.5 1.0} {
+        lappend pulse [format %+.2f [expr {[dict get $large $amplitude] - [dict get $small $amplitude]}]]
+        lappend model [format %+.2f [expr {[dict get $idealErrors $amplitude] - [dict get $small $amplitude]}]]
+    }
+    return [list $name $peaks [format %+.2f [expr {[dict get $figures tt.peak_ns] - $smallPeak}]] \
+        [join $pulse " / "] [join $model " / "]]
+}
+
 set outputs [dict create]
 foreach name $order {
     dict set outputs $name [readOutput [file join $here chain candidate$name.txt]]
@@ -99,7 +143,9 @@ foreach name $order {
 set fitRows [list]
 set timeRows [list]
 set levelRows [list]
+set modelRows [list]
 dict for {name figures} $outputs {
+    lappend modelRows [modelRow $name $figures]
     set command [string map {"./pecshaper chain " ""} [dict get $figures command]]
     regsub { -count .*$} $command "" command
     lappend fitRows [list $name "``$command``" [dict get $figures factors] \
@@ -130,3 +176,8 @@ puts [table "Pulse and loop gain" {"candidate, corner" "small-signal peak (ns)" 
 puts ""
 puts [table "Levels, power and noise" {"candidate, corner" "full scale (V)" "CSA margin (V)" \
     "A2 margin (V)" "largest droop" "power (mW)" "ENC (e-)" "ENC of the resistors (e-)"} $levelRows]
+puts ""
+puts [table "Chain at tt against its own small-signal pulse" {candidate \
+    "peak (ns), ideal model / small-signal / 1 pC" "peak, 1 pC minus small-signal (ns)" \
+    "ToT at 0.1 / 0.5 / 1.0, 1 pC minus small-signal (ns)" \
+    "ToT at 0.1 / 0.5 / 1.0, ideal model minus small-signal (ns)"} $modelRows]

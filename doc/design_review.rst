@@ -72,7 +72,7 @@ architecture, and the sections named are those of the pecshaper architecture.
      - medium
      - The CSA drives the biquad's input resistor, and any follower is part of the
        chain model (section 4.1).
-     - ``pecshaper:model:chain``
+     - The chain study, which runs every stage at transistor level (Chain model and shaper topology study). The chosen chain has no follower.
    * - 6
      - With the real pole first, its amplifier must return the whole pulse charge
        within the CSA edge (1 mA for 1 ns on a 100 uA budget), costing 0.9 to 1.6 ns
@@ -87,14 +87,14 @@ architecture, and the sections named are those of the pecshaper architecture.
      - high
      - Predistortion minimises the worst ToT error with the peak held inside its row,
        and A3 gets 150 uA (sections 4.5 and 5.3).
-     - ``pecshaper:model:predistortion``
+     - ``pecshaper fit`` and the fit of the chain study at tt, with the corners open in ``pecshaper:model:chain_corners``
    * - 8
      - Halving Cb1 put the predistorted peak between 22.4 and 23.8 ns, inside the row,
        so the planted fault would pass.
      - high
      - The fault doubles Cb1, which puts the peak between 33 and 36 ns at every corner
        (section 11).
-     - ``pecshaper:faults:cb1_doubled``
+     - ``pecshaper:faults:c1_doubled``, the same fault on C1 of the chosen Sallen-Key
    * - 9
      - A plain successive-approximation search ends anywhere within one step, and the
        budget was closed at amplitude 1 only. The totals reached 2.02 to 2.29 ns.
@@ -160,7 +160,7 @@ listed in the same form below, and finding 22 comes from the chain run of sectio
        and 58 degrees into 1.3 pF at tt (``pecshaper check-amp``), about 1.7 ns, and
        82 MHz and 54 degrees after extraction. The chain still cannot close with the
        three poles (section 4.1).
-     - ``pecshaper:model:chain``
+     - ``pecshaper:cell:amp``
    * - 15
      - Under ngspice the kit's xhigh_po has no temperature coefficient, because its body
        resistance is an expression of the node voltages, and ngspice then drops the
@@ -210,8 +210,8 @@ is given below, using one of: fixed, already handled, not built yet, still open
    * - 1
      - The A2 and A3 poles are missing from the ToT and peaking budgets, and the two
        rows cannot both close.
-     - still open (listed)
-     - ``pecshaper:model:chain``
+     - closed by the chain study, its corner misses listed
+     - ``pecshaper:model:chain_corners``
    * - 2
      - References fall with temperature, so the full-scale pulse clips when hot with low
        MIM.
@@ -358,7 +358,7 @@ CSA, A2 and A3 time constants must stay below about 2.7 ns at tt with a +-20 % s
 which the CSA pole alone already exceeds. Closing
 both rows needs a change in the current split, the stage gains, the number of
 amplifiers, or the peaking-time row itself, before layout. The outcome is still open,
-listed as ``pecshaper:model:chain``.
+listed until the chain study closed it, and its corner misses are listed as ``pecshaper:model:chain_corners``.
 
 4.2 Case 2, references over temperature
 ---------------------------------------
@@ -586,12 +586,11 @@ pending key that stands for it.
 
    * - Key
      - Rule
-   * - ``pecshaper:model:chain``
-     - The chain model holds the CSA pole, the A2 and A3 loops and any follower at their
-       budgeted currents, at every corner and crossing. It must close the peaking-time
-       and ToT rows together before layout. With one predistortion scale, the sum of the
-       three time constants must stay below about 2.7 ns at tt with a +-20 % spread, and
-       the present 9.8 ns does not close.
+   * - ``pecshaper:model:chain_corners``
+     - The chosen chain holds, at tt, ss and ff with the bias currents as the reference
+       really gives them, a 1 pC peak within 23 to 27.5 ns, a ToT error of at most
+       0.7 ns from 0.1 to 1 of full scale, and a loop gain of A2 of at least 10 at f0,
+       before the shaper is laid out (section 4.4 of the plan).
    * - ``pecshaper:cell:bias``
      - Every reference voltage, and the product Ioff Rf, stays within +-3 % of its
        value at tt and 27 C from -40 to 85 C at the tt, ss and ff device corners, which
@@ -693,14 +692,14 @@ with what became of them.
      - medium
      - None yet. The first-stage node's capacitance must enter the choice of Cc and Rz
        and the A2 pole of the chain model.
-     - ``pecshaper:model:chain``
+     - ``pecshaper:cell:amp``
    * - 24
      - With the coupled sink, the small-signal ToT of the biquad grows by 0.8 to 1.3 ns
        over the corners, so the gain at full scale only counts once the predistortion
        takes A2's pole as it now is.
      - medium
      - None yet, as for finding 23.
-     - ``pecshaper:model:predistortion``
+     - The fit of the chain study, which runs A2 at transistor level
    * - 25
      - After a pulse of three times full scale, Ccb and Rb hold the sink's gate off its
        bias for about 180 ns, and the output stays more than 0.1 % of full scale off its
