@@ -51,7 +51,10 @@ proc ::pecshaper::kit::ngspice {deck {directory ""}} {
     }
     set saved [pwd]
     cd $directory
+    # ngspice keeps a second OpenMP thread that spins while it waits, which
+    # slows every run several times once the cores are shared
     set ::env(OMP_NUM_THREADS) 1
+    set ::env(OMP_WAIT_POLICY) passive
     set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
     cd $saved
     if {$status} {
