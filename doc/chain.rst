@@ -156,6 +156,11 @@ network, and A2 is the sized amp cell.
        ("a") with A2 at 250 uA instead of 170 uA
      - as 3 and 4b
      - as 3 and 4b
+   * - 3p, 4bp
+     - candidates 3 and 4b fitted with the small-signal peak at tt held at or below
+       25.7 ns instead of 26.5 ns, to centre the corners in 23 to 27.5 ns
+     - as 3 and 4b
+     - as 3 and 4b
 
 Candidate 4 of the plan is a third-order single-amplifier filter. Candidate 4 here is
 that filter with the PZC's own node as its first pole, which is the smallest such
@@ -168,3 +173,265 @@ small-signal ToT error is that of the 1 % pulse against the reference, which is 
 the fit minimised at tt.
 
 .. include:: chain/tables.rst
+
+4 Choice
+========
+
+Candidate 3 is chosen: the CSA's own Rf Cf is the real pole, and A2 is the follower of a
+unity-gain Sallen-Key. The figures below are those of ``make chain-study`` (run 3,
+``./pecshaper chain -candidate 3 -count 120``) against the constraints of section 4.4
+of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - limit
+     - candidate 3, tt / ss / ff
+     - outcome
+   * - 1 pC peak
+     - 23 to 27.5 ns
+     - 25.72 / 28.23 / 23.85 ns
+     - fails at ss by 0.73 ns
+   * - ToT error, 0.1 to 1 of full scale
+     - at most 0.7 ns
+     - -0.68 / +0.55 / -0.89 ns
+     - fails at ff by 0.19 ns
+   * - loop gain of A2 at f0
+     - at least 10
+     - 6.8 / 4.3 / 11.6
+     - fails at tt and ss
+   * - CSA and A2 swing at 1.12 pC, 3.0 V
+     - margin above 0
+     - CSA 0.41 / 0.32 / 0.55 V, A2 1.03 / 0.82 / 0.74 V
+     - met
+   * - reference node carrying signal current
+     - none unless buffered
+     - none
+     - met
+   * - power, every branch
+     - at most 3 mW
+     - 2.17 / 1.62 / 2.94 mW
+     - met, 2 % below the row at ff
+   * - ENC at 10 pF
+     - 800 e- (stretch row)
+     - 33.0 / 32.4 / 36.3 ke-
+     - fails
+
+No candidate meets every constraint. The choice rests on the following.
+
+* Candidate 3 meets the reference and power constraints by construction. It has one
+  amplifier in the shaper and no reference node in the signal path, and its power at
+  ff is 2.94 mW with every branch counted.
+* Candidate 4 with a buffered VREFD (4b) has a smaller ToT error at tt (-0.39 ns) and
+  a smaller ENC (10.2 ke-), but its largest corner error is the same (+0.93 ns at ss),
+  its loop gain is lower (3.8 at ss), and its power at ff is 3.05 mW with a 40 uA
+  buffer. That buffer is an ideal source behind 100 Ohm in the study. A 100 Ohm output
+  at tens of MHz needs a gm near 10 mS or a loop around a second amplifier, which 40 uA
+  of a thick-oxide device cannot give (gm/Id is at most about 17 per volt). Without it
+  (candidate 4) the pulse never returns below the threshold, because VREFD droops by
+  21 % of full scale. Held at a tt peak of 25.7 ns (run 4bp), its 1 pC pulse at ss
+  crosses the threshold again 10.8 ns after the charge.
+* Candidates 1 and 2 give the plan's full scale (0.78 and 0.73 V at tt) and the lowest
+  ENC (4.7 and 4.1 ke-), but their loop gain is 1.2 to 4.1 at tt and ss, and their ToT
+  error is 2.8 ns and 16 ns at tt. Buffering VREFD (1b) makes candidate 1 worse.
+
+The corner spread of candidate 3 cannot be moved inside the window by the fit alone.
+Holding the tt peak at 25.7 ns (run 3p, ``-peak 25.7n``) puts the peaks at 25.00,
+27.41 and 23.22 ns, all inside 23 to 27.5 ns, but the ToT error grows to -1.69, -1.02
+and +2.30 ns. The peak window and the ToT limit therefore both need a narrower spread
+of the amplifiers' speed, which section 8 takes up.
+
+The full scale of candidate 3 is 0.105 V at tt (0.091 to 0.120 V over the corners),
+where the plan names 0.8 V. A unity-gain Sallen-Key after a CSA whose output decays
+with Rf Cf = 4.4 ns keeps only about a tenth of the 1 V step. The threshold of 0.05 of
+full scale is then 5 mV, and the aggressor row (5 % of full scale) allows 5 mV at the
+output.
+
+5 Chain against its own small-signal response
+=============================================
+
+The chain model of this study is the chosen network around the transistor-level csa
+and amp, so the check of section 4.4 of the plan is made between its 1 pC pulses and
+its small-signal pulse (1 % of full scale), which is what a linear chain model would
+predict. It fails. At tt the 1 pC pulse of candidate 3 peaks 0.78 ns earlier than the
+small-signal pulse, and its ToT differs by -0.44, -0.33 and -0.48 ns at 0.1, 0.5 and
+1.0 of full scale, where 0.3 ns is allowed. The amplitude term of section 5.1 of the
+plan (0.30 ns allowed at amplitude 1) is -0.48 ns at tt, -0.67 ns at ss and -0.18 ns at
+ff. The CSA's edge at full scale is faster than its small-signal pole, which the first
+cells already showed.
+
+The ideal model of ``pecshaper fit`` (the fitted poles times the CSA pole of 2.236 ns
+and the A2 unity-gain time constant of 0.984 ns) fails further. At the factors fitted
+on the chain it peaks at 22.83 ns where the chain peaks at 26.49 ns, and its ToT
+differs by -5.4 to -13.6 ns. Every candidate shows a gap of the same sign (last table
+of section 3), so that model is not used to size the shaper. Part of the gap is A2's
+input, which the network solve does not count. As a follower at 1.5 V and tt it
+presents 44 fF (``ngspice -b bench/amp_input.sp``), which adds 25 % to C2 of
+candidate 3 (175 fF). The rest was not broken down.
+
+6 Checks of the figures
+=======================
+
+Each kind of figure that the sign-off does not re-simulate is held once to a hand
+calculation or a second simulation, as listed below. The tests run in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - check
+     - result
+   * - network elements
+     - every candidate's network around an ideal CSA and an ideal A2 in ngspice peaks
+       where the closed form of its wanted poles peaks, within 0.02 ns, and candidates
+       1 and 2 give 0.8 V for 1 pC within 1 % (tests chain-6 to chain-9)
+     - pass
+   * - peak and ToT read-back
+     - the closed-form pulse written as a waveform and read back gives its own peak
+       and no ToT error, and a pulse of the other sense is read in its own direction
+       (tests chain-10 to chain-12)
+     - pass
+   * - loop gain
+     - the return ratio of a one-pole A2 in the Sallen-Key of candidate 3, measured as
+       in the study, against A(jw)(1 - H(jw)) worked out by hand, within 0.5 %
+       (test chain-30)
+     - pass
+   * - power
+     - candidate 3 at tt, by hand from the branch list of its output: 437.6 uA (CSA,
+       load and mirror diode) + 152.9 uA (A2) + 32.3 uA (bench bias sources) + 35 uA
+       (bias core) = 657.8 uA, times 3.3 V = 2.171 mW
+     - the output's 2.1706 mW
+   * - swing
+     - candidate 3 at tt. The CSA output for 1.12 pC is a step of 1.12 V (Cf = 1.0 pF)
+       through the CSA's rise (2.236 ns) and its Rf Cf decay (4.392 ns). The peak of
+       that difference of exponentials is 0.496 of the step, so the excursion is
+       0.556 V. The study's margin of 0.405 V above the 0.6 V floor from a rest of
+       1.5435 V gives 0.539 V.
+     - 3 % apart
+   * - ENC share of a resistor
+     - Rf of candidate 3 at tt as a white parallel current noise 4kT/Rf at the input,
+       ENC = sqrt(2kT/Rf x integral of p(t)^2) / q, with p the fitted ideal pulse
+       normalised to 1 (integral 28.8 ns): 1456 e- for Rf = 4389 Ohm
+     - the study's 1548 e-, 6 % apart
+   * - reference currents
+     - the Vgs over R reference of bench/reference_corners.sp at tt against the hand
+       figure Vgs / R
+     - section 7
+
+7 Reference currents and findings
+=================================
+
+The bias ratios used in the study come from ``bench/reference_corners.sp``, a Vgs
+over R reference (a 40 um / 2 um NMOS across an 86.4 kOhm xhigh_po, a 1:1:1 cascoded
+PMOS mirror of 40 um / 4 um, about 10 uA at tt). It was run with
+``tclsh doc/reference_corners.tcl``. Its currents relative to tt are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current, as ngspice gives it
+     - current with the kit's resistor temperature coefficient put in by hand
+   * - ss, 85 C, high R
+     - 0.816
+     - 0.967
+   * - ff, -40 C, low R
+     - 1.258
+     - 1.067
+   * - ss, -40 C, high R
+     - 0.967
+     - 0.806
+   * - ff, 85 C, low R
+     - 1.060
+     - 1.230
+   * - tt, -40 C
+     - 1.090
+     -
+   * - tt, 85 C
+     - 0.918
+     -
+
+The resistor alone moves the current by +15.0 % and -15.0 % at low and high R.
+ngspice drops the xhigh_po temperature coefficient (86.419, 86.424 and 86.411 kOhm
+at -40, 27 and 85 C), so the second column puts it back through a fixed-value body.
+With it, the extremes move to the crossings, and the worst point for power becomes ff
+at 85 C and 3.6 V, which was not run. The trimmed law of the study (the current of a
+Vgs over the trimmed resistor) was worked out by hand as the C corner times the Vgs
+ratio, 1.046 at ss and 0.952 at ff.
+
+The study found these faults in the parts it used. Each is listed in
+``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - key
+   * - A CSA load mirror of 30:1 at 420 uA rounds the load to 1170 um, above the
+       1.01 mm width bin of the kit's model, so the study ran 21:1 (20 uA in the
+       diode). The load must be split into repeated devices.
+     - ``pecshaper:cell:csa``
+   * - The kit's MIM carries a perimeter term, so the 22 um plate of Cf is +12.45 %
+       and -11.75 % at the MIM corners where the area term is +11.5 % and -11 %. A
+       replica of another plate size calibrates the time scale about 0.85 % wrong.
+     - ``pecshaper:cell:rc_reference``
+   * - ngspice gives the xhigh_po body no thermal noise, so every resistor's noise in
+       the study comes from a noise twin, and the channel's noise bench must do the same.
+     - ``pecshaper:bench:noise``
+   * - In gmin stepping the xhigh_po body overflows at ss and ff, so the chain's
+       operating point skips gmin stepping. At ff the operating point of candidate 2
+       fails source stepping, which the tool takes as a failed run, so candidate 2
+       has no ff column.
+     - none (candidate 2 is not chosen)
+
+8 Next levers
+=============
+
+The levers below are ranked by what they cost. None was run in this study unless a
+run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - what it addresses
+     - cost
+   * - A gate filter on the CSA's offset mirror (a series resistor and a MIM capacitor
+       to VSS at the diode's gate)
+     - 26 ke- of the 33 ke- of ENC come from the mirror's diode (xcsa.xmod), and the
+       same gate moves by 4.9 mV during a full-scale pulse. The rest, by root-sum-square,
+       is about 20 ke- (A2's input pair 8.9 and 8.1 ke-, the Sallen-Key resistors
+       10.6 ke-).
+     - a few pF of MIM in the csa cell
+   * - A2's input capacitance (44 fF) counted in the network solve
+     - part of the 3.7 ns between the ideal model and the chain (section 5), and a
+       shaper whose poles follow the MIM corners rather than the gate capacitance
+     - none in power
+   * - A2 at 250 uA
+     - loop gain 8.6 / 6.7 / 11.8 (run 3ta, with the trimmed law)
+     - 0.25 mW at tt, about 0.36 mW at ff with the reference law, which breaks the
+       3 mW row
+   * - Bias from the trimmed resistor
+     - the peak spread: 25.72 / 26.81 / 24.62 ns (run 3t)
+     - the ToT error grows to -1.37 ns at ss and +1.14 ns at ff, so the spread of the
+       amplifiers' speed is not the only term. The remaining term was not separated.
+   * - A Sallen-Key with gain, or a smaller Cf
+     - full scale, and with it the threshold, aggressor and ENC
+     - a gain of 2 halves the loop gain. Cf below 1 pF raises the CSA step above its
+       1.0 V swing plan.
+   * - A second amplifier for gain after the shaper
+     - full scale of 0.8 V and the ENC of the shaper's resistors
+     - the plan's A3 case (section 4.2 of the plan): its pole costs ToT error that the
+       fit could not absorb, and about 150 uA
+
+9 Not run
+=========
+
+The crossings (ss at -40 C, ff at 85 C, passives against transistors) and the 3.0 V
+and 3.6 V supplies at tt were not run. Mismatch was not run. Candidate 2 has no ff
+figures (section 7). The bias core and the reference buffer are planned currents, not
+circuits. The cascode and reference sources are ideal sources behind RC filters, and
+the CSA's offset current is an ideal source into the cell's mirror. Supply rejection
+and the aggressor were not run on any candidate. The shaper's passives are ideal bench
+elements scaled by hand, without the trim's switches.

@@ -13,7 +13,7 @@
 set here   [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require pecshaper
-set order  {1 1b 2 3 3t 3ta 4 4b 4bta}
+set order  {1 1b 2 3 3p 3t 3ta 4 4b 4bp 4bta}
 set corners {tt ss ff}
 
 proc readOutput {path} {
@@ -152,8 +152,19 @@ dict for {name figures} $outputs {
         [format %.1f [expr {[dict get $figures real_pole_hz] / 1e6}]] \
         [format %.2f [expr {[dict get $figures f0_hz] / 1e6}]] [dict get $figures q] \
         [dict get $figures fit_value_ns] [dict get $figures fit_evaluations]]
+    set run $::corners
+    regexp { -corners (\S+)} [dict get $figures command] -> list
+    if {[info exists list]} {
+        set run [split $list ,]
+        unset list
+    }
     foreach corner $::corners {
         set label "$name $corner"
+        if {$corner ni $run} {
+            lappend timeRows [concat [list $label] [lrepeat 6 "not run (b)"]]
+            lappend levelRows [concat [list $label] [lrepeat 7 "not run (b)"]]
+            continue
+        }
         lappend timeRows [list $label [figure $figures $corner small_peak_ns 2] \
             [figure $figures $corner peak_ns 2] [tot $figures $corner] \
             [figure $figures $corner small_tot_error_ns 2] \
@@ -176,6 +187,9 @@ puts [table "Pulse and loop gain" {"candidate, corner" "small-signal peak (ns)" 
 puts ""
 puts [table "Levels, power and noise" {"candidate, corner" "full scale (V)" "CSA margin (V)" \
     "A2 margin (V)" "largest droop" "power (mW)" "ENC (e-)" "ENC of the resistors (e-)"} $levelRows]
+puts ""
+puts "(a) The output records a failed pulse at that corner, either a pulse that never"
+puts "returns below the threshold or one that crosses it again. (b) The corner was not run."
 puts ""
 puts [table "Chain at tt against its own small-signal pulse" {candidate \
     "peak (ns), ideal model / small-signal / 1 pC" "peak, 1 pC minus small-signal (ns)" \
