@@ -19,9 +19,10 @@ and the CSA with its real load, and no extra pole is added anywhere. The detecto
    * - branch
      - current at tt
      - note
-   * - CSA load and input device
+   * - CSA load
      - 420 uA
-     - the offset current of candidate 3 is taken from it
+     - in candidate 3 the offset current (163.5 uA) is taken from it, so the input
+       device runs at about 256 uA (Channel design review, finding 29)
    * - CSA load-mirror diode
      - 20 uA
      - 21:1, because 30:1 rounds the load to 1170 um (section 7)
@@ -213,6 +214,15 @@ of the plan.
      - at most 3 mW
      - 2.17 / 1.62 / 2.94 mW
      - met, 2 % below the row at ff
+   * - peaking_time row of the specification
+     - 22 to 28 ns
+     - 25.72 / 28.23 / 23.85 ns
+     - fails at ss by 0.23 ns
+   * - tot_error row of the specification
+     - at most 2 ns
+     - 0.68 / 0.55 / 0.89 ns
+     - met on the chain, before calibration, mismatch and the other terms of the
+       ToT budget
    * - ENC at 10 pF
      - 800 e- (stretch row)
      - 33.0 / 32.4 / 36.3 ke-
@@ -235,6 +245,15 @@ No candidate meets every constraint. The choice rests on the following.
 * Candidates 1 and 2 give the plan's full scale (0.78 and 0.73 V at tt) and the lowest
   ENC (4.7 and 4.1 ke-), but their loop gain is 1.2 to 4.1 at tt and ss, and their ToT
   error is 2.8 ns and 16 ns at tt. Buffering VREFD (1b) makes candidate 1 worse.
+
+The fresh review of the choice (Channel design review, section 9) found two faults of
+high severity that block drawing candidate 3 as studied. Its output rests on the CSA
+level, which moves by -1.23 mV per C and by up to 4.1 mV a trim step of Rf against a
+threshold 5.25 mV above it (finding 27). A2's gate on C2 does not follow the MIM
+corner, which leaves up to 1.90 ns of ToT error after calibration (finding 28). The
+choice stands as the basis for the shaper cell only with the changes of section 8
+that answer them, and the chain must be run again with those changes before the cell
+is drawn.
 
 The corner spread of candidate 3 cannot be moved inside the window by the fit alone.
 Holding the tt peak at 25.7 ns (run 3p, ``-peak 25.7n``) puts the peaks at 25.00,
@@ -304,11 +323,13 @@ calculation or a second simulation, as listed below. The tests run in ``make tes
      - the output's 2.1706 mW
    * - swing
      - candidate 3 at tt. The CSA output for 1.12 pC is a step of 1.12 V (Cf = 1.0 pF)
-       through the CSA's rise (2.236 ns) and its Rf Cf decay (4.392 ns). The peak of
-       that difference of exponentials is 0.496 of the step, so the excursion is
-       0.556 V. The study's margin of 0.405 V above the 0.6 V floor from a rest of
-       1.5435 V gives 0.539 V.
-     - 3 % apart
+       through the CSA's rise and its Rf Cf decay (4.392 ns). With the rise at the
+       input device's real current (3.46 ns, Channel design review, finding 29) the
+       peak of that difference of exponentials is 0.413 of the step, so the
+       small-signal excursion is 0.462 V. The study's margin of 0.405 V above the
+       0.6 V floor from a rest of 1.5435 V gives 0.539 V.
+     - 17 % more than the small-signal figure, the size by which the full-scale edge of
+       the first csa cell beat its small-signal pole
    * - ENC share of a resistor
      - Rf of candidate 3 at tt as a white parallel current noise 4kT/Rf at the input,
        ENC = sqrt(2kT/Rf x integral of p(t)^2) / q, with p the fitted ideal pulse
@@ -397,6 +418,22 @@ run is named.
    * - lever
      - what it addresses
      - cost
+   * - A baseline holder around A2 (a slow loop that holds the output rest to a
+       filtered, ground-referenced reference), or the real pole taken out of the CSA
+       with Rf untrimmed
+     - the output resting on the CSA level (Channel design review, finding 27)
+     - one small transconductor and a long time constant, whose low-frequency zero
+       must stay below the ToT budget's level term
+   * - The Sallen-Key impedance lowered by 4 (R1 = R2 = 15 kOhm, C1 about 1.1 pF, C2
+       about 0.69 pF), with A2's gate counted in the solve
+     - the calibration that cannot track A2's gate (finding 28): -0.34 and +0.41 ns
+       left at ss and ff by the review's model, against -1.57 and +1.90 ns
+     - A2 drives a 4 times larger C1, so its loop gain must be measured again. The
+       resistors' noise falls.
+   * - The offset current set by the swing rather than by a 1.5 V rest
+     - the input device at 256 uA instead of 420 uA (finding 29)
+     - none in power, but the rest falls to about 0.73 of tt at ss under the
+       reference law, so the ss margin must be checked
    * - A gate filter on the CSA's offset mirror (a series resistor and a MIM capacitor
        to VSS at the diode's gate)
      - 26 ke- of the 33 ke- of ENC come from the mirror's diode (xcsa.xmod), and the

@@ -824,3 +824,77 @@ in the plan's own review. The sections named are those of the pecshaper architec
        0.30 ns, to be measured on the chosen chain (sections 5.1 and 6).
      - The amplitude term of every candidate in the chain study, section 3, and later
        ``channel:spec:tot_error``.
+
+9 Review of the chosen shaper
+=============================
+
+The chain study chose candidate 3 (the CSA's Rf Cf as the real pole and a unity-gain
+Sallen-Key with A2 as its follower). One fresh review was given only the locked
+specification, the plan and the Chain model and shaper topology study, and built a
+failing case for each fault it suspected. Its findings, decks and scripts are in the
+companion document, Channel design review, chosen shaper. The findings are listed
+below under new numbers, with what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - The output rests on the CSA level (Vgs plus Ioff Rf), 5.25 mV below the
+       threshold. With the code fixed it moves by -1.23 mV per C, 153 mV from -40 to
+       85 C, and each trim step of Rf moves it by 1.8 to 4.1 mV, which shifts the ToT
+       at amplitude 0.1 by 10 to 29 ns under a fixed threshold.
+     - high
+     - Candidate 3 is not drawn with its output resting on the CSA level. The shaper
+       holds its baseline to a filtered reference (a slow baseline holder around A2),
+       or the real pole moves out of the CSA and Rf stays untrimmed.
+     - ``pecshaper:model:baseline``, ``pecshaper:cell:shaper``
+   * - 28
+     - A2's 44 fF gate on the Sallen-Key's 175 fF C2 does not follow the MIM corner, so
+       the calibration leaves -1.57 ns at ss and +1.90 ns at ff at amplitude 1 from
+       this term alone. Counting the gate in the solve leaves -1.36 and +1.66 ns.
+     - high
+     - The Sallen-Key impedance is lowered by 4 or more, with the gate counted in the
+       solve, and the chain is run again for its loop gain and corners.
+     - ``pecshaper:cell:shaper``, ``pecshaper:model:chain_corners``
+   * - 29
+     - The offset current (163.5 uA) is taken from the CSA's 420 uA, so the input
+       device runs at about 256 uA (gm 4.44 mS instead of 6.87 mS) and the CSA pole is
+       about 3.46 ns, not 2.236 ns. Restoring 420 uA costs 0.74 mW at ff.
+     - medium
+     - The offset current is set by what the swing needs, the CSA branch is counted
+       with it, and the fit starts from the CSA pole at the device's real current.
+     - ``pecshaper:cell:csa``
+   * - 30
+     - At 0.105 V of full scale the chain's 33 ke- is 0.53 % of full scale, a ToT
+       spread of 2.41 ns rms at amplitude 0.1. Rf and the offset sink alone set a floor
+       of 3.1 to 3.6 ke-, above the 800 e- stretch row.
+     - medium
+     - None inside candidate 3. Gain ahead of the threshold is the remedy, to be
+       weighed against loop gain with findings 27 to 29 in hand.
+     - ``pecshaper:model:full_scale``, ``pecshaper:bench:noise``
+   * - 31
+     - A trim switch in series with a 4.4 kOhm Rf that carries DC needs 72 to 901 um
+       (0.13 to 1.75 pF) to hold its change over the swing within 0.1 %, and about
+       4 mm at the output end at ss and -40 C.
+     - medium
+     - The trimmed part of Rf sits at the input end with the parallel-branch steps of
+       the plan, and the switches enter the chain model, or Rf stays untrimmed.
+     - ``pecshaper:cell:trim``
+   * - 32
+     - The 1 pC peak at ss (28.23 ns) breaks the binding peaking_time row (28 ns), not
+       only the plan's 27.5 ns window.
+     - low
+     - The choice table of the study states the binding rows beside the plan's
+       constraints.
+     - Chain model and shaper topology study, section 4, and
+       ``channel:spec:peaking_time``
+
+The review also remarked, without a case, that the aggressor row allows 5.25 mV at tt
+for candidate 3 against 40 mV at the plan's 0.8 V full scale. It is held by
+``channel:spec:aggressor`` and ``pecshaper:model:full_scale``.
