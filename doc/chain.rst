@@ -287,7 +287,10 @@ differs by -5.4 to -13.6 ns. Every candidate shows a gap of the same sign (last 
 of section 3), so that model is not used to size the shaper. Part of the gap is A2's
 input, which the network solve does not count. As a follower at 1.5 V and tt it
 presents 44 fF (``ngspice -b bench/amp_input.sp``), which adds 25 % to C2 of
-candidate 3 (175 fF). The rest was not broken down.
+candidate 3 (175 fF). The fresh review broke the gap down with a model of ideal
+elements (Channel design review, finding 29): A2 inside the Sallen-Key 0.77 ns, the CSA
+pole at the input device's real current of about 256 uA 1.41 ns, and the gate on C2
+1.27 ns, 3.45 ns of the 3.66 ns in all.
 
 6 Checks of the figures
 =======================
