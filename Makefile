@@ -57,7 +57,7 @@ plots:
 # Chain study, outside CI: about ten minutes a candidate on one core
 # ---------------------------------------------------------------------------
 
-STUDY     := 1 2 3 4 1b 4b 3t 3ta 4bta 3p 4bp
+STUDY     := 3i 3ir 1 2 3 4 1b 4b 3t 3ta 4bta 3p 4bp
 STUDY_1   := -candidate 1
 # At ff the operating point of candidate 2 fails source stepping (singular
 # matrix at the body node of Rf), which the tool takes as a failed run
@@ -71,6 +71,8 @@ STUDY_3ta := -candidate 3 -bias trimmed -amp 250u
 STUDY_4bta := -candidate 4 -buffer yes -bias trimmed -amp 250u
 STUDY_3p  := -candidate 3 -peak 25.7n
 STUDY_4bp := -candidate 4 -buffer yes -peak 25.7n
+STUDY_3i  := -candidate 3 -impedance 15k
+STUDY_3ir := -candidate 3 -impedance 15k -rest 1.3
 
 chain-study: $(STUDY:%=doc/chain/candidate%.txt)
 

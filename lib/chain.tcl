@@ -48,6 +48,10 @@ namespace eval ::pecshaper::chain {
 
     # Latest small-signal peak of the fit at tt, in ns
     variable latest 26.5
+
+    # Candidate 3: Sallen-Key resistors and the CSA rest level
+    variable sallenKey 60e3
+    variable csaRest   1.5
 }
 
 # ---------------------------------------------------------------------------
@@ -311,7 +315,7 @@ proc ::pecshaper::chain::network {candidate poles csa} {
             set rf [expr {$taur / $cf}]
             # R1 carries the CSA's fast edge into C1 and the A2 output, so
             # it is made large to keep that feed-through below threshold
-            set r 60e3
+            set r $::pecshaper::chain::sallenKey
             set c1 [expr {2.0 * $q / ($w0 * $r)}]
             set c2 [expr {1.0 / (2.0 * $q * $w0 * $r)}]
             set elements [list \
@@ -866,7 +870,7 @@ proc ::pecshaper::chain::prepare {root candidate factors} {
     lassign [cells $cells $candidate [dict get $net load]] values csa
     set net [network $candidate $poles $csa]
     return [dict create candidate $candidate cells [file normalize $cells] values $values csa $csa \
-        net $net factors $factors f0 [lindex $poles 1] rest 1.5 buffered 0]
+        net $net factors $factors f0 [lindex $poles 1] rest $::pecshaper::chain::csaRest buffered 0]
 }
 
 proc ::pecshaper::chain::redesign {design factors} {
@@ -1067,7 +1071,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1080,6 +1084,26 @@ proc ::pecshaper::chain::main {arguments} {
         set names [split [dict get $options -corners] ,]
         foreach name $names {
             cornerOf $name
+        }
+    }
+    variable sallenKey
+    variable csaRest
+    foreach {option low high unit} {-impedance 5e3 200e3 kOhm -rest 1.1 2.0 V} {
+        if {![dict exists $options $option]} {
+            continue
+        }
+        if {$candidate != 3} {
+            error "$option applies to candidate 3 only"
+        }
+        set value [::pecshaper::size::quantity $option [dict get $options $option]]
+        if {$value < $low || $value > $high} {
+            set scale [expr {$unit eq "kOhm" ? 1e3 : 1.0}]
+            error "$option outside [expr {$low / $scale}] $unit to [expr {$high / $scale}] $unit: [dict get $options $option]"
+        }
+        if {$option eq "-impedance"} {
+            set sallenKey $value
+        } else {
+            set csaRest $value
         }
     }
     variable latest
@@ -1151,6 +1175,10 @@ proc ::pecshaper::chain::main {arguments} {
     lassign [shaper $factors] real f0 q
     puts "candidate = $candidate"
     puts "peak_limit_ns = [number $latest]"
+    if {$candidate == 3} {
+        puts "sallen_key_ohm = [number $sallenKey]"
+        puts "csa_rest_v = [number $csaRest]"
+    }
     puts "bias_law = $law"
     puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
     puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"

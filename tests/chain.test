@@ -326,6 +326,29 @@ test chain-32 {the fit score holds the peak at the given target} -body {
     set result
 } -result {0.4 0.450}
 
+test chain-33 {a Sallen-Key impedance or rest level just past either end stops the command} -body {
+    list [runTool chain -candidate 3 -impedance 4.99k -count 0] [runTool chain -candidate 3 -impedance 200.1k -count 0] \
+        [runTool chain -candidate 3 -rest 1.09 -count 0] [runTool chain -candidate 3 -rest 2.01 -count 0]
+} -result {{1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 4.99k}} {1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 200.1k}} {1 {pecshaper: -rest outside 1.1 V to 2.0 V: 1.09}} {1 {pecshaper: -rest outside 1.1 V to 2.0 V: 2.01}}}
+
+test chain-34 {a Sallen-Key impedance on another candidate or garbled stops the command} -body {
+    list [runTool chain -candidate 4 -impedance 15k -count 0] [runTool chain -candidate 3 -rest 1.3x -count 0]
+} -result {{1 {pecshaper: -impedance applies to candidate 3 only}} {1 {pecshaper: -rest: not a number: '1.3x'}}}
+
+test chain-35 {the Sallen-Key impedance scales the network's resistors and capacitors} -body {
+    set saved $::pecshaper::chain::sallenKey
+    set wide [::pecshaper::chain::network 3 $fitted $csaOne]
+    set ::pecshaper::chain::sallenKey 15e3
+    set narrow [::pecshaper::chain::network 3 $fitted $csaOne]
+    set ::pecshaper::chain::sallenKey $saved
+    set result [list]
+    foreach a [dict get $wide elements] b [dict get $narrow elements] {
+        lassign $a name - - value
+        lappend result $name [format %.3f [expr {[lindex $b 3] / $value}]]
+    }
+    set result
+} -result {Rf 1.000 R1 0.250 C1 4.000 R2 0.250 C2 4.000}
+
 test chain-28 {a kit option is refused} -body {
     runTool chain -candidate 3 -kit nokit
 } -result {1 {pecshaper: unknown option '-kit'}}
