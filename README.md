@@ -22,7 +22,7 @@ The tool's commands are listed below.
 | `./pecshaper analytic [-peaking T] [-threshold F] [-extra LIST] [-scale F] [-amplitudes LIST]` | poles, residues and peak of the closed-form shaper, the ToT reference curve against the fit of the VMM1 note, and with `-extra` (time constants such as `2n,1n`) and `-scale` (alpha multiplied by F) the ToT error of the response with extra poles |
 | `./pecshaper check-analytic [-peaking T] [-threshold F] [-run DIR]` | runs the same transfer function in ngspice (XSPICE s_xfer) and holds its ToT curve to the closed form within 0.1 ns |
 | `./pecshaper fit -peaking T -extra LIST [-factors LIST]` | refits the real pole, f0 and Q of the shaper around extra amplifier poles (time constants such as `2n,1n`) for the smallest ToT error against the reference with the peak at most 1.06 times T, and reports the error with every extra time constant at 0.8 and 1.25 times its value; with `-factors` (three factors such as `2,0.8,1`) it reports the same figures at those factors without a search |
-| `./pecshaper chain -candidate N [-buffer yes\|no] [-bias reference\|trimmed] [-amp I] [-corners LIST] [-count N] [-factors LIST] [-run DIR]` | runs one shaper candidate of the chain study (1 to 4) around the sized csa and amp cells in ngspice, fits its real pole, f0 and Q at tt with N runs, and prints peak, ToT error, loop gain, swing margins, reference droop, power and ENC at tt, ss and ff; `make chain-study` runs every candidate of the study into `doc/chain/` (about an hour on six cores, outside CI) |
+| `./pecshaper chain -candidate N [-buffer yes\|no] [-bias reference\|trimmed] [-amp I] [-peak T] [-impedance R] [-rest V] [-corners LIST] [-count N] [-factors LIST] [-run DIR]` | runs one shaper candidate of the chain study (1 to 4) around the sized csa and amp cells in ngspice, fits its real pole, f0 and Q at tt with N runs (with the small-signal peak at most T, 26.5 ns unless given; `-impedance` sets the Sallen-Key resistors and `-rest` the CSA rest level of candidate 3), and prints peak, ToT error, loop gain, swing margins, reference droop, power and ENC at tt, ss and ff; `make chain-study` runs every candidate of the study into `doc/chain/` (about an hour on six cores, outside CI) |
 | `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
 | `./pecshaper devices [-kit NAME] [-out DIR]` | rebuilds the gm/Id tables of the two transistors from the kit's models |
 | `./pecshaper check-csa [-params FILE] [-netlist FILE] [-kit NAME]` | compares the CSA time constant of the sizing with an ngspice run, and checks that the 1 pC edge is not slew limited |
