@@ -162,6 +162,12 @@ network, and A2 is the sized amp cell.
        25.7 ns instead of 26.5 ns, to centre the corners in 23 to 27.5 ns
      - as 3 and 4b
      - as 3 and 4b
+   * - 3i, 3ir
+     - candidate 3 with the Sallen-Key resistors at 15 kOhm instead of 60 kOhm, and
+       ("r") with the CSA resting at 1.3 V instead of 1.5 V, the review's levers of
+       section 8
+     - as 3
+     - as 3
 
 Candidate 4 of the plan is a third-order single-amplifier filter. Candidate 4 here is
 that filter with the PZC's own node as its first pole, which is the smallest such
@@ -427,16 +433,22 @@ run is named.
      - the output resting on the CSA level (Channel design review, finding 27)
      - one small transconductor and a long time constant, whose low-frequency zero
        must stay below the ToT budget's level term
-   * - The Sallen-Key impedance lowered by 4 (R1 = R2 = 15 kOhm, C1 about 1.1 pF, C2
-       about 0.69 pF), with A2's gate counted in the solve
+   * - The Sallen-Key impedance lowered by 4 (R1 = R2 = 15 kOhm), with A2's gate
+       counted in the solve
      - the calibration that cannot track A2's gate (finding 28): -0.34 and +0.41 ns
-       left at ss and ff by the review's model, against -1.57 and +1.90 ns
-     - A2 drives a 4 times larger C1, so its loop gain must be measured again. The
-       resistors' noise falls.
+       left at ss and ff by the review's model of ideal elements, against -1.57 and
+       +1.90 ns
+     - fails as run (3i, without the gate counted). A2, sized for the 1.2 pF of C1 and
+       the load, reaches only 100 MHz. At every corner, and at every point the fit
+       tried, the pulse crosses the threshold, falls back and crosses it again 5 to
+       9 ns after the charge, so no ToT is read. The early lobe was not traced
+       further. The loop gain at f0 falls to 4.8 / 3.0 / 8.3, and the resistors'
+       share of the ENC falls from 10.6 to 4.8 ke-.
    * - The offset current set by the swing rather than by a 1.5 V rest
      - the input device at 256 uA instead of 420 uA (finding 29)
-     - none in power, but the rest falls to about 0.73 of tt at ss under the
-       reference law, so the ss margin must be checked
+     - none in power. Run 3ir (1.3 V, with the 15 kOhm Sallen-Key of 3i) cuts the
+       offset mirror's ENC share from 24.6 to 20.2 ke- at tt, but the CSA margin falls
+       to 0.15 / 0.12 / 0.20 V, and its pulses fail as those of 3i
    * - A gate filter on the CSA's offset mirror (a series resistor and a MIM capacitor
        to VSS at the diode's gate)
      - 26 ke- of the 33 ke- of ENC come from the mirror's diode (xcsa.xmod), and the

@@ -859,8 +859,9 @@ below under new numbers, with what became of them.
        the calibration leaves -1.57 ns at ss and +1.90 ns at ff at amplitude 1 from
        this term alone. Counting the gate in the solve leaves -1.36 and +1.66 ns.
      - high
-     - The Sallen-Key impedance is lowered by 4 or more, with the gate counted in the
-       solve, and the chain is run again for its loop gain and corners.
+     - The review proposed a Sallen-Key impedance lowered by 4 or more, with the gate
+       counted in the solve. Run at 15 kOhm (run 3i of the study, without the gate
+       counted), every pulse crosses the threshold twice, so this fix is still open.
      - ``pecshaper:cell:shaper``, ``pecshaper:model:chain_corners``
    * - 29
      - The offset current (163.5 uA) is taken from the CSA's 420 uA, so the input
