@@ -486,4 +486,5 @@ figures (section 7). The bias core and the reference buffer are planned currents
 circuits. The cascode and reference sources are ideal sources behind RC filters, and
 the CSA's offset current is an ideal source into the cell's mirror. Supply rejection
 and the aggressor were not run on any candidate. The shaper's passives are ideal bench
-elements scaled by hand, without the trim's switches.
+elements scaled by hand, without the trim's switches. No baseline holder was modelled,
+and the Sallen-Key of run 3i was not solved with A2's gate counted.
