@@ -47,7 +47,7 @@ The cases are listed below.
      - switch width that the 0.1 % rule needs inside Rf
 
 
-The decks need the kit's spinit for its hsa mode. It is kept as ``spiceinit`` and must be copied to ``.spiceinit`` in the folder where the decks run. The network model of ``chain_model.py`` reproduces the study where it can be compared. The ideal model with the study's factors peaks at 22.83 ns with a worst ToT error of -13.57 ns (study: 22.83 ns and -13.61 ns). With the two corrections of finding 2 and 3 the network peaks at 26.28 ns against the chain's 26.49 ns.
+The decks need the kit's spinit for its hsa mode. It is kept as ``spiceinit`` and must be copied to ``.spiceinit`` in the folder where the decks run, beside a link ``models`` to the kit's ngspice folder (``$PDK_ROOT/sky130A/libs.tech/ngspice``). The network model of ``chain_model.py`` reproduces the study where it can be compared. The ideal model with the study's factors peaks at 22.83 ns with a worst ToT error of -13.57 ns (study: 22.83 ns and -13.61 ns). With the two corrections of finding 2 and 3 the network peaks at 26.28 ns against the chain's 26.49 ns.
 
 2 Findings
 ==========

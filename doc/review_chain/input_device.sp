@@ -1,6 +1,6 @@
 * input_device.sp  CSA input device, gm and Vgs at 420 and 256 uA
 
-.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.lib "models/sky130.lib.spice" tt
 
 vd  d 0 0.8
 vg  g 0 0.8

@@ -1,6 +1,6 @@
 * sink_gm.sp  offset sink of candidate 3, gm at 164 uA
 
-.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.lib "models/sky130.lib.spice" tt
 
 vd  d 0 0.83
 vg  g 0 0.8

@@ -1,6 +1,6 @@
 * switch_ron.sp  trim switch in Rf, on-resistance and capacitance against level
 
-.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" ss
+.lib "models/sky130.lib.spice" ss
 .option temp=-40
 
 vgate g  0 3.0
