@@ -526,7 +526,7 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     lappend lines "Vloop ag $feedback dc 0 ac $injection"
     # starting levels of the operating point
     set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
-    set output [expr {[dict get $net follower] ? ([dict exists $net rf] ? $rest : 1.55) : 1.55}]
+    set output [expr {[dict get $net follower] && [dict exists $net rf] ? $rest : 1.55}]
     lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output]"
     lappend lines "Cdet in 0 10p"
     lappend lines "Cload aout 0 [si $outputLoad]"
@@ -754,14 +754,7 @@ proc ::pecshaper::chain::referenceCurve {} {
 
 # Errors of a ToT curve in ns against the analytic one, as {amplitude error}
 proc ::pecshaper::chain::errors {curve} {
-    set result [list]
-    foreach {amplitude tot} $curve {wanted ref} [referenceCurve] {
-        if {$tot eq "below" || $ref eq "below"} {
-            error "amplitude $amplitude does not pass the threshold"
-        }
-        lappend result $amplitude [expr {$tot - $ref}]
-    }
-    return $result
+    return [::pecshaper::fit::errors $curve [referenceCurve]]
 }
 
 # The small-signal pulse: peak, ToT curve at its own threshold and errors
@@ -800,20 +793,9 @@ proc ::pecshaper::chain::pulseFigures {folder design} {
         incr index
     }
     set errors [errors $curve]
-
-    # reference droop during the full-scale pulse
-    set droop [dict create]
-    foreach node [referenceNodes $design] {
-        lassign [deviation $path v($node) 1.0] t v
-        set largest 0.0
-        foreach value $v {
-            set largest [expr {max($largest, abs($value))}]
-        }
-        dict set droop $node $largest
-    }
     set ownTot [expr {[::pecshaper::tot::width $times $values [expr {$threshold * $full}]] * 1e9}]
     return [dict create peak_ns [expr {($time - $centroid) * 1e9}] full $full curve $curve \
-        errors $errors worst [::pecshaper::tot::worst $errors] droop $droop tot_full_ns $ownTot]
+        errors $errors worst [::pecshaper::tot::worst $errors] tot_full_ns $ownTot]
 }
 
 # The three devices of largest output noise, from the noise2 listing

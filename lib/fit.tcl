@@ -322,11 +322,13 @@ proc ::pecshaper::fit::quick {poles peaking amplitudes threshold step} {
 }
 
 # Errors in ns of a curve against the reference, amplitude by amplitude
+# An amplitude that does not cross the threshold has no ToT, so it fails
+# the list rather than leaving it out
 proc ::pecshaper::fit::errors {curve reference} {
     set errors [list]
     foreach {amplitude tot} $curve {- wanted} $reference {
         if {$tot eq "below" || $wanted eq "below"} {
-            continue
+            error "amplitude $amplitude does not pass the threshold"
         }
         lappend errors $amplitude [expr {$tot - $wanted}]
     }
@@ -356,10 +358,10 @@ proc ::pecshaper::fit::objective {context factors} {
     if {[catch {
         set poles [concat [poles $peaking $factors] [dict get $context extra]]
         set result [quick $poles $peaking $amplitudes $threshold [dict get $context step]]
+        set errors [errors [dict get $result curve] [dict get $context reference]]
     }]} {
         return $invalid
     }
-    set errors [errors [dict get $result curve] [dict get $context reference]]
     set largest [tcl::mathfunc::max {*}[lmap {amplitude error} $errors {expr {abs($error)}}]]
     set excess [expr {[dict get $result peak] - [dict get $context limit]}]
     if {$excess > 0} {

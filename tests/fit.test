@@ -295,6 +295,12 @@ test fit-35 {-factors 1,1,1 gives the figures of analytic -extra} -body {
         [expr {[dict get $given tot_error_ns] eq [dict get $figures model_error_ns]}]
 } -result {0 0 1 1}
 
+test fit-42 {an amplitude below the threshold fails the error list, in the curve or the reference} -body {
+    list [catch {::pecshaper::fit::errors {0.1 below 1.0 77.0} {0.1 40.0 1.0 77.5}} message] $message \
+        [catch {::pecshaper::fit::errors {0.1 40.0 1.0 77.0} {0.1 40.0 1.0 below}} message] $message \
+        [::pecshaper::fit::errors {0.1 40.5 1.0 77.0} {0.1 40.0 1.0 77.5}]
+} -result {1 {amplitude 0.1 does not pass the threshold} 1 {amplitude 1.0 does not pass the threshold} {0.1 0.5 1.0 -0.5}}
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
