@@ -270,16 +270,8 @@ proc ::pecshaper::fit::quick {poles peaking amplitudes threshold step} {
     set end [expr {2.0 * $peaking + 20.0 * [::pecshaper::analytic::slowest $model]}]
     lassign [::pecshaper::analytic::samples $model $step $end] times values
     set value [list ::pecshaper::analytic::value $model]
-    set slope [list ::pecshaper::analytic::slope $model]
 
-    # peak between the neighbours of the largest sample
-    set largest [tcl::mathfunc::max {*}$values]
-    set index [lsearch -exact -real $values $largest]
-    if {$index <= 0 || $index >= [llength $values] - 1} {
-        error "response peaks at the edge of its window"
-    }
-    set peakTime [root $slope [lindex $times $index-1] [lindex $times $index+1] 0.0]
-    set peakValue [{*}$value $peakTime]
+    lassign [::pecshaper::analytic::peak $model $times $values] peakTime peakValue
     if {$peakValue <= 0} {
         error "response has no positive peak"
     }
@@ -321,9 +313,9 @@ proc ::pecshaper::fit::quick {poles peaking amplitudes threshold step} {
     return [dict create peak $peakTime curve $curve]
 }
 
-# Errors in ns of a curve against the reference, amplitude by amplitude
+# Errors in ns of a curve against the reference, amplitude by amplitude.
 # An amplitude that does not cross the threshold has no ToT, so it fails
-# the list rather than leaving it out
+# the list rather than leaving it out.
 proc ::pecshaper::fit::errors {curve reference} {
     set errors [list]
     foreach {amplitude tot} $curve {- wanted} $reference {
