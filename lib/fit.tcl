@@ -377,6 +377,17 @@ proc ::pecshaper::fit::final {peaking factors constants reference} {
     return [dict create peak [dict get $pulse peak] curve $curve errors [errors $curve $reference]]
 }
 
+# The same with every extra time constant scaled by each corner factor
+proc ::pecshaper::fit::corners {peaking factors constants reference} {
+    variable corners
+    set results [dict create]
+    foreach corner $corners {
+        set scaled [lmap constant $constants {expr {$constant * $corner}}]
+        dict set results $corner [final $peaking $factors $scaled $reference]
+    }
+    return $results
+}
+
 # ---------------------------------------------------------------------------
 # Fit and report
 # ---------------------------------------------------------------------------
@@ -429,7 +440,6 @@ proc ::pecshaper::fit::run {peaking constants} {
     variable invalid
     variable amplitudes
     variable threshold
-    variable corners
 
     set context [context $peaking $constants]
     set search [search $context]
@@ -450,11 +460,7 @@ proc ::pecshaper::fit::run {peaking constants} {
         set difference [expr {max($difference, abs($error - [dict get $searchErrors $amplitude]))}]
     }
 
-    set cornerResults [dict create]
-    foreach corner $corners {
-        set scaled [lmap constant $constants {expr {$constant * $corner}}]
-        dict set cornerResults $corner [final $peaking $factors $scaled $reference]
-    }
+    set cornerResults [corners $peaking $factors $constants $reference]
     return [dict create factors $factors search $search result $result \
         corners $cornerResults difference $difference limit [dict get $context limit]]
 }
@@ -549,7 +555,6 @@ proc ::pecshaper::fit::options {arguments} {
 proc ::pecshaper::fit::evaluate {peaking constants factors} {
     variable amplitudes
     variable threshold
-    variable corners
     variable invalid
     set context [context $peaking $constants]
     set value [objective $context $factors]
@@ -558,11 +563,7 @@ proc ::pecshaper::fit::evaluate {peaking constants factors} {
     }
     set reference [::pecshaper::analytic::reference $peaking $threshold $amplitudes]
     set result [final $peaking $factors $constants $reference]
-    set cornerResults [dict create]
-    foreach corner $corners {
-        set scaled [lmap constant $constants {expr {$constant * $corner}}]
-        dict set cornerResults $corner [final $peaking $factors $scaled $reference]
-    }
+    set cornerResults [corners $peaking $factors $constants $reference]
     return [dict create factors $factors search [dict create value $value evaluations 0] \
         result $result corners $cornerResults difference 0.0 limit [dict get $context limit]]
 }
