@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
-CELLS    := csa amp
+CELLS    := csa amp shaper
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -39,6 +39,9 @@ xschem-home:
 # ---------------------------------------------------------------------------
 
 layouts: $(LAYOUTS)
+
+# The shaper draws A2 from the amp's script
+build/gds/shaper.gds: layout/amp.tcl
 
 build/gds/%.gds: layout/%.tcl layout/lib.tcl lib/params.tcl sizing/default.params
 	@mkdir -p build/gds build/layout

@@ -10,19 +10,15 @@ namespace eval ::pecshaper::schematic {
             Min   {csa.in {W w L l nf nf}}
             Mcn   {csa.cn {W w L l nf nf}}
             Mcp   {csa.cp {W w L l nf nf}}
-            Mld   {csa.ld {W w L l nf nf}}
+            Mld1  {csa.ld {W w L l nf nf}}
+            Mld2  {csa.ld {W w L l nf nf}}
             Mmr   {csa.mr {W w L l nf nf}}
             Mos   {csa.os {W w L l nf nf}}
-            Mod   {csa.od {W w L l nf nf}}
             Ccf   {csa.cf {W w L l}}
             Rf1   {csa.rf {L l}}
             Rf2   {csa.rf {L l}}
             Rf3   {csa.rf {L l}}
             Rf4   {csa.rf {L l}}
-            Rf5   {csa.rf {L l}}
-            Rf6   {csa.rf {L l}}
-            Rf7   {csa.rf {L l}}
-            Rf8   {csa.rf {L l}}
         }
         amp {
             Mip   {amp.pair {W w L l nf nf}}
@@ -37,6 +33,28 @@ namespace eval ::pecshaper::schematic {
             Rz    {amp.rz {L l}}
             Ccb   {amp.cb {W w L l}}
             Rb    {amp.rb {L l}}
+        }
+        shaper {
+            R1a   {shaper.r {L l}}
+            R1b   {shaper.r {L l}}
+            R1c   {shaper.r {L l}}
+            R1d   {shaper.r {L l}}
+            R2a   {shaper.r {L l}}
+            R2b   {shaper.r {L l}}
+            R2c   {shaper.r {L l}}
+            R2d   {shaper.r {L l}}
+            Cc1   {shaper.c1 {W w L l}}
+            Cc2   {shaper.c2 {W w L l}}
+            Mbp1  {shaper.bp {W w L l nf nf}}
+            Mbp2  {shaper.bp {W w L l nf nf}}
+            Mbl1  {shaper.bl {W w L l nf nf}}
+            Mbl2  {shaper.bl {W w L l nf nf}}
+            Mbt   {shaper.bt {W w L l nf nf}}
+            Mbd   {shaper.bd {W w L l nf nf}}
+            Ch1   {shaper.ch {W w L l}}
+            Ch2   {shaper.ch {W w L l}}
+            Ch3   {shaper.ch {W w L l}}
+            Ch4   {shaper.ch {W w L l}}
         }
     }
 }
@@ -99,6 +117,17 @@ proc ::pecshaper::schematic::fill {cell text values} {
     return [join $output "\n"]
 }
 
+# Symbols of the project's cells, copied beside schematics written elsewhere
+proc ::pecshaper::schematic::symbols {directory} {
+    set source [file join $::pecshaper::root xschem]
+    if {[file normalize $directory] eq [file normalize $source]} {
+        return
+    }
+    foreach symbol [glob -nocomplain -directory $source *.sym] {
+        file copy -force $symbol [file join $directory [file tail $symbol]]
+    }
+}
+
 proc ::pecshaper::schematic::read_text {path} {
     return [::pecshaper::params::text $path "schematic not readable: $path"]
 }
@@ -123,6 +152,9 @@ proc ::pecshaper::schematic::netlist {schematic directory} {
     set cell [file rootname [file tail $schematic]]
     set target [file join $directory $cell.spice]
     file delete -force $target
+    # The kit's xschemrc appends this folder to its library path, which is
+    # where the project's own symbols (amp.sym) are found
+    set ::env(XSCHEM_USER_LIBRARY_PATH) [file dirname [file normalize $schematic]]
     set status [catch {
         exec xschem -n -s -q -x --tcl {set undo_type memory; set top_is_subckt 1} \
             --rcfile $rcfile -o [file normalize $directory] [file normalize $schematic] 2>@1

@@ -107,6 +107,7 @@ proc ::pecshaper::size::main {arguments} {
     dict for {cell text} $texts {
         ::pecshaper::schematic::write_text [file join $schematicDirectory $cell.sch] $text
     }
+    ::pecshaper::schematic::symbols $schematicDirectory
     foreach cell [dict keys $texts] {
         puts "wrote [::pecshaper::schematic::netlist [file join $schematicDirectory $cell.sch] $netlistDirectory]"
     }

@@ -7,24 +7,34 @@ namespace eval ::pecshaper::sizing {
     # Targets of the default channel
     variable target [dict create \
         csa_step         1.0      \
-        csa_current      300e-6   \
-        csa_rest         1.9      \
+        csa_current      420e-6   \
+        csa_rest         1.4      \
         csa_drain_floor  0.4      \
         csa_load_drop    0.5      \
         body_allowance   0.07     \
-        csa_mirror       10       \
+        csa_mirror       30       \
+        csa_load_split   2        \
         csa_cload        0.2e-12  \
-        rf_cf            2e-6     \
+        rf_segments      4        \
         cf_min           0.1e-12  \
         cf_max           2e-12    \
-        amp_current      100e-6   \
-        amp_tail_share   0.3      \
-        amp_bias_current 10e-6    \
-        amp_cload        1.3e-12  \
-        amp_split        1.0      \
+        amp_current      170e-6   \
+        amp_tail_share   0.25     \
+        amp_bias_current 5e-6     \
+        amp_cload        1e-12    \
+        amp_split        1.25     \
         amp_pair_gm_id   15.0     \
+        amp_pair_length  0.5      \
         amp_coupling     2.5      \
         amp_wiring       0.06e-12 \
+        amp_input_cap    8.8e-15  \
+        shaper_factors   {3.0044 0.9064 1.0406} \
+        shaper_impedance 60e3     \
+        shaper_segments  4        \
+        blh_current      10e-9    \
+        blh_ratio        10       \
+        blh_hold_units   4        \
+        blh_hold_side    30       \
     ]
 
     # Kit constants of the passives, from the combined sky130 models
@@ -160,7 +170,9 @@ proc ::pecshaper::sizing::csa_tau {gm ct cl cf} {
     return [expr {($ct * $cl + $ct * $cf + $cl * $cf) / ($gm * $cf)}]
 }
 
-proc ::pecshaper::sizing::csa {charge cdet} {
+# The CSA's Rf Cf is the shaper's real pole, so Rf comes from the fitted
+# pole. Rf is drawn as parallel segments, the shape of a trim array.
+proc ::pecshaper::sizing::csa {charge cdet real} {
     variable target
     set current [dict get $target csa_current]
     set values [dict create]
@@ -180,21 +192,27 @@ proc ::pecshaper::sizing::csa {charge cdet} {
         set side [format %.2f [expr {$side + 0.01}]]
     }
     set cfDrawn [mim_value $side $side]
-    set rf [expr {[dict get $target rf_cf] / $cfDrawn}]
-    set segments 8
-    set segment [poly_length [expr {$rf / $segments}]]
-    set rfDrawn [expr {$segments * [poly_value $segment]}]
+    set rf [expr {1.0 / (2.0 * acos(-1) * $real * $cfDrawn)}]
+    set segments [dict get $target rf_segments]
+    set segment [poly_length [expr {$rf * $segments}]]
+    set rfDrawn [expr {[poly_value $segment] / $segments}]
 
-    # cascodes and load
+    # Cascodes and load. The load is split into repeated instances, each
+    # inside the kit's widest model bin of 1.01 mm.
     set cascodeN [fet_for nfet 0.5 $current 10.0 20.0]
     set cascodeP [fet_for pfet 0.5 $current 10.0 20.0]
     set loadSize [fet_for pfet 2 $current 7.0 20.0]
     lassign $loadSize loadWidth loadLength loadFingers
     set mirror [dict get $target csa_mirror]
-    if {$loadFingers % $mirror != 0} {
-        set loadFingers [expr {$mirror * int(ceil(double($loadFingers) / $mirror))}]
-        set loadSize [list [expr {$loadWidth / [lindex $loadSize 2] * $loadFingers}] $loadLength $loadFingers]
-        lassign $loadSize loadWidth loadLength loadFingers
+    set split [dict get $target csa_load_split]
+    set unit [expr {$mirror * $split}]
+    set finger [expr {$loadWidth / $loadFingers}]
+    set loadFingers [expr {$unit * int(ceil(double($loadFingers) / $unit))}]
+    set loadSize [list [expr {$finger * $loadFingers}] $loadLength $loadFingers]
+    set loadWidth [lindex $loadSize 0]
+    set partSize [list [expr {$loadWidth / $split}] $loadLength [expr {$loadFingers / $split}]]
+    if {[lindex $partSize 0] > 1010.0} {
+        error "CSA load instance of [lindex $partSize 0] um is wider than the 1010 um model bin"
     }
     set mirrorSize [list [expr {$loadWidth / $mirror}] $loadLength [expr {$loadFingers / $mirror}]]
     set nPoint [fet_point nfet $cascodeN $current]
@@ -212,42 +230,56 @@ proc ::pecshaper::sizing::csa {charge cdet} {
         / (1.0 + [dict get $diodePoint gds_id] * ([dict get $diodePoint vgs] - 1.0))}]
     set ibias [expr {$current / $mirror / $shortfall}]
 
-    # Input device: the width of least time constant at the full current,
-    # taking the narrowest one within 2 % of that least value. Its drain
-    # current divides between its own gds and the cascode's source.
-    set best {}
-    for {set fingers 4} {$fingers <= 60} {incr fingers} {
-        set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
-        if {[catch {fet_point nfet $size $current} point]} {
-            continue
+    # The offset current through Rf lifts the output to its rest, and it is
+    # drawn from the load, so the input device carries the rest. The input
+    # width is the one of least time constant at that current, taking the
+    # narrowest one within 2 % of that least value.
+    set rest [dict get $target csa_rest]
+    set device $current
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set best {}
+        for {set fingers 4} {$fingers <= 60} {incr fingers} {
+            set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
+            if {[catch {fet_point nfet $size $device} point]} {
+                continue
+            }
+            set gm [effective_gm $point $nPoint]
+            set ct [expr {$cdet + [dict get $point cgg]}]
+            lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
         }
-        set gm [effective_gm $point $nPoint]
-        set ct [expr {$cdet + [dict get $point cgg]}]
-        lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
+        if {[llength $best] == 0} {
+            error "no input device width found in the nfet table"
+        }
+        set inputSize [narrowest $best 0.02]
+        set input [fet_point nfet $inputSize $device]
+        set ioff [expr {($rest - [dict get $input vgs]) / $rfDrawn}]
+        if {$ioff <= 0 || $ioff >= 0.8 * $current} {
+            error "CSA rest of $rest V needs an offset current of [format %.3g $ioff] A from a load of $current A"
+        }
+        set device [expr {$current - $ioff}]
     }
-    if {[llength $best] == 0} {
-        error "no input device width found in the nfet table"
-    }
-    set inputSize [narrowest $best 0.02]
-    set input [fet_point nfet $inputSize $current]
+    set input [fet_point nfet $inputSize $device]
 
     # Bias voltages at the ports. The tables hold Vsb = 0, so the cascodes
     # get an allowance for their raised threshold.
     set allowance [dict get $target body_allowance]
     set vcasn [expr {[dict get $target csa_drain_floor] + [dict get $nPoint vgs] + $allowance}]
     set vcaspDrop [expr {[dict get $target csa_load_drop] + [dict get $pPoint vgs] + $allowance}]
-    set ioff [expr {([dict get $target csa_rest] - [dict get $input vgs]) / $rfDrawn}]
 
-    # time constant as drawn
-    set offset [list 2.0 4 1]
+    # The offset sink's gate is the baseline holder's output
+    set offset [fet_for nfet 1 $ioff 6.0 10.0]
     set offsetPoint [fet_point nfet $offset $ioff]
+
+    # time constant as drawn, at the input device's own current
     set ct [expr {$cdet + [dict get $input cgg] + [dict get $offsetPoint cdd]}]
     set gm [effective_gm $input $nPoint]
     set tau [csa_tau $gm $ct $cl $cfDrawn]
 
     dict set values csa.current    [number $current]
+    dict set values csa.device     [number $device]
     dict set values csa.ibias      [number $ibias]
     dict set values csa.ioff       [number $ioff]
+    dict set values csa.rest       [number $rest]
     dict set values csa.vcasn      [number $vcasn]
     dict set values csa.vcasp_drop [number $vcaspDrop]
     dict set values csa.cload      [number $load]
@@ -258,10 +290,10 @@ proc ::pecshaper::sizing::csa {charge cdet} {
     store values csa.in $inputSize
     store values csa.cn $cascodeN
     store values csa.cp $cascodeP
-    store values csa.ld $loadSize
+    store values csa.ld $partSize
+    dict set values csa.ld.count $split
     store values csa.mr $mirrorSize
     store values csa.os $offset
-    store values csa.od $offset
     dict set values csa.cf.w [number $side]
     dict set values csa.cf.l [number $side]
     dict set values csa.rf.l [number $segment]
@@ -280,7 +312,7 @@ proc ::pecshaper::sizing::csa {charge cdet} {
 # Two-stage Miller amplifier with a class-AB output. The unity-gain
 # frequency is set at the output pole and Rz puts the zero onto that pole,
 # so the next pole, at Rz and the first-stage node, sets the margin.
-proc ::pecshaper::sizing::amp {peaking} {
+proc ::pecshaper::sizing::amp {peaking cload} {
     variable target
     set total [dict get $target amp_current]
     set bias [dict get $target amp_bias_current]
@@ -300,7 +332,7 @@ proc ::pecshaper::sizing::amp {peaking} {
     set output [expr {$bias * $sinkFingers / $biasFingers}]
 
     # input pair near weak inversion
-    set pairSize [fet_for nfet 1 [expr {$tail / 2.0}] [dict get $target amp_pair_gm_id] 10.0]
+    set pairSize [fet_for nfet [dict get $target amp_pair_length] [expr {$tail / 2.0}] [dict get $target amp_pair_gm_id] 10.0]
     set pair [fet_point nfet $pairSize [expr {$tail / 2.0}]]
 
     # mirror load and output device, same finger and length, so the output
@@ -312,7 +344,6 @@ proc ::pecshaper::sizing::amp {peaking} {
     set outPoint [fet_point pfet $outSize $output]
 
     # compensation
-    set cload [dict get $target amp_cload]
     # The output node's wiring comes from the first extracted layout
     set wiring [dict get $target amp_wiring]
     set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + $wiring + [dict get $outPoint cdd]))}]
@@ -363,15 +394,83 @@ proc ::pecshaper::sizing::amp {peaking} {
 }
 
 # ---------------------------------------------------------------------------
+# Shaper
+# ---------------------------------------------------------------------------
+
+# Unity-gain Sallen-Key with A2 as its follower, R1 = R2 as series
+# segments. A2's gate sits on C2, so its input capacitance is taken off
+# the drawn plate.
+proc ::pecshaper::sizing::shaper {f0 q} {
+    variable target
+    set values [dict create]
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set r [dict get $target shaper_impedance]
+    set segments [dict get $target shaper_segments]
+    set segment [poly_length [expr {$r / $segments}]]
+    set rDrawn [expr {$segments * [poly_value $segment]}]
+    set c1 [expr {2.0 * $q / ($w0 * $rDrawn)}]
+    set c2 [expr {1.0 / (2.0 * $q * $w0 * $rDrawn)}]
+    set plate [expr {$c2 - [dict get $target amp_input_cap]}]
+    set c1Side [mim_side $c1]
+    set c2Side [mim_side $plate]
+    set c1Drawn [mim_value $c1Side $c1Side]
+    set c2Drawn [mim_value $c2Side $c2Side]
+
+    # baseline holder: a PMOS-input transconductor at a few nA, integrating
+    # on the hold plates at the offset sink's gate
+    set holdSide [dict get $target blh_hold_side]
+    set units [dict get $target blh_hold_units]
+    set ratio [dict get $target blh_ratio]
+    dict set values shaper.r.l        [number $segment]
+    dict set values shaper.r.segments $segments
+    dict set values shaper.c1.w       [number $c1Side]
+    dict set values shaper.c1.l       [number $c1Side]
+    dict set values shaper.c2.w       [number $c2Side]
+    dict set values shaper.c2.l       [number $c2Side]
+    dict set values shaper.vref       [number [dict get $target csa_rest]]
+    dict set values shaper.iblh       [number [dict get $target blh_current]]
+    dict set values shaper.hold       [number [expr {$units * [mim_value $holdSide $holdSide]}]]
+    foreach {name size} [list \
+        bp [list 2 4 1] \
+        bl [list 2 4 1] \
+        bt [list 1 4 1] \
+        bd [list $ratio 4 $ratio]] {
+        store values shaper.$name $size
+    }
+    dict set values shaper.ch.w     [number $holdSide]
+    dict set values shaper.ch.l     [number $holdSide]
+    dict set values shaper.ch.count $units
+
+    set report [list \
+        [list shaper.r  "R1, R2" $r $rDrawn Ohm] \
+        [list shaper.c1 "C1" $c1 $c1Drawn F] \
+        [list shaper.c2 "C2 plate" $plate $c2Drawn F]]
+    return [list $values $report $c1Drawn]
+}
+
+# ---------------------------------------------------------------------------
 # Whole design
 # ---------------------------------------------------------------------------
 
+# Poles of the shaper from the fitted factors of the chain study
+proc ::pecshaper::sizing::poles {peaking} {
+    variable target
+    set poles [::pecshaper::fit::poles $peaking [dict get $target shaper_factors]]
+    return [::pecshaper::fit::pole_figures $poles]
+}
+
 proc ::pecshaper::sizing::design {peaking charge cdet} {
+    variable target
     set values [dict create \
         design.peaking [number $peaking] \
         design.charge  [number $charge]  \
         design.cdet    [number $cdet]]
-    lassign [csa $charge $cdet] csaValues csaReport
-    lassign [amp $peaking] ampValues ampReport
-    return [list [dict merge $values $csaValues $ampValues] [concat $csaReport $ampReport]]
+    lassign [poles $peaking] real f0 q
+    dict set values shaper.real [number $real]
+    dict set values shaper.f0   [number $f0]
+    dict set values shaper.q    [number $q]
+    lassign [csa $charge $cdet $real] csaValues csaReport
+    lassign [shaper $f0 $q] shaperValues shaperReport c1
+    lassign [amp $peaking [expr {[dict get $target amp_cload] + $c1}]] ampValues ampReport
+    return [list [dict merge $values $csaValues $ampValues $shaperValues] [concat $csaReport $ampReport $shaperReport]]
 }

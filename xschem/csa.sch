@@ -7,7 +7,7 @@ E {}
 C {devices/ipin.sym} 0 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 0 -360 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} 0 -320 0 0 {name=p3 lab=ibias}
-C {devices/ipin.sym} 0 -280 0 0 {name=p4 lab=ioff}
+C {devices/ipin.sym} 0 -280 0 0 {name=p4 lab=hold}
 C {devices/ipin.sym} 0 -240 0 0 {name=p5 lab=vcasn}
 C {devices/ipin.sym} 0 -200 0 0 {name=p6 lab=vcasp}
 C {devices/iopin.sym} 0 -160 0 0 {name=p7 lab=vdd}
@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=lMinG sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lMinS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=lMinB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -300 0 0 {name=Mcn
-W=54
+W=76
 L=0.5
-nf=3
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 360 -300 0 0 {name=lMcnG sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=lMcnS sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 -300 0 1 {name=lMcnB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=Mcp
-W=166.5
+W=234
 L=0.5
-nf=9
+nf=12
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -45,119 +45,87 @@ C {devices/lab_pin.sym} 580 -270 0 1 {name=lMcpD sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=lMcpG sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=lMcpS sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=lMcpB sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mld
-W=600
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mld1
+W=585
 L=2
 nf=30
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 760 -270 0 1 {name=lMldD sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 720 -300 0 0 {name=lMldG sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 760 -330 0 1 {name=lMldS sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 760 -300 0 1 {name=lMldB sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mmr
-W=60
+C {devices/lab_pin.sym} 760 -270 0 1 {name=lMld1D sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=lMld1G sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 760 -330 0 1 {name=lMld1S sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=lMld1B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mld2
+W=585
 L=2
-nf=3
+nf=30
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 940 -270 0 1 {name=lMmrD sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 900 -300 0 0 {name=lMmrG sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 940 -330 0 1 {name=lMmrS sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 940 -300 0 1 {name=lMmrB sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=Mos
-W=2
-L=4
-nf=1
+C {devices/lab_pin.sym} 940 -270 0 1 {name=lMld2D sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 900 -300 0 0 {name=lMld2G sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 940 -330 0 1 {name=lMld2S sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 -300 0 1 {name=lMld2B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -300 0 0 {name=Mmr
+W=39
+L=2
+nf=2
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=lMmrD sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMmrG sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMmrS sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMmrB sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -300 0 0 {name=Mos
+W=24
+L=1
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMosD sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMosG sig_type=std_logic lab=ioff}
-C {devices/lab_pin.sym} 1120 -270 0 1 {name=lMosS sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMosB sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=Mod
-W=2
-L=4
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=lModD sig_type=std_logic lab=ioff}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=lModG sig_type=std_logic lab=ioff}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=lModS sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=lModB sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -100 0 0 {name=Ccf
+C {devices/lab_pin.sym} 1300 -330 0 1 {name=lMosD sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 1260 -300 0 0 {name=lMosG sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1300 -270 0 1 {name=lMosS sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -300 0 1 {name=lMosB sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Ccf
 model=cap_mim_m3_1
 W=22.22
 L=22.22
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 380 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf1
-L=79.18
+C {devices/lab_pin.sym} 200 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 -100 0 0 {name=Rf1
+L=5.57
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf1M sig_type=std_logic lab=rf1}
-C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf2
-L=79.18
+C {devices/lab_pin.sym} 380 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 380 -70 0 0 {name=lRf1M sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 360 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf2
+L=5.57
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf2P sig_type=std_logic lab=rf1}
-C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf2M sig_type=std_logic lab=rf2}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf3
-L=79.18
+C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf2P sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf2M sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf3
+L=5.57
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=lRf3P sig_type=std_logic lab=rf2}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=lRf3M sig_type=std_logic lab=rf3}
-C {devices/lab_pin.sym} 900 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -100 0 0 {name=Rf4
-L=79.18
+C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf3P sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf3M sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf4
+L=5.57
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 -130 0 0 {name=lRf4P sig_type=std_logic lab=rf3}
-C {devices/lab_pin.sym} 1100 -70 0 0 {name=lRf4M sig_type=std_logic lab=rf4}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=lRf4B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 100 0 0 {name=Rf5
-L=79.18
-model=res_xhigh_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 200 70 0 0 {name=lRf5P sig_type=std_logic lab=rf4}
-C {devices/lab_pin.sym} 200 130 0 0 {name=lRf5M sig_type=std_logic lab=rf5}
-C {devices/lab_pin.sym} 180 100 0 0 {name=lRf5B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 100 0 0 {name=Rf6
-L=79.18
-model=res_xhigh_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 380 70 0 0 {name=lRf6P sig_type=std_logic lab=rf5}
-C {devices/lab_pin.sym} 380 130 0 0 {name=lRf6M sig_type=std_logic lab=rf6}
-C {devices/lab_pin.sym} 360 100 0 0 {name=lRf6B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 100 0 0 {name=Rf7
-L=79.18
-model=res_xhigh_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 70 0 0 {name=lRf7P sig_type=std_logic lab=rf6}
-C {devices/lab_pin.sym} 560 130 0 0 {name=lRf7M sig_type=std_logic lab=rf7}
-C {devices/lab_pin.sym} 540 100 0 0 {name=lRf7B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 100 0 0 {name=Rf8
-L=79.18
-model=res_xhigh_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 740 70 0 0 {name=lRf8P sig_type=std_logic lab=rf7}
-C {devices/lab_pin.sym} 740 130 0 0 {name=lRf8M sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 720 100 0 0 {name=lRf8B sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=lRf4P sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=lRf4M sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 900 -100 0 0 {name=lRf4B sig_type=std_logic lab=vss}
