@@ -24,12 +24,14 @@ namespace eval ::pecshaper::chain {
     # Currents of the study and the A2 load besides the network
     variable study {
         csa_current      420e-6
-        csa_mirror       21
         amp_current      170e-6
-        amp_bias_current 17e-6
     }
     variable outputLoad 1e-12
-    variable offsetMirror 10
+
+    # Baseline holder as a transconductor into the hold plates at the CSA
+    # offset sink's gate; it holds the output (candidate 3) or the CSA
+    # output (the others) at the rest
+    variable holder {gm 14e-9 cap 7.27e-12}
 
     variable amplitudes {0.1 0.15 0.2 0.3 0.4 0.5 0.7 0.85 1.0}
     variable threshold  0.05
@@ -51,7 +53,7 @@ namespace eval ::pecshaper::chain {
 
     # Candidate 3: Sallen-Key resistors and the CSA rest level
     variable sallenKey 60e3
-    variable csaRest   1.5
+    variable csaRest   1.4
 }
 
 # ---------------------------------------------------------------------------
@@ -317,7 +319,8 @@ proc ::pecshaper::chain::network {candidate poles csa} {
             # it is made large to keep that feed-through below threshold
             set r $::pecshaper::chain::sallenKey
             set c1 [expr {2.0 * $q / ($w0 * $r)}]
-            set c2 [expr {1.0 / (2.0 * $q * $w0 * $r)}]
+            # A2's gate sits on C2, so the bench element is the plate alone
+            set c2 [expr {1.0 / (2.0 * $q * $w0 * $r) - [dict get $csa cin]}]
             set elements [list \
                 [list Rf in cout $rf R] [list R1 cout m $r R] [list C1 m aout $c1 C] \
                 [list R2 m ap $r R] [list C2 ap 0 $c2 C]]
@@ -424,31 +427,34 @@ proc ::pecshaper::chain::header {folder root corner} {
 }
 
 # CSA and A2 sized by the tool's rules at the study currents, with the A2
-# load and Cf of the candidate
-proc ::pecshaper::chain::cells {folder candidate load} {
+# load and Cf of the candidate. In candidate 3 the CSA's Rf Cf is the real
+# pole; the others keep the 2 us Rf Cf of a PZC and rest at 1.9 V.
+proc ::pecshaper::chain::cells {folder candidate load factors} {
     variable study
     variable outputLoad
-    variable offsetMirror
+    variable csaRest
     set saved $::pecshaper::sizing::target
     dict for {key value} $study {
         dict set ::pecshaper::sizing::target $key $value
     }
-    dict set ::pecshaper::sizing::target amp_cload [expr {$outputLoad + $load}]
+    dict set ::pecshaper::sizing::target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
     if {$candidate == 2} {
         dict set ::pecshaper::sizing::target csa_step 0.5
     }
-    set status [catch {::pecshaper::sizing::design 25e-9 1e-12 10e-12} result]
+    set status [catch {
+        set step [dict get $::pecshaper::sizing::target csa_step]
+        if {$candidate == 3} {
+            set real [lindex [shaper $factors] 0]
+        } else {
+            set real [expr {1.0 / (2.0 * acos(-1) * 2e-6 * 1e-12 / $step)}]
+        }
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] csaValues
+        lassign [::pecshaper::sizing::amp 25e-9 [expr {$outputLoad + $load}]] ampValues
+        dict merge $csaValues $ampValues
+    } values]
     set ::pecshaper::sizing::target $saved
     if {$status} {
-        error $result
-    }
-    lassign $result values report
-
-    # The offset sink of candidate 3 carries about 100 uA, mirrored 10:1
-    if {$candidate == 3} {
-        foreach {key value} {csa.os.w 40 csa.os.l 1 csa.os.nf 4 csa.od.w 4 csa.od.l 1 csa.od.nf 1} {
-            dict set values $key $value
-        }
+        error $values
     }
 
     set root $::pecshaper::root
@@ -471,9 +477,10 @@ proc ::pecshaper::chain::cells {folder candidate load} {
     }
 
     set cf [::pecshaper::sizing::mim_value [dict get $values csa.cf.w] [dict get $values csa.cf.l]]
-    set rf [expr {[dict get $values csa.rf.segments] * [::pecshaper::sizing::poly_value [dict get $values csa.rf.l]]}]
-    set vgs [expr {[dict get $::pecshaper::sizing::target csa_rest] - [dict get $values csa.ioff] * $rf}]
-    set csa [dict create cf $cf tauf [expr {$rf * $cf}] step [expr {1e-12 / $cf}] vgs $vgs]
+    set rf [expr {[::pecshaper::sizing::poly_value [dict get $values csa.rf.l]] / [dict get $values csa.rf.segments]}]
+    set vgs [expr {[dict get $values csa.rest] - [dict get $values csa.ioff] * $rf}]
+    set csa [dict create cf $cf tauf [expr {$rf * $cf}] step [expr {1e-12 / $cf}] vgs $vgs \
+        cin [dict get $::pecshaper::sizing::target amp_input_cap]]
     return [list $values $csa]
 }
 
@@ -488,13 +495,13 @@ proc ::pecshaper::chain::si {value} {
 # Reference nodes of a design: cascode gates, filtered voltages and the
 # diodes of the bias mirrors
 proc ::pecshaper::chain::referenceNodes {design} {
-    return [concat {vcasn vcasp cib cio aib} [dict get $design net references]]
+    return [concat {vcasn vcasp cib hold aib} [dict get $design net references]]
 }
 
 proc ::pecshaper::chain::netlist {design corner analysis charge} {
     variable reference
     variable outputLoad
-    variable offsetMirror
+    variable holder
     variable start
     set values [dict get $design values]
     set net [dict get $design net]
@@ -519,7 +526,7 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     lappend lines "Vdda vdda 0 [si $vdd]"
     lappend lines "Vddb vddb 0 [si $vdd]"
 
-    lappend lines "Xcsa in cout cib cio vcasn vcasp vdd 0 csa"
+    lappend lines "Xcsa in cout cib hold vcasn vcasp vdd 0 csa"
     lappend lines "Xamp ap ag aout aib vdda 0 amp"
     set feedback [expr {[dict get $net follower] ? "aout" : "an"}]
     set injection [expr {$analysis eq "loop" ? 1 : 0}]
@@ -527,20 +534,21 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     # starting levels of the operating point
     set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
     set output [expr {[dict get $net follower] && [dict exists $net rf] ? $rest : 1.55}]
-    lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output]"
+    lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
     lappend lines "Cdet in 0 10p"
     lappend lines "Cload aout 0 [si $outputLoad]"
     set acInput [expr {$analysis eq "noise" ? 1 : 0}]
     lappend lines "Iq 0 in dc 0 ac $acInput pulse(0 [si [expr {$charge / 1e-9}]] [si $start] 0.5n 0.5n 0.5n 1)"
 
     # bias currents as the reference gives them at this corner
-    set ioff [dict get $values csa.ioff]
-    if {[dict exists $net rf]} {
-        set ioff [expr {([dict get $design rest] - [dict get $design csa vgs]) / [dict get $net rf] / $offsetMirror}]
-    }
     lappend lines "Icib cib 0 [si [expr {$ratio * [dict get $values csa.ibias]}]]"
-    lappend lines "Icio vddb cio [si [expr {$ratio * $ioff}]]"
     lappend lines "Iaib vddb aib [si [expr {$ratio * [dict get $values amp.ibias]}]]"
+
+    # baseline holder on the offset sink's gate
+    set held [expr {[dict exists $net rf] ? "aout" : "cout"}]
+    lappend lines "Vrest rest 0 [si $rest]"
+    lappend lines "Gholder 0 hold rest $held [si [dict get $holder gm]]"
+    lappend lines "Chold hold 0 [si [dict get $holder cap]]"
 
     # filtered references
     set sources [dict create \
@@ -847,9 +855,9 @@ proc ::pecshaper::chain::shaper {factors} {
 proc ::pecshaper::chain::prepare {root candidate factors} {
     set poles [shaper $factors]
     set cells [file join $root cells]
-    lassign [cells $cells $candidate 0.5e-12] values csa
+    lassign [cells $cells $candidate 0.5e-12 $factors] values csa
     set net [network $candidate $poles $csa]
-    lassign [cells $cells $candidate [dict get $net load]] values csa
+    lassign [cells $cells $candidate [dict get $net load] $factors] values csa
     set net [network $candidate $poles $csa]
     return [dict create candidate $candidate cells [file normalize $cells] values $values csa $csa \
         net $net factors $factors f0 [lindex $poles 1] rest $::pecshaper::chain::csaRest buffered 0]

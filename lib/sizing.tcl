@@ -28,7 +28,7 @@ namespace eval ::pecshaper::sizing {
         amp_coupling     2.5      \
         amp_wiring       0.06e-12 \
         amp_input_cap    8.8e-15  \
-        shaper_factors   {3.0044 0.9064 1.0406} \
+        shaper_factors   {2.9392 0.8021 0.9376} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
         blh_current      10e-9    \
@@ -416,8 +416,10 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set c1Drawn [mim_value $c1Side $c1Side]
     set c2Drawn [mim_value $c2Side $c2Side]
 
-    # baseline holder: a PMOS-input transconductor at a few nA, integrating
-    # on the hold plates at the offset sink's gate
+    # Baseline holder: a PMOS-input transconductor at about 1 nA that
+    # integrates on the hold plates at the offset sink's gate. The kit
+    # shifts the threshold with the total width of a device, so the tail
+    # and its diode have equal 5 um fingers.
     set holdSide [dict get $target blh_hold_side]
     set units [dict get $target blh_hold_units]
     set ratio [dict get $target blh_ratio]
@@ -433,8 +435,8 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     foreach {name size} [list \
         bp [list 2 4 1] \
         bl [list 2 4 1] \
-        bt [list 1 4 1] \
-        bd [list $ratio 4 $ratio]] {
+        bt [list 5 4 1] \
+        bd [list [expr {5 * $ratio}] 4 $ratio]] {
         store values shaper.$name $size
     }
     dict set values shaper.ch.w     [number $holdSide]

@@ -74,8 +74,8 @@ proc idealPulse {folder candidate net csa} {
     return [::pecshaper::chain::crest $times $values]
 }
 
-set csaOne {cf 1.0008e-12 tauf 2e-6 step 0.9992 vgs 0.85}
-set csaTwo {cf 2.0e-12 tauf 2e-6 step 0.5 vgs 0.85}
+set csaOne {cf 1.0008e-12 tauf 2e-6 step 0.9992 vgs 0.85 cin 0.0}
+set csaTwo {cf 2.0e-12 tauf 2e-6 step 0.5 vgs 0.85 cin 0.0}
 set fitted {19.0e6 14.0e6 0.57}
 
 # ---------------------------------------------------------------------------
@@ -348,6 +348,17 @@ test chain-35 {the Sallen-Key impedance scales the network's resistors and capac
     }
     set result
 } -result {Rf 1.000 R1 0.250 C1 4.000 R2 0.250 C2 4.000}
+
+test chain-36 {A2's gate is taken off C2 of candidate 3, and C1 keeps its value} -body {
+    set bare [::pecshaper::chain::network 3 $fitted $csaOne]
+    set gated [::pecshaper::chain::network 3 $fitted [dict replace $csaOne cin 10e-15]]
+    set result [list]
+    foreach a [dict get $bare elements] b [dict get $gated elements] {
+        lassign $a name - - value
+        lappend result $name [format %.2f [expr {1e15 * ($value - [lindex $b 3])}]]
+    }
+    set result
+} -result {Rf 0.00 R1 0.00 C1 0.00 R2 0.00 C2 10.00}
 
 test chain-28 {a kit option is refused} -body {
     runTool chain -candidate 3 -kit nokit

@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMmrG sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMmrS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMmrB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -300 0 0 {name=Mos
-W=24
+W=22.5
 L=1
 nf=3
 mult=1
@@ -98,7 +98,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 -100 0 0 {name=Rf1
-L=5.57
+L=5.69
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 380 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lRf1M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf2
-L=5.57
+L=5.69
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf2P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf2M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf3
-L=5.57
+L=5.69
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf3P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf3M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf4
-L=5.57
+L=5.69
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}

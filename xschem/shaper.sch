@@ -85,16 +85,16 @@ C {devices/lab_pin.sym} 1460 -70 0 0 {name=lR2dM sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1440 -100 0 0 {name=lR2dB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=Cc1
 model=cap_mim_m3_1
-W=11.63
-L=11.63
+W=11.73
+L=11.73
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=lCc1c0 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 200 130 0 0 {name=lCc1c1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 100 0 0 {name=Cc2
 model=cap_mim_m3_1
-W=8.95
-L=8.95
+W=10.1
+L=10.1
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 70 0 0 {name=lCc2c0 sig_type=std_logic lab=ap}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1080 100 0 0 {name=lMbl2G sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=lMbl2S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=lMbl2B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 100 0 0 {name=Mbt
-W=1
+W=5
 L=4
 nf=1
 mult=1
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1260 100 0 0 {name=lMbtG sig_type=std_logic lab=iblh}
 C {devices/lab_pin.sym} 1300 70 0 1 {name=lMbtS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 100 0 1 {name=lMbtB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 100 0 0 {name=Mbd
-W=10
+W=50
 L=4
 nf=10
 mult=1
