@@ -1,25 +1,44 @@
 =====================================
-pecshaper cells: csa and amp
+pecshaper cells: csa, amp and shaper
 =====================================
 
-1 Charge-sensitive amplifier (csa)
+1 Signal chain
+==============
+
+The channel is the chain that the chain study chose (Chain model and shaper
+topology study, section 4), with the changes that its review asked for
+(Channel design review, section 9). The CSA's own Rf Cf is the real pole of
+the shaper. The shaper cell follows it with a unity-gain Sallen-Key low-pass
+whose follower is A2, and a baseline holder holds the output at a filtered
+reference by moving the CSA's offset current. The output pulse falls from
+the rest for positive charge.
+
+The values in this document are those that ``./pecshaper size -peaking 25n
+-charge 1p`` writes into ``sizing/default.params`` for the default design.
+The shaper's real pole, f0 and Q are the ideal third-order poles times the
+factors 2.9392, 0.8021 and 0.9376, which the chain model fitted with the
+small-signal peak at tt held at or below 25.8 ns (run 3b of the study,
+``./pecshaper chain -candidate 3 -count 120 -peak 25.8n``). They give a real
+pole of 35.45 MHz, f0 of 10.66 MHz and Q of 0.568.
+
+2 Charge-sensitive amplifier (csa)
 ==================================
 
 The CSA integrates the detector charge on Cf. One NMOS input device (Min)
-carries the whole current and drives an NMOS cascode (Mcn) into a cascoded
-PMOS load (Mcp over Mld). Positive charge lifts the gate of Min, which then
-sinks several times its bias current, so the falling output edge is set by
-the loop and not by a bias current. Rf discharges Cf with Rf Cf = 2 us.
+drives an NMOS cascode (Mcn) into a cascoded PMOS load (Mcp over Mld1 and
+Mld2). Positive charge lifts the gate of Min, which then sinks several times
+its bias current, so the falling output edge is set by the loop and not by a
+bias current. Rf in parallel with Cf sets the real pole of the shaper.
 
-The input sits at one Vgs of Min. A small current drawn from the input to
-VSS by Mos flows from the output through Rf, so the output rests at
-Vgs + Ioff Rf, near 1.9 V. The plan fed this current from a PMOS source,
-which would put the output below the input. The sink is mirrored 1:1 from
-the diode Mod on port ioff.
+The input sits at one Vgs of Min. The offset sink Mos draws a current from
+the input to VSS that flows from the output through Rf, so the output rests
+at Vgs + Ioff Rf. The gate of Mos is the port hold, which the baseline holder
+of the shaper drives, so the rest of the CSA follows the shaper's reference
+and not the Vgs of Min. The offset current is taken from the load current,
+so Min carries the load current less Ioff.
 
-The ports are listed below with the values that the tool writes for the
-default design (sizing/default.params) and that the benches apply until the
-bias cell exists.
+The ports are listed below with the values of the default design, which the
+benches apply until the bias cell exists.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +53,16 @@ bias cell exists.
      - charge input, rests near 0.85 V
    * - out
      - output
-     - 0.2 pF external load
-     - rests near 1.92 V, falls by Q / Cf
+     - the shaper's input and 0.2 pF of wiring
+     - rests at the shaper's reference (1.4 V), falls by up to Q / Cf
    * - ibias
      - current, out of the cell
-     - 31.2 uA (csa.ibias)
-     - diode of the 10:1 load mirror
-   * - ioff
-     - current, into the cell
-     - 0.53 uA (csa.ioff)
-     - diode of the 1:1 offset sink
+     - 14.55 uA (csa.ibias)
+     - diode of the 30:1 load mirror
+   * - hold
+     - voltage
+     - about 1.09 V
+     - gate of the offset sink, driven by the baseline holder
    * - vcasn
      - voltage
      - 1.43 V (csa.vcasn)
@@ -57,39 +76,43 @@ bias cell exists.
      - 3.3 V, 0 V
      -
 
-The sizing rules are:
+The sizing rules are listed below.
 
 * Cf = Q / 1.0 V, rounded up to the 10 nm grid of a square MIM, so the full
-  scale step never exceeds 1.0 V. Rf = 2 us / Cf, as eight equal xhigh_po
-  segments.
-* Min runs at 300 uA with L = 0.5 um in fingers of 20 um. Its width is the
-  narrowest one whose time constant lies within 2 % of the least over 4 to
-  60 fingers.
-* The cascodes run at a gm/Id of 10, the load at 7 with L = 2 um. The
-  diode current on ibias is raised by the ratio of the load's and the
-  diode's output conductance terms, because the load sits at 0.5 V and its
-  diode near 1.1 V.
+  scale step never exceeds 1.0 V. Rf = 1 / (2 pi f Cf), with f the fitted
+  real pole, drawn as four equal xhigh_po segments in parallel, which is the
+  shape that the trim array of parallel branches will take.
+* The load carries 420 uA at a gm/Id of 7 with L = 2 um, mirrored 30:1 from
+  the diode Mmr, which carries 14.55 uA. It is split into two equal
+  instances, because 1170 um in one device lies above the kit's widest model
+  bin of 1.01 mm.
+* Ioff = (1.4 V - Vgs) / Rf, about 129 uA, so Min runs at about 291 uA. Its
+  width is the narrowest one whose time constant lies within 2 % of the least
+  over 4 to 60 fingers of 20 um at L = 0.5 um, at that current.
+* Mos runs at a gm/Id of 6 with L = 1 um. A low gm/Id lowers the noise
+  current that it puts on the input for its current.
+* The cascodes run at a gm/Id of 10. The diode current on ibias is raised by
+  the ratio of the load's and the diode's output conductance terms, because
+  the load sits at 0.5 V and its diode near 1.1 V.
 * The cascode gate voltages hold Min at 0.4 V and the load at 0.5 V, with
   0.07 V for the body effect that the tables (Vsb = 0) leave out.
 
 The closed-loop time constant is (Ct CL + Ct Cf + CL Cf) / (gm Cf). Ct holds
 the detector, the gate of Min and the drain of Mos, CL the external load and
-both cascode drains with their junctions. gm is that of Min, reduced by the
-share of its current lost in its own gds against the cascode's source.
+both cascode drains with their junctions. gm is that of Min at its own
+current, reduced by the share of its current lost in its own gds against the
+cascode's source.
 
-2 Shaper amplifier A2 (amp)
+3 Shaper amplifier A2 (amp)
 ===========================
 
 A2 is a two-stage Miller amplifier with a class-AB output. An NMOS pair
-(Mip, Mim) with its common mode at 1.55 V drives a PMOS mirror (Mlp, Mlm),
-and a PMOS common-source device (Mout) with an NMOS sink (Msink) forms the
-output, so the strong device pulls the output up. The gate of Msink is
-coupled to the first-stage output through Ccb and biased through Rb from the
-mirror diode, so the sink pulls harder while the output falls. With a fixed
-sink the falling part of the full-scale pulse was limited by the sink and
-lengthened the ToT by 1.85 ns at tt (design review, finding 16). The three
-NMOS current sources share one finger width and length and are mirrored
-from the diode Mbias on port ibias.
+(Mip, Mim) drives a PMOS mirror (Mlp, Mlm), and a PMOS common-source device
+(Mout) with an NMOS sink (Msink) forms the output, so the strong device pulls
+the output up. The gate of Msink is coupled to the first-stage output
+through Ccb and biased through Rb from the mirror diode, so the sink pulls
+harder while the output falls. The three NMOS current sources share one
+finger width and length and are mirrored from the diode Mbias on port ibias.
 
 The ports are listed below.
 
@@ -102,132 +125,104 @@ The ports are listed below.
      - function
    * - inp
      - input
-     - 1.55 V
-     - non-inverting input (the C2 node of the Sallen-Key)
+     - 1.4 V
+     - non-inverting input, the C2 node (ap) of the Sallen-Key
    * - inn
      - input
      -
-     - inverting input (tied to out, as a follower)
+     - inverting input, tied to out as a follower
    * - out
      - output
-     - 1.3 pF load (amp.cload)
+     - 1.28 pF (amp.cload)
      - C1 of the Sallen-Key and the 1 pF channel load
    * - ibias
      - current, into the cell
-     - 10 uA (amp.ibias)
-     - diode of the 1:3 tail and 1:6 sink
+     - 5 uA (amp.ibias)
+     - diode of the tail and sink mirrors
    * - vdd, vss
      - supply
      - 3.3 V, 0 V
      -
 
-Of its 100 uA, 10 uA run in the bias diode, 30 uA in the pair and 60 uA in
-the output. The mirror load and Mout share one finger and length, with
-twice the finger ratio of the output to the tail current, so the output
-carries its current with no systematic offset. The unity-gain frequency is
-set at the output pole gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of
-output wiring, and the nulling
-resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole. Ccb is
-2.5 times the gate capacitance of Msink, and Rb sets a time constant of four
-peaking times with Ccb and that gate, so the sink's bias does not move
-within a pulse.
+Of its 170 uA, 5 uA run in the bias diode, 40 uA in the pair and 125 uA in
+the output. The pair has L = 0.5 um. With the pair at L = 1 um, as in the
+chain study, A2's gate on C2 was 44 fF, a quarter of C2, and it does not follow
+the MIM corner that the calibration tracks (Channel design review, finding
+28). At L = 0.5 um it is about 9 fF, and the sizing takes it off the drawn C2
+plate. The mirror load and Mout share one finger and length, with twice the
+finger ratio of the output to the tail current, so the output carries its
+current with no systematic offset. The unity-gain frequency is set at 1.25
+times the output pole gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of
+output wiring, and the nulling resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts
+the zero on that pole. Ccb is 2.5 times the gate capacitance of Msink, and Rb
+sets a time constant of four peaking times with Ccb and that gate, so the
+sink's bias does not move within a pulse.
 
-3 Measured figures
-==================
+4 Shaper (shaper)
+=================
 
-The figures below were made at tt, 27 C and 3.3 V on the schematic netlists
-by ``./pecshaper check-csa`` and ``./pecshaper check-amp``, against the
-values that the tool computed. The CSA runs use the 10 pF detector and a
-0.2 pF load, the amplifier run a 1.3 pF load at unity feedback.
+The shaper holds A2 (instance xa2), the passives of the Sallen-Key and the
+baseline holder. R1 runs from in to node m and R2 from m to ap, each as four
+equal xhigh_po segments in series. C1 runs from m to the output and C2 from
+ap to VSS. With R1 = R2 = R, C1 = 2 Q / (w0 R) and C2 = 1 / (2 Q w0 R), of
+which A2's gate takes its share. R is 60 kOhm, so that the feed-through of
+the CSA's fast edge through R1 and C1 into A2's output stays small. The
+segments are placed as two straight chains with their joints reachable, so
+that the trim array can take their place.
 
-.. list-table::
-   :header-rows: 1
+The baseline holder is a transconductor of about 1 nA (Mbp1, Mbp2 over the
+mirror Mbl1, Mbl2, with the tail Mbt mirrored 10:1 from Mbd on port iblh).
+It compares the output with vref and integrates the difference on four
+30 um MIM plates (Ch1 to Ch4, 7.3 pF in all) at hold, the gate of the CSA's
+offset sink. A low output raises hold, which raises the offset current and
+so the CSA level. The loop holds the output at vref within the
+transconductor's offset, whatever the temperature and the trim of Rf do to
+Vgs + Ioff Rf. Its gain crosses unity near 1 kHz: gm of 13 nS, times gm of
+Mos and Rf (about 3.5), over 7.3 pF. The plates also filter the offset
+sink's gate, which in the chain study carried 26 ke- of the ENC through the
+diode of the old offset mirror.
 
-   * - figure
-     - tool
-     - ngspice
-     - limit of the check
-   * - CSA time constant, 5 fC
-     - 2.98 ns
-     - 3.04 ns
-     - within 10 %
-   * - CSA time constant, 1 pC edge
-     -
-     - 2.52 ns
-     - within 15 % of the 5 fC value (missed)
-   * - CSA output rest
-     - 1.9 V
-     - 1.92 V
-     -
-   * - CSA step at 1 pC
-     - 1.0 V
-     - 0.98 V
-     -
-   * - A2 unity-gain frequency
-     - 95.2 MHz
-     - 92.1 MHz
-     - within 15 %
-   * - A2 phase margin
-     -
-     - 58 degrees
-     - at least 45 degrees
-   * - A2 gain at 1 kHz
-     -
-     - 64.4 dB
-     - at least 60 dB
-
-The tool's time constant is a tt figure. ``./pecshaper check-csa -corner ss
--temp 85 -vdd 3.0`` gives 3.65 ns (1 pC edge 3.10 ns) and ``-corner ff -temp
--40 -vdd 3.6`` gives 2.41 ns (1.91 ns), so the CSA pole spreads by about
-+23 % and -19 % over the corners, with nominal R and C.
-
-The same checks were run on the netlists that ``signoff extract
-signoff/channel.toml csa amp`` writes from the layouts, with
-``-netlist build/extracted/CELL.spice``. The figures that move are listed
-below.
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - schematic
-     - extracted
-   * - CSA time constant, 5 fC
-     - 3.04 ns
-     - 3.14 ns (+5.3 % from the tool)
-   * - CSA step at 1 pC
-     - 0.98 V
-     - 0.94 V
-   * - CSA time constant, 1 pC edge
-     - 2.52 ns
-     - 2.60 ns
-   * - A2 unity-gain frequency
-     - 92.1 MHz
-     - 81.8 MHz (-14.1 % from the tool)
-   * - A2 phase margin
-     - 58 degrees
-     - 54 degrees
+   * - port
+     - direction
+     - default
+     - function
+   * - in
+     - input
+     - the CSA output
+     - input of the Sallen-Key
+   * - out
+     - output
+     - 1 pF channel load
+     - channel output, rests at vref, falls by full scale
+   * - vref
+     - voltage
+     - 1.4 V (shaper.vref)
+     - filtered, ground-referenced rest of the output
+   * - iamp
+     - current, into the cell
+     - 5 uA (amp.ibias)
+     - bias of A2
+   * - iblh
+     - current, out of the cell
+     - 10 nA (shaper.iblh)
+     - diode of the baseline holder's 10:1 tail mirror
+   * - hold
+     - output
+     - about 1.09 V
+     - to the CSA's hold port
+   * - vdd, vss
+     - supply
+     - 3.3 V, 0 V
+     -
 
-The wiring of the amp cell (about 0.26 pF in all) loads its output and
-first-stage nodes. The sizing counts the 60 fF that the extraction of the
-first amp layout put on the output node, and nothing on the first-stage
-node, which has about 63 fF. The smaller CSA
-step shows about 4 % of wiring capacitance between in and out in parallel
-with Cf.
-
-The 1 pC edge is faster than the small-signal pole, not slower. The charge
-lifts the gate of Min by about 95 mV before the loop responds, which raises
-its current several times at the start of the edge. The edge is not slew
-limited, but the CSA pole depends on the amplitude, which the chain model
-must carry. The chain study measures it as the amplitude term (pending row
-``pecshaper:model:amplitude``).
-
-4 Layout
-========
-
-Each cell is drawn whole by its Magic script (``layout/csa.tcl``,
-``layout/amp.tcl``) from the parameter file, with the kit's device
-generators and the shared procedures of ``layout/lib.tcl``. Every port is
-labelled on metal in the top cell. The cell areas are those that
-``signoff run signoff/channel.toml`` reports as ``csa.area_um2`` and
-``amp.area_um2``.
+The holder acts as a high-pass at its crossing. A pulse of charge Q leaves an
+undershoot of about w Q Rf, where w is the crossing in rad/s: 28 uV for 1 pC
+against a full scale near 0.12 V, or 0.02 % of it. At a mean rate r of
+charges Q the baseline moves by about r Q Rf, 45 uV at 10 kHz of 1 pC. Its
+output starts from a discharged plate at about 1 nA into 7.3 pF, so the CSA
+settles some milliseconds after power-up.

@@ -15,6 +15,7 @@ namespace eval ::pecshaper::sizing {
         csa_mirror       30       \
         csa_load_split   2        \
         csa_cload        0.2e-12  \
+        csa_cf_wiring    44e-15   \
         rf_segments      4        \
         cf_min           0.1e-12  \
         cf_max           2e-12    \
@@ -186,12 +187,14 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
         error "charge $charge C needs a Cf below [dict get $target cf_min] F"
     }
 
-    # Round Cf up, so that the full-scale step stays within its limit
-    set side [mim_side $cf]
-    while {[mim_value $side $side] < $cf * (1.0 - 1e-9)} {
+    # Round Cf up, so that the full-scale step stays within its limit. The
+    # extracted cell puts the wiring between in and out beside the plate.
+    set wiring [dict get $target csa_cf_wiring]
+    set side [mim_side [expr {$cf - $wiring}]]
+    while {[mim_value $side $side] + $wiring < $cf * (1.0 - 1e-9)} {
         set side [format %.2f [expr {$side + 0.01}]]
     }
-    set cfDrawn [mim_value $side $side]
+    set cfDrawn [expr {[mim_value $side $side] + $wiring}]
     set rf [expr {1.0 / (2.0 * acos(-1) * $real * $cfDrawn)}]
     set segments [dict get $target rf_segments]
     set segment [poly_length [expr {$rf * $segments}]]

@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 1300 -270 0 1 {name=lMosS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -300 0 1 {name=lMosB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Ccf
 model=cap_mim_m3_1
-W=22.22
-L=22.22
+W=21.72
+L=21.72
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
