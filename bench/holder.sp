@@ -1,0 +1,68 @@
+* baseline holder of the shaper
+* ---------------------------------------------------------------------------
+* holder.sp   rest, crossing and undershoot of the baseline holder
+* ---------------------------------------------------------------------------
+
+* The bias sources hold the tt values of sizing/default.params at every
+* corner; the chain bench scales them with the reference.
+
+.param charge = 1p
+.param delay  = 5n
+
+* devices under test
+xcsa   in cout ibias hold vcasn vcasp vdd vss csa
+xsh    cout out vref iamp iblh hold vdd vss shaper
+
+* supplies and bias
+vvdd   vdd    0     {vdd}
+vvss   vss    0     0
+ibias  ibias  0     14.55u
+iamp   vdd    iamp  5u
+iblh   iblh   0     10n
+vcasn  vcasn  0     1.427
+vcasp  vcasp  vdd   -1.673
+vvref  vref_s 0     dc 1.4 ac 0
+rvref  vref_s vref  100k
+cvref  vref   0     10p
+
+* detector and load
+cdet   in  0  10p
+cload  out 0  1p
+
+* charge into in, and a unit current for the transfer
+iq     0  in  dc 0 ac 1 pulse(0 {charge / 1n} {delay} 0.5n 0.5n 0.5n 1)
+
+.nodeset v(in)=0.85 v(cout)=1.4 v(out)=1.4 v(hold)=1.1
+
+* The holder runs at about 1 nA, so the current tolerance must lie far
+* below it: at the default abstol the operating point leaves the output
+* about 0.2 mV off its rest, which then drifts within the pulse window.
+.options abstol=1e-15 reltol=1e-5 vntol=1e-9
+
+.control
+op
+let rest_out_v   = v(out)
+let rest_hold_v  = v(hold)
+let offset_mv    = 1000 * (v(out) - v(vref))
+print rest_out_v rest_hold_v offset_mv
+
+* transimpedance to the output, high-pass corner against 1 MHz
+ac dec 50 10 10meg
+let gain = mag(v(out))
+meas ac band find gain at=1meg
+let relative = gain / band
+meas ac crossing_hz when relative=0.7071 rise=1
+
+* the 1 pC pulse and the undershoot that follows it
+tran 10n 400u 0
+meas tran rest   find v(out) at=0
+meas tran bottom min v(out) from=5n to=100n
+meas tran above  max v(out) from=1u to=400u
+meas tran tail   max v(out) from=100n to=1u
+let full_scale_v = rest - bottom
+let undershoot_uv = 1e6 * (above - rest)
+let undershoot_pct = 100 * (above - rest) / (rest - bottom)
+let overshoot_pct  = 100 * (tail - rest) / (rest - bottom)
+print full_scale_v undershoot_uv undershoot_pct overshoot_pct
+.endc
+.end
