@@ -296,6 +296,16 @@ proc ::pecshaper::amp::middle {area} {
 # ---------------------------------------------------------------------------
 
 proc ::pecshaper::amp::build {} {
+    file delete [file join build gds amp.gds]
+    load_params sizing/default.params
+    draw amp 1
+    write_gds amp
+}
+
+# Draw the amplifier into CELL. Without pins the input straps stop at the
+# pair and nothing is labelled, so that a parent cell wires the inputs
+# where it needs them. Returns the places a parent connects to.
+proc ::pecshaper::amp::draw {cell pins} {
     variable ringClear
     variable ringGap
     variable columnPitch
@@ -303,8 +313,6 @@ proc ::pecshaper::amp::build {} {
     variable strapOffset
     variable strapPitch
 
-    file delete [file join build gds amp.gds]
-    load_params sizing/default.params
     foreach device {pair load out sink tail bias} {
         set size($device) [mos_size amp.$device]
     }
@@ -316,7 +324,7 @@ proc ::pecshaper::amp::build {} {
     }
     set resWidth 0.69
 
-    load amp
+    load $cell
 
     # rows
     set biasUnits [list \
@@ -512,6 +520,17 @@ proc ::pecshaper::amp::build {} {
     rect m1 [expr {$tieX - 0.2}] $ya $xb [expr {$ya + 0.4}]
     rect m1 [expr {$tieX - 0.2}] [expr {$nBottom - 0.2}] [expr {$tieX + 0.2}] [expr {$ya + 0.4}]
 
+    set vddRail [list $left [expr {$pTop - 0.2}] $right [expr {$pTop + $railHeight - 0.2}]]
+    set vssRail [list $left $railBottom $right [expr {$nBottom + 0.2}]]
+    set result [dict create \
+        inp [lindex [dict get $pairStraps inp] 0] inn [lindex [dict get $pairStraps inn] 0] \
+        columns [array get columns] spans [array get spans] \
+        vdd $vddRail vss $vssRail ring [list $ringLeft $nBottom $ringRight $pTop] \
+        tiers [list $tierLeft $lowerBottom $right $upperTop] bar $barY]
+    if {!$pins} {
+        return $result
+    }
+
     # pins
     foreach net {inp inn} index {1 2} {
         set strap [lindex [dict get $pairStraps $net] 0]
@@ -525,9 +544,12 @@ proc ::pecshaper::amp::build {} {
     pin ibias 4 m3 [expr {$columns(ibias) - 0.3}] $y0 [expr {$columns(ibias) + 0.3}] [expr {$y0 + 0.6}]
     pin vdd 5 m2 $left [expr {$pTop - 0.2}] [expr {$left + 1.0}] [expr {$pTop + $railHeight - 0.2}] power
     pin vss 6 m2 $left $railBottom [expr {$left + 1.0}] [expr {$nBottom + 0.2}] ground
-
-    write_gds amp
+    return $result
 }
 
-::pecshaper::layout::run amp {::pecshaper::amp::build}
-quit -noprompt
+# The shaper sources this file for the drawing alone and sets embedded
+# before it does
+if {![info exists ::pecshaper::amp::embedded]} {
+    ::pecshaper::layout::run amp {::pecshaper::amp::build}
+    quit -noprompt
+}

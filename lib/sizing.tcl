@@ -4,7 +4,9 @@
 
 namespace eval ::pecshaper::sizing {
 
-    # Targets of the default channel
+    # Targets of the default channel. The wiring beside Cf, C1 and C2 and
+    # A2's input are those of the first extracted cells and of
+    # bench/amp_input.sp.
     variable target [dict create \
         csa_step         1.0      \
         csa_current      420e-6   \
@@ -32,6 +34,8 @@ namespace eval ::pecshaper::sizing {
         shaper_factors   {2.9392 0.8021 0.9376} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
+        shaper_c1_wiring 13.4e-15 \
+        shaper_c2_wiring 15e-15   \
         blh_current      10e-9    \
         blh_ratio        10       \
         blh_hold_units   4        \
@@ -413,11 +417,13 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set rDrawn [expr {$segments * [poly_value $segment]}]
     set c1 [expr {2.0 * $q / ($w0 * $rDrawn)}]
     set c2 [expr {1.0 / (2.0 * $q * $w0 * $rDrawn)}]
-    set plate [expr {$c2 - [dict get $target amp_input_cap]}]
-    set c1Side [mim_side $c1]
-    set c2Side [mim_side $plate]
-    set c1Drawn [mim_value $c1Side $c1Side]
-    set c2Drawn [mim_value $c2Side $c2Side]
+    # The extracted cell puts wiring beside each plate (m to out, ap to VSS)
+    set plate1 [expr {$c1 - [dict get $target shaper_c1_wiring]}]
+    set plate2 [expr {$c2 - [dict get $target amp_input_cap] - [dict get $target shaper_c2_wiring]}]
+    set c1Side [mim_side $plate1]
+    set c2Side [mim_side $plate2]
+    set c1Drawn [expr {[mim_value $c1Side $c1Side] + [dict get $target shaper_c1_wiring]}]
+    set c2Drawn [expr {[mim_value $c2Side $c2Side] + [dict get $target shaper_c2_wiring]}]
 
     # Baseline holder: a PMOS-input transconductor at about 1 nA that
     # integrates on the hold plates at the offset sink's gate. The kit
@@ -449,7 +455,7 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set report [list \
         [list shaper.r  "R1, R2" $r $rDrawn Ohm] \
         [list shaper.c1 "C1" $c1 $c1Drawn F] \
-        [list shaper.c2 "C2 plate" $plate $c2Drawn F]]
+        [list shaper.c2 "C2" [expr {$c2 - [dict get $target amp_input_cap]}] $c2Drawn F]]
     return [list $values $report $c1Drawn]
 }
 
