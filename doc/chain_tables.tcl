@@ -13,7 +13,7 @@
 set here   [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require pecshaper
-set order  {1 1b 2 3 3p 3t 3ta 3i 3ir 4 4b 4bp 4bta}
+set order  {1 1b 2 3 3p 3t 3ta 3i 3ir 4 4b 4bp 4bta 3b 3c 3bt}
 set corners {tt ss ff}
 
 proc readOutput {path} {

@@ -476,11 +476,12 @@ proc ::pecshaper::chain::cells {folder candidate load factors} {
         close $channel
     }
 
-    set cf [::pecshaper::sizing::mim_value [dict get $values csa.cf.w] [dict get $values csa.cf.l]]
+    set wiring [dict get $::pecshaper::sizing::target csa_cf_wiring]
+    set cf [expr {[::pecshaper::sizing::mim_value [dict get $values csa.cf.w] [dict get $values csa.cf.l]] + $wiring}]
     set rf [expr {[::pecshaper::sizing::poly_value [dict get $values csa.rf.l]] / [dict get $values csa.rf.segments]}]
     set vgs [expr {[dict get $values csa.rest] - [dict get $values csa.ioff] * $rf}]
     set csa [dict create cf $cf tauf [expr {$rf * $cf}] step [expr {1e-12 / $cf}] vgs $vgs \
-        cin [dict get $::pecshaper::sizing::target amp_input_cap]]
+        cin [dict get $::pecshaper::sizing::target amp_input_cap] wiring $wiring]
     return [list $values $csa]
 }
 
@@ -535,6 +536,8 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
     set output [expr {[dict get $net follower] && [dict exists $net rf] ? $rest : 1.55}]
     lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
+    # the extracted csa puts this beside Cf, and the sizing counts it
+    lappend lines "Cfw in cout [si [dict get $design csa wiring]]"
     lappend lines "Cdet in 0 10p"
     lappend lines "Cload aout 0 [si $outputLoad]"
     set acInput [expr {$analysis eq "noise" ? 1 : 0}]
