@@ -1,25 +1,26 @@
-* A2 input capacitance as a follower
+* A2 input capacitance bench
 * ---------------------------------------------------------------------------
-* amp_input.sp   A2 input capacitance in the Sallen-Key
+* amp_input.sp   A2 input capacitance as a follower in the Sallen-Key
 * ---------------------------------------------------------------------------
-* Run from the project's root after make chain-study:
-*   ngspice -b bench/amp_input.sp
-.include "build/chain/candidate3/fit/models.spice"
-.include "build/chain/candidate3/cells/netlist/amp.spice"
-.temp 27
 
-Vdda  vdda 0 3.3
-Vddb  vddb 0 3.3
-Xamp  ap aout aout aib vdda 0 amp
-Iaib  vddb aib 17u
-* C1 of candidate 3 and the channel load
-Cload aout 0 1.28p
-Vin   ap 0 dc 1.5 ac 1
+* The wrapper deck written by pecshaper check-amp loads the models and the
+* amp netlist and sets vdd, ibias, vrest, cload and f0 before it includes
+* this file. cload is C1 drawn plus the channel load, both seen from the
+* output at f0.
+
+.csparam f0 = {f0}
+
+vdd   vdd  0  {vdd}
+vss   vss  0  0
+ibias vdd  ibias {ibias}
+xdut  inp  out  out  ibias  vdd  vss  amp
+cload out  0  {cload}
+vin   inp  0  dc {vrest} ac 1
 
 .control
-ac lin 3 1e6 12e6
-let cin  = imag(-i(vin)) / (2 * pi * frequency)
-let gain = mag(v(aout))
-print frequency cin gain
+set num_threads = 1
+ac lin 3 1e6 $&f0
+let cin = imag(-i(vin)) / (2 * pi * frequency)
+meas ac input_cap find cin at=$&f0
 .endc
 .end

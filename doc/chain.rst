@@ -488,3 +488,81 @@ the CSA's offset current is an ideal source into the cell's mirror. Supply rejec
 and the aggressor were not run on any candidate. The shaper's passives are ideal bench
 elements scaled by hand, without the trim's switches. No baseline holder was modelled,
 and the Sallen-Key of run 3i was not solved with A2's gate counted.
+
+10 Chain on the rebuilt cells
+=============================
+
+The csa, amp and shaper cells were rebuilt for candidate 3 with the changes
+that the review asked for (Channel design review, findings 27 to 29), as the
+pecshaper cells document describes. The chain model follows them. Its CSA
+is the rebuilt csa with Rf as a bench element, its A2 is the rebuilt amp,
+and the baseline holder is a transconductor of 14 nS into 7.27 pF at the
+gate of the offset sink, which holds the output at 1.4 V. C2 of the network
+is the wanted C2 less A2's gate (8.8 fF), and 44 fF sits beside Cf, as in the
+extracted csa. The runs of this section were made by ``make chain-study``
+on these cells (runs 3b, 3c and 3bt of the tables in section 3). The runs of
+sections 3 to 9 were made at commit 85e0e16 on the cells of that time.
+
+The rebuilt chain differs from run 3 in the following ways.
+
+* The pulse no longer rests on the CSA level. The holder sets the rest,
+  within its transconductor's offset of -2.3 mV at tt
+  (``ngspice -b`` of bench/holder.sp through a wrapper, tt, 27 C, 3.3 V).
+* A2's gate on C2 is 8.8 fF instead of 44 fF, because its input pair has
+  L = 0.5 um instead of 1 um, and the sizing takes it off the drawn plate.
+* With the rest at 1.4 V and Rf at 4.49 kOhm, the offset current is 129 uA
+  and Min runs at 291 uA instead of 256 uA. The CSA pole in the tool is
+  2.76 ns (run 3b, fit_extra_ns), not 3.46 ns.
+* A2 runs 40 uA in its pair and 125 uA in its output, with 5 uA in its bias
+  diode, and its unity-gain frequency is 243 MHz instead of 162 MHz.
+
+The fit with the small-signal peak at or below 26.5 ns puts the 1 pC peak at
+28.12 ns at ss (a run made while the cells were being rebuilt, with the
+factors 2.5552, 0.8135, 0.9411), above the 28 ns of the peaking_time row. Run
+3b holds the small-signal peak at 25.8 ns, and its factors 2.9392, 0.8021 and
+0.9376 are those of the default design. Its figures against the constraints
+of section 4.4 of the plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - limit
+     - run 3b, tt / ss / ff
+     - outcome
+   * - 1 pC peak
+     - 23 to 27.5 ns (peaking_time row 22 to 28 ns)
+     - 25.16 / 27.78 / 23.52 ns
+     - fails the plan's window at ss by 0.28 ns, meets the row
+   * - ToT error, 0.1 to 1 of full scale
+     - at most 0.7 ns
+     - -0.61 / +1.11 / -0.82 ns
+     - fails at ss and ff
+   * - loop gain of A2 at f0
+     - at least 10
+     - 9.5 / 6.2 / 16.0
+     - fails at tt and ss
+   * - CSA and A2 swing at 1.12 pC, 3.0 V
+     - margin above 0
+     - CSA 0.24 / 0.39 / 0.06 V, A2 0.88 / 0.90 / 0.86 V
+     - met, with 0.06 V at ff
+   * - power, every branch
+     - at most 3 mW
+     - 2.10 / 1.57 / 2.83 mW
+     - met
+   * - ENC at 10 pF
+     - 800 e- (stretch row)
+     - 21.0 / 25.8 / 17.3 ke-
+     - fails
+
+The ENC of the rebuilt chain is led by A2's input pair (9.5 and 9.4 ke- at
+tt) and the offset sink (6.7 ke-), and the resistors of the Sallen-Key give
+10.5 ke- together. The offset mirror's diode of run 3 (26 ke-) is gone,
+because the hold plates filter the sink's gate.
+
+The bias law weighs most on the corners. Run 3bt takes the bias currents
+from the trimmed resistor (1.046 of tt at ss and 0.952 at ff) at the same
+factors. Its peaks are 25.16 / 26.16 / 24.15 ns, its ToT errors -0.61 /
++0.34 / -0.79 ns, its loop gain 9.5 / 7.5 / 12.8 and its power at ff
+2.15 mW. The bias cell is not designed, and the default design keeps the
+reference law of the study.

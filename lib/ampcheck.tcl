@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::pecshaper::ampcheck {
-    variable limits {unity 0.15 margin 45.0 gain 60.0}
+    variable limits {unity 0.15 margin 45.0 gain 60.0 loop 10.0}
+    variable load   1e-12
 }
 
 # Judges the figures of one amp_loop run against the sizing's unity-gain
-# frequency and the amplifier's own margin and gain floors.
+# frequency, the amplifier's own margin and gain floors and the floor of
+# its loop gain at f0 in the shaper.
 proc ::pecshaper::ampcheck::judge {figures tool} {
     variable limits
     set comparison [::pecshaper::csacheck::compare [dict get $figures unity_hz] $tool [dict get $limits unity]]
@@ -22,6 +24,9 @@ proc ::pecshaper::ampcheck::judge {figures tool} {
     }
     if {[dict get $figures dc_gain_db] < [dict get $limits gain]} {
         lappend reasons [format "gain %.1f dB is below %g dB" [dict get $figures dc_gain_db] [dict get $limits gain]]
+    }
+    if {[dict get $figures loop_gain] < [dict get $limits loop]} {
+        lappend reasons [format "loop gain %.2f at f0 in the shaper is below %g" [dict get $figures loop_gain] [dict get $limits loop]]
     }
     set figures [dict merge $figures [dict create tool_unity_hz $tool \
         unity_deviation [dict get $comparison deviation]]]
@@ -43,16 +48,45 @@ proc ::pecshaper::ampcheck::run {options} {
     if {![file readable $netlist]} {
         error "netlist not readable: $netlist"
     }
-    set bench [file join $::pecshaper::root bench amp_loop.sp]
     set values [::pecshaper::params::read [dict get $options -params]]
-    set parameters [list vdd 3.3 \
-        ibias [::pecshaper::params::get $values amp.ibias] \
-        cload [::pecshaper::params::get $values amp.cload]]
-    set output [::pecshaper::kit::bench [file normalize [dict get $options -run]] \
-        "amp check, written by pecshaper check-amp" $parameters \
-        $models [dict get $options -corner] 27 [list $netlist $bench]]
-    set figures [::pecshaper::csacheck::readFigures $output {unity_hz margin dc_gain_db}]
+    set network [network $values]
+    set ibias [::pecshaper::params::get $values amp.ibias]
+    set run [file normalize [dict get $options -run]]
+    set corner [dict get $options -corner]
+
+    # open loop and return ratio in the shaper
+    set parameters [concat [list vdd 3.3 ibias $ibias \
+        cload [::pecshaper::params::get $values amp.cload]] $network]
+    set output [::pecshaper::kit::bench [file join $run loop] \
+        "amp check, loop run, written by pecshaper check-amp" $parameters \
+        $models $corner 27 [list $netlist [file join $::pecshaper::root bench amp_loop.sp]]]
+    set figures [::pecshaper::csacheck::readFigures $output {unity_hz margin dc_gain_db loop_gain}]
+
+    # The input capacitance is reported beside the sizing's own figure,
+    # which is taken off the C2 plate
+    set parameters [list vdd 3.3 ibias $ibias vrest [dict get $network vrest] \
+        cload [expr {[dict get $network c1] + [dict get $network load]}] f0 [dict get $network f0]]
+    set output [::pecshaper::kit::bench [file join $run input] \
+        "amp check, input run, written by pecshaper check-amp" $parameters \
+        $models $corner 27 [list $netlist [file join $::pecshaper::root bench amp_input.sp]]]
+    dict set figures input_cap [dict get [::pecshaper::csacheck::readFigures $output input_cap] input_cap]
+    dict set figures tool_input_cap [dict get $::pecshaper::sizing::target amp_input_cap]
     return [judge $figures [::pecshaper::params::get $values amp.unity]]
+}
+
+# Drawn passives of the Sallen-Key around A2, each plate with the wiring
+# that the sizing allows beside it. C2 leaves out A2's input, because A2's
+# gate in the bench adds it.
+proc ::pecshaper::ampcheck::network {values} {
+    variable load
+    set get [list ::pecshaper::params::get $values]
+    set target $::pecshaper::sizing::target
+    set r [expr {[{*}$get shaper.r.segments] * [::pecshaper::sizing::poly_value [{*}$get shaper.r.l]]}]
+    set c1 [expr {[::pecshaper::sizing::mim_value [{*}$get shaper.c1.w] [{*}$get shaper.c1.l]]
+                  + [dict get $target shaper_c1_wiring]}]
+    set c2 [expr {[::pecshaper::sizing::mim_value [{*}$get shaper.c2.w] [{*}$get shaper.c2.l]]
+                  + [dict get $target shaper_c2_wiring]}]
+    return [list vrest [{*}$get shaper.vref] r $r c1 $c1 c2 $c2 load $load f0 [{*}$get shaper.f0]]
 }
 
 proc ::pecshaper::ampcheck::main {arguments} {

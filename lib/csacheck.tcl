@@ -137,19 +137,9 @@ proc ::pecshaper::csacheck::crossings {times values offset slope} {
     return $result
 }
 
-# The time constant is the 10 to 90 % time over ln 9, which needs no start
-# time and gives the equivalent single pole of an edge with a small second
-# pole. The step runs from the first sample to a straight line fitted
-# through the settled tail, because the Rf Cf droop of 2 us lowers the
-# extreme by about 1 % and would shorten the 10 to 90 % time by about 5 %.
-# The shape (t90 - t50) / (t50 - t10) is 2.74 for an exponential and 1 for
-# a linear, slew-limited edge.
-proc ::pecshaper::csacheck::measureEdge {path {sense falling} {column v(out)}} {
-    variable settle
-    variable rows
-    variable tail
-    lassign [readWaveform $path $column] times values
-
+# Direction, height and extreme of the excursion from the first sample,
+# as {direction height extreme index}
+proc ::pecshaper::csacheck::extreme {values sense} {
     switch -- $sense {
         falling { set direction -1 }
         rising  { set direction 1 }
@@ -173,6 +163,24 @@ proc ::pecshaper::csacheck::measureEdge {path {sense falling} {column v(out)}} {
     if {$step <= 0} {
         error "output shows no step"
     }
+    return [list $direction $step $extreme [lsearch -exact -real $values $extreme]]
+}
+
+# The time constant is the 10 to 90 % time over ln 9, which needs no start
+# time and gives the equivalent single pole of an edge with a small second
+# pole. The step runs from the first sample to a straight line fitted
+# through the settled tail, because a droop of about 2 us, as a nulled Rf
+# leaves where the kit's Rf is 0.3 % off its drawn value, lowers the
+# extreme by about 1 % and would shorten the 10 to 90 % time by about 5 %.
+# The shape (t90 - t50) / (t50 - t10) is 2.74 for an exponential and 1 for
+# a linear, slew-limited edge.
+proc ::pecshaper::csacheck::measureEdge {path {sense falling} {column v(out)}} {
+    variable settle
+    variable rows
+    variable tail
+    lassign [readWaveform $path $column] times values
+    lassign [extreme $values $sense] direction step extreme
+    set baseline [lindex $values 0]
 
     # first estimate against the extreme
     set first [crossings $times $values $extreme 0.0]
@@ -207,6 +215,30 @@ proc ::pecshaper::csacheck::measureEdge {path {sense falling} {column v(out)}} {
     dict set edge step [expr {abs($offset + $slope * [dict get $edge t50] - $baseline)}]
     dict set edge droop [expr {-$direction * $slope}]
     dict set edge tau [expr {$rise / log(9.0)}]
+    dict set edge shape [expr {([dict get $edge t90] - [dict get $edge t50])
+                               / ([dict get $edge t50] - [dict get $edge t10])}]
+    return $edge
+}
+
+# Leading edge of a pulse that returns towards its rest, from the first
+# sample to the extreme. A slew-limited edge is linear, with a shape of 1.
+proc ::pecshaper::csacheck::measurePulse {path {sense falling} {column v(out)}} {
+    variable rows
+    lassign [readWaveform $path $column] times values
+    lassign [extreme $values $sense] direction height extreme index
+    if {$index > [llength $values] - $rows} {
+        error "output has not peaked: its extreme lies within the last $rows time points"
+    }
+
+    set edge [crossings $times $values $extreme 0.0]
+    set rise [expr {[dict get $edge t90] - [dict get $edge t10]}]
+    if {$rise <= 0} {
+        error "step lies within one time point"
+    }
+    dict set edge baseline [lindex $values 0]
+    dict set edge extreme $extreme
+    dict set edge height $height
+    dict set edge rise $rise
     dict set edge shape [expr {([dict get $edge t90] - [dict get $edge t50])
                                / ([dict get $edge t50] - [dict get $edge t10])}]
     return $edge
@@ -285,7 +317,8 @@ proc ::pecshaper::csacheck::setup {args} {
         error "bench not readable: $bench"
     }
     set values [::pecshaper::params::read [dict get $options -params]]
-    foreach key {csa.ibias csa.ioff csa.vcasn csa.vcasp_drop csa.cload csa.tau design.cdet} {
+    foreach key {csa.ibias csa.ioff csa.device csa.vcasn csa.vcasp_drop csa.cload csa.tau
+                 csa.os.w csa.os.l csa.os.nf csa.rf.l csa.rf.segments design.cdet} {
         ::pecshaper::params::get $values $key
     }
     return [dict create models $models netlist $netlist bench $bench \
@@ -294,9 +327,16 @@ proc ::pecshaper::csacheck::setup {args} {
                 run [file normalize [dict get $options -run]]]
 }
 
+# Drawn Rf, its segments in parallel
+proc ::pecshaper::csacheck::feedback {values} {
+    return [expr {[::pecshaper::sizing::poly_value [dict get $values csa.rf.l]]
+                  / [dict get $values csa.rf.segments]}]
+}
+
 # One bench run in its own folder: a wrapper deck that sets the
-# parameters and includes the models, the netlist and the bench.
-proc ::pecshaper::csacheck::simulate {setup name charge} {
+# parameters and includes the models, the netlist and the bench. With
+# nulled set, the bench takes back the change of Rf's current.
+proc ::pecshaper::csacheck::simulate {setup name charge nulled} {
     set values [dict get $setup values]
     set folder [file join [dict get $setup run] $name]
     file delete [file join $folder csa_step.data]
@@ -308,28 +348,45 @@ proc ::pecshaper::csacheck::simulate {setup name charge} {
         ibias      [dict get $values csa.ibias] \
         ioff       [dict get $values csa.ioff] \
         vcasn      [dict get $values csa.vcasn] \
-        vcasp_drop [dict get $values csa.vcasp_drop]]
+        vcasp_drop [dict get $values csa.vcasp_drop] \
+        os_w       [dict get $values csa.os.w] \
+        os_l       [dict get $values csa.os.l] \
+        os_nf      [dict get $values csa.os.nf] \
+        null       [expr {$nulled ? 1.0 / [feedback $values] : 0.0}]]
     set output [::pecshaper::kit::bench $folder \
         "csa check, $name run, written by pecshaper check-csa" $parameters \
         [dict get $setup models] [dict get $setup corner] [dict get $setup temp] \
         [list [dict get $setup netlist] [dict get $setup bench]]]
 
-    set result [readFigures $output {out_rest in_rest}]
-    dict set result edge [measureEdge [file join $folder csa_step.data] falling]
+    set result [readFigures $output {out_rest in_rest hold_rest supply}]
+    dict set result device [device $values $result]
+    dict set result data [file join $folder csa_step.data]
     return $result
 }
 
+# Drain current of the input device at rest. The supply carries the
+# mirror diode, the holder's diode and the load, and the load's current
+# divides between the input device and Rf.
+proc ::pecshaper::csacheck::device {values figures} {
+    return [expr {[dict get $figures supply] - [dict get $values csa.ibias] - [dict get $values csa.ioff]
+                  - ([dict get $figures out_rest] - [dict get $figures in_rest]) / [feedback $values]}]
+}
+
+# The 5 fC step with Rf nulled against the tool's time constant
 proc ::pecshaper::csacheck::smallSignal {setup} {
     variable charges
     variable limits
-    set run [simulate $setup small [dict get $charges small]]
-    set edge [dict get $run edge]
+    set run [simulate $setup small [dict get $charges small] 1]
+    set edge [measureEdge [dict get $run data] falling]
     set tool [dict get $setup values csa.tau]
     set comparison [compare [dict get $edge tau] $tool [dict get $limits tau]]
 
     set figures [dict create \
         out_rest        [dict get $run out_rest] \
         in_rest         [dict get $run in_rest] \
+        hold_rest       [dict get $run hold_rest] \
+        device_current  [dict get $run device] \
+        tool_device     [dict get $setup values csa.device] \
         small_step      [dict get $edge step] \
         small_tau       [dict get $edge tau] \
         small_shape     [dict get $edge shape] \
@@ -338,20 +395,34 @@ proc ::pecshaper::csacheck::smallSignal {setup} {
     return [outcome $comparison $figures "small-signal tau" "the tool's"]
 }
 
+# Leading edge of the 5 fC pulse with Rf in place, the reference of the
+# 1 pC edge
+proc ::pecshaper::csacheck::smallPulse {setup} {
+    variable charges
+    set run [simulate $setup pulse [dict get $charges small] 0]
+    set edge [measurePulse [dict get $run data] falling]
+    return [dict create \
+        pulse_height [dict get $edge height] \
+        pulse_rise   [dict get $edge rise] \
+        pulse_shape  [dict get $edge shape]]
+}
+
+# The 1 pC pulse with Rf in place, whose leading edge must keep the
+# small-signal 10 to 90 % time
 proc ::pecshaper::csacheck::largeSignal {setup reference} {
     variable charges
     variable limits
-    set run [simulate $setup large [dict get $charges large]]
-    set edge [dict get $run edge]
-    set comparison [compare [dict get $edge tau] $reference [dict get $limits edge]]
+    set run [simulate $setup large [dict get $charges large] 0]
+    set edge [measurePulse [dict get $run data] falling]
+    set comparison [compare [dict get $edge rise] $reference [dict get $limits edge]]
 
     set figures [dict create \
-        large_step      [dict get $edge step] \
+        large_height    [dict get $edge height] \
         out_lowest      [dict get $edge extreme] \
-        large_tau       [dict get $edge tau] \
+        large_rise      [dict get $edge rise] \
         large_shape     [dict get $edge shape] \
         large_deviation [dict get $comparison deviation]]
-    return [outcome $comparison $figures "1 pC edge tau" "the small-signal"]
+    return [outcome $comparison $figures "1 pC edge 10 to 90 % time" "the 5 fC"]
 }
 
 # Verdict and reason of one comparison, with its figures
@@ -389,8 +460,9 @@ proc ::pecshaper::csacheck::main {arguments} {
         set started [clock milliseconds]
 
         set small [smallSignal $setup]
-        set large [largeSignal $setup [dict get $small figures small_tau]]
-        set figures [dict merge [dict get $small figures] [dict get $large figures]]
+        set pulse [smallPulse $setup]
+        set large [largeSignal $setup [dict get $pulse pulse_rise]]
+        set figures [dict merge [dict get $small figures] $pulse [dict get $large figures]]
         dict set figures run_time [expr {([clock milliseconds] - $started) / 1000.0}]
         set width [tcl::mathfunc::max {*}[lmap name [dict keys $figures] {string length $name}]]
         dict for {name value} $figures {

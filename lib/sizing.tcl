@@ -22,15 +22,16 @@ namespace eval ::pecshaper::sizing {
         cf_min           0.1e-12  \
         cf_max           2e-12    \
         amp_current      170e-6   \
-        amp_tail_share   0.25     \
+        amp_tail_share   0.3      \
         amp_bias_current 5e-6     \
         amp_cload        1e-12    \
-        amp_split        1.25     \
+        amp_split        1.0      \
         amp_pair_gm_id   15.0     \
         amp_pair_length  0.5      \
         amp_coupling     2.5      \
         amp_wiring       0.06e-12 \
-        amp_input_cap    8.8e-15  \
+        amp_node_wiring  0.063e-12 \
+        amp_input_cap    11e-15   \
         shaper_factors   {2.9392 0.8021 0.9376} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
@@ -377,7 +378,18 @@ proc ::pecshaper::sizing::amp {peaking cload} {
     dict set values amp.cload    [number $cload]
     dict set values amp.gm_pair  [number [dict get $pair gm]]
     dict set values amp.gm_out   [number [dict get $outPoint gm]]
-    dict set values amp.unity    [number [expr {[dict get $pair gm] / (2.0 * acos(-1) * $ccDrawn)}]]
+    # Rz and the first-stage node make the next pole. That node holds
+    # Mout's gate, Ccb in series with the sink's gate, both drains and its
+    # wiring, and it pulls the crossing below gm / 2 pi Cc.
+    set loadPoint [fet_point pfet $loadSize [expr {$tail / 2.0}]]
+    set node [expr {[dict get $outPoint cgg] + [dict get $pair cdd] + [dict get $loadPoint cdd] \
+        + $cbDrawn * $gate / ($cbDrawn + $gate) + [dict get $target amp_node_wiring]}]
+    set rzDrawn [poly_value $rzLength]
+    set next [expr {1.0 / (2.0 * acos(-1) * $rzDrawn * $node)}]
+    set miller [expr {[dict get $pair gm] / (2.0 * acos(-1) * $ccDrawn)}]
+    set square [expr {$next * $next * (sqrt(1.0 + 4.0 * $miller * $miller / ($next * $next)) - 1.0) / 2.0}]
+    dict set values amp.unity    [number [expr {sqrt($square)}]]
+    dict set values amp.next     [number $next]
     dict set values amp.pole     [number $pole]
     store values amp.pair $pairSize
     store values amp.load $loadSize

@@ -6,8 +6,8 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-proc figures {unity margin gain} {
-    return [dict create unity_hz $unity margin $margin dc_gain_db $gain]
+proc figures {unity margin gain {loop 12}} {
+    return [dict create unity_hz $unity margin $margin dc_gain_db $gain loop_gain $loop]
 }
 
 # ---------------------------------------------------------------------------
@@ -46,16 +46,68 @@ test ampcheck-8 {two failures are both named} -body {
     dict get [::pecshaper::ampcheck::judge [figures 50e6 30 64] 100e6] reason
 } -match glob -result {unity gain*; phase margin 30.0 degrees*}
 
+test ampcheck-14 {loop gain just below 10 at f0 fails} -body {
+    dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 9.99] 100e6] reason
+} -result {loop gain 9.99 at f0 in the shaper is below 10}
+
+test ampcheck-15 {loop gain just above 10 at f0 passes} -body {
+    dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 10.01] 100e6] verdict
+} -result pass
+
+test ampcheck-16 {a low loop gain is named beside a low margin and fails on its own} -body {
+    list [dict get [::pecshaper::ampcheck::judge [figures 100e6 44 64 7.7] 100e6] reason] \
+         [dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 7.7] 100e6] verdict]
+} -result {{phase margin 44.0 degrees is below 45; loop gain 7.70 at f0 in the shaper is below 10} fail}
+
+# ---------------------------------------------------------------------------
+# Shaper network
+# ---------------------------------------------------------------------------
+
+test ampcheck-17 {network takes the drawn R, C1 and C2 of the parameters} -body {
+    # R = 4 x (2 x 188.2 / 2.044 + 2000 x 4.7008 / 0.634) = 60052.7 Ohm
+    # C1 = 2 fF x (11.45 + 0.15)^2 + 13.4 fF = 282.52 fF
+    # C2 = 2 fF x (9.72 + 0.15)^2 + 15 fF = 209.83 fF
+    set values {shaper.vref 1.4 shaper.r.l 4.76 shaper.r.segments 4 shaper.c1.w 11.45
+                shaper.c1.l 11.45 shaper.c2.w 9.72 shaper.c2.l 9.72 shaper.f0 1.066e7}
+    set network [::pecshaper::ampcheck::network $values]
+    list [dict get $network vrest] [format %.1f [dict get $network r]] \
+         [format %.5g [dict get $network c1]] [format %.5g [dict get $network c2]] \
+         [dict get $network load] [dict get $network f0]
+} -result {1.4 60052.7 2.8252e-13 2.0983e-13 1e-12 1.066e7}
+
+test ampcheck-18 {a parameter file without f0 fails} -body {
+    ::pecshaper::ampcheck::network {shaper.vref 1.4 shaper.r.l 4.76 shaper.r.segments 4 shaper.c1.w 11.45
+        shaper.c1.l 11.45 shaper.c2.w 9.72 shaper.c2.l 9.72}
+} -returnCodes error -result {parameter shaper.f0 missing}
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
 
-test ampcheck-10 {ngspice output without the margin fails} -body {
-    set channel [open [file join $::testRoot tests cases ampcheck-short.out] r]
+proc caseText {name} {
+    set channel [open [file join $::testRoot tests cases $name] r]
     set text [read $channel]
     close $channel
-    ::pecshaper::csacheck::readFigures $text {unity_hz margin dc_gain_db}
+    return $text
+}
+
+set ampFigures {unity_hz margin dc_gain_db loop_gain}
+
+test ampcheck-10 {ngspice output without the margin fails} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-short.out] $ampFigures
 } -returnCodes error -result {ngspice printed no figure margin}
+
+test ampcheck-9 {ngspice output without the loop gain fails} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-noloop.out] $ampFigures
+} -returnCodes error -result {ngspice printed no figure loop_gain}
+
+test ampcheck-19 {garbled loop gain fails} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-garbled.out] $ampFigures
+} -returnCodes error -result {figure loop_gain is not a number: '7.7x3762e+00'}
+
+test ampcheck-23 {complete ngspice output is read} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-loop.out] $ampFigures
+} -result {unity_hz 1.339935e+08 margin 3.791380e+01 dc_gain_db 5.851916e+01 loop_gain 7.733762e+00}
 
 test ampcheck-11 {missing netlist fails} -body {
     ::pecshaper::ampcheck::run [dict create -netlist [file join [temporaryDirectory] none.spice]]
@@ -73,23 +125,39 @@ test ampcheck-13 {unknown option fails} -body {
 # The built amplifier
 # ---------------------------------------------------------------------------
 
-test ampcheck-20 {amp netlist meets the sizing's unity gain and margin} -setup {
-    set directory [makeDirectory ampcheck]
-} -body {
-    set result [::pecshaper::ampcheck::run [dict create -run $directory]]
-    list [dict get $result verdict] [dict get $result reason]
-} -cleanup {
-    removeDirectory ampcheck
-} -result {pass {}}
+# Reasons of one run on a netlist, split into the loop gain in the shaper
+# and the amplifier's own checks
+proc ampReasons {name args} {
+    set directory [makeDirectory $name]
+    try {
+        set result [::pecshaper::ampcheck::run [dict create -run $directory {*}$args]]
+    } finally {
+        removeDirectory $name
+    }
+    set reasons [split [dict get $result reason] ";"]
+    set loop [lsearch -all -inline -glob $reasons "*loop gain*"]
+    set own [lsearch -all -inline -not -glob $reasons "*loop gain*"]
+    return [list [lmap reason $own {string trim $reason}] [lmap reason $loop {string trim $reason}]]
+}
 
-test ampcheck-21 {extracted amp netlist meets the sizing's unity gain and margin} -setup {
-    set directory [makeDirectory ampcheck-extracted]
-} -body {
-    set result [::pecshaper::ampcheck::run [dict create -run $directory \
-        -netlist [file join $::testRoot build extracted amp.spice]]]
-    list [dict get $result verdict] [dict get $result reason]
-} -cleanup {
-    removeDirectory ampcheck-extracted
-} -result {pass {}}
+set extracted [file join $::testRoot build extracted amp.spice]
+
+test ampcheck-20 {amp netlist meets the sizing's unity gain, margin and gain} -body {
+    lindex [ampReasons ampcheck] 0
+} -result {}
+
+test ampcheck-21 {extracted amp netlist meets the sizing's unity gain, margin and gain} -body {
+    lindex [ampReasons ampcheck-extracted -netlist $extracted] 0
+} -result {}
+
+# The loop gain at f0 is a listed miss, so it is held apart from the
+# amplifier's own checks
+test ampcheck-24 {amp netlist keeps a loop gain of 10 at f0 in the shaper} -body {
+    lindex [ampReasons ampcheck-loop] 1
+} -result {}
+
+test ampcheck-25 {extracted amp netlist keeps a loop gain of 10 at f0 in the shaper} -body {
+    lindex [ampReasons ampcheck-loop-extracted -netlist $extracted] 1
+} -result {}
 
 cleanupTests

@@ -94,6 +94,61 @@ test csacheck-13 {unknown edge sense fails} -body {
     ::pecshaper::csacheck::measureEdge [file join $cases csacheck-falling.data] sideways
 } -returnCodes error -match glob -result {unknown edge sense 'sideways'*}
 
+# 10 to 90 % time of the leading edge of a pulse with time constants tau
+# and second, by bisection on the rise to its peak
+proc pulseRise {tau second} {
+    set peak [expr {$tau * $second / ($second - $tau) * log($second / $tau)}]
+    set shape [list apply {{tau second time} {expr {exp(-$time / $second) - exp(-$time / $tau)}}} $tau $second]
+    set height [{*}$shape $peak]
+    foreach level {0.1 0.9} {
+        set low 0.0
+        set high $peak
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[{*}$shape $middle] < $level * $height} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend times $low
+    }
+    return [expr {[lindex $times 1] - [lindex $times 0]}]
+}
+
+test csacheck-30 {pulse of 3 ns and 4.4 ns gives its leading edge within 1 %} -body {
+    set edge [::pecshaper::csacheck::measurePulse [file join $cases csacheck-pulse.data]]
+    # 0.005 x 4.4 / 1.4 x (e^(-t/4.4) - e^(-t/3)) peaks at 3.61 ns past the edge with 2.20 mV
+    list [near [pulseRise 3e-9 4.4e-9] [dict get $edge rise]] [near 0.0022006 [dict get $edge height]] \
+         [near 1.39779939 [dict get $edge extreme]]
+} -result {1 1 1}
+
+test csacheck-31 {slew-limited pulse gives shape 1 and fails against the exponential one} -body {
+    set slewed [::pecshaper::csacheck::measurePulse [file join $cases csacheck-slewed.data]]
+    set pulse [::pecshaper::csacheck::measurePulse [file join $cases csacheck-pulse.data]]
+    list [expr {abs([dict get $slewed shape] - 1) < 0.05}] [expr {abs([dict get $pulse shape] - 1) > 0.5}] \
+         [dict get [::pecshaper::csacheck::compare [dict get $slewed rise] [dict get $pulse rise] 0.15] verdict]
+} -result {1 1 fail}
+
+test csacheck-32 {pulse still falling at the end of the run fails} -body {
+    ::pecshaper::csacheck::measurePulse [file join $cases csacheck-unsettled.data]
+} -returnCodes error -result {output has not peaked: its extreme lies within the last 10 time points}
+
+test csacheck-33 {rising step read as a falling pulse fails} -body {
+    ::pecshaper::csacheck::measurePulse [file join $cases csacheck-rising.data] falling
+} -returnCodes error -result {output steps the wrong way: expected a falling step}
+
+test csacheck-34 {garbled and missing pulse waveforms fail} -body {
+    list [catch {::pecshaper::csacheck::measurePulse [file join $cases csacheck-garbled.data]} garbled] \
+         [string match {*csacheck-garbled.data:5: not a number*} $garbled] \
+         [catch {::pecshaper::csacheck::measurePulse [file join $cases csacheck-none.data]} missing] \
+         [string match {waveform file not readable:*} $missing]
+} -result {1 1 1 1}
+
+test csacheck-35 {unknown pulse sense fails} -body {
+    ::pecshaper::csacheck::measurePulse [file join $cases csacheck-pulse.data] upwards
+} -returnCodes error -match glob -result {unknown edge sense 'upwards'*}
+
 # ---------------------------------------------------------------------------
 # Waveform and figure input
 # ---------------------------------------------------------------------------
@@ -118,17 +173,33 @@ test csacheck-18 {waveform without the asked column fails} -body {
     ::pecshaper::csacheck::readWaveform [file join $cases csacheck-falling.data] v(in)
 } -returnCodes error -match glob -result {*: no column v(in)}
 
-test csacheck-19 {rest levels are read from ngspice output} -body {
-    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice.out]] {out_rest in_rest}
-} -result {out_rest 1.917216e+00 in_rest 8.561309e-01}
+set restFigures {out_rest in_rest hold_rest supply}
+
+test csacheck-19 {rest levels and supply current are read from ngspice output} -body {
+    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice.out]] $restFigures
+} -result {out_rest 1.419123e+00 in_rest 8.464301e-01 hold_rest 1.094272e+00 supply 5.634835e-04}
 
 test csacheck-20 {ngspice output without in_rest fails} -body {
-    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice-short.out]] {out_rest in_rest}
+    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice-short.out]] $restFigures
 } -returnCodes error -result {ngspice printed no figure in_rest}
 
 test csacheck-21 {garbled figure in ngspice output fails} -body {
-    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice-garbled.out]] {out_rest in_rest}
-} -returnCodes error -result {figure in_rest is not a number: '8.56#309e-01'}
+    ::pecshaper::csacheck::readFigures [readText [file join $cases csacheck-ngspice-garbled.out]] $restFigures
+} -returnCodes error -result {figure in_rest is not a number: '8.46#301e-01'}
+
+test csacheck-40 {input device current is the load less Rf's current} -body {
+    # supply 563.5 uA less the diodes' 14.55 uA and 131.9 uA, less
+    # (1.419 - 0.846) V over 4 segments of 5.69 um (4486.7 Ohm) = 289.3 uA
+    set values {csa.ibias 14.55e-6 csa.ioff 131.9e-6 csa.rf.l 5.69 csa.rf.segments 4}
+    set figures {supply 563.5e-6 out_rest 1.419 in_rest 0.846}
+    format %.4g [::pecshaper::csacheck::device $values $figures]
+} -result 0.0002893
+
+test csacheck-41 {drawn Rf follows the number of segments} -body {
+    set four [::pecshaper::csacheck::feedback {csa.rf.l 5.69 csa.rf.segments 4}]
+    set two [::pecshaper::csacheck::feedback {csa.rf.l 5.69 csa.rf.segments 2}]
+    list [format %.1f $four] [expr {$two == 2 * $four}]
+} -result {4486.7 1}
 
 # ---------------------------------------------------------------------------
 # Command entry
@@ -153,6 +224,8 @@ test csacheck-24 {unknown option fails} -body {
 # ---------------------------------------------------------------------------
 
 # Both checks at tt, 27 C and 3.3 V on the netlist that the Makefile builds.
+# The 1 pC edge is a listed miss, so the small-signal check is held again
+# on its own in csacheck-27 and csacheck-28.
 test csacheck-25 {csa netlist passes both checks} -body {
     ::pecshaper::csacheck::main [list -run [file join [temporaryDirectory] csacheck]]
 } -cleanup {
@@ -165,5 +238,32 @@ test csacheck-26 {extracted csa netlist passes both checks} -body {
 } -cleanup {
     file delete -force [file join [temporaryDirectory] csacheck-extracted]
 } -match regexp -output {small_tau += [0-9.e+-]+\n.*csa check PASS\n$} -result {}
+
+proc smallCheck {run args} {
+    set setup [::pecshaper::csacheck::setup -run $run {*}$args]
+    set result [::pecshaper::csacheck::smallSignal $setup]
+    return [list [dict get $result verdict] [dict get $result reason]]
+}
+
+test csacheck-27 {csa netlist meets the tool's small-signal time constant} -body {
+    smallCheck [file join [temporaryDirectory] csacheck-small]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] csacheck-small]
+} -result {pass {}}
+
+test csacheck-28 {extracted csa netlist meets the tool's small-signal time constant} -body {
+    smallCheck [file join [temporaryDirectory] csacheck-small-extracted] \
+        -netlist [file join $::testRoot build extracted csa.spice]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] csacheck-small-extracted]
+} -result {pass {}}
+
+test csacheck-29 {a parameter file without the offset sink's size fails} -setup {
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    set path [makeFile "" no-offset.params]
+    ::pecshaper::params::write $path "csa.os.w left out" [dict remove $values csa.os.w]
+} -body {
+    ::pecshaper::csacheck::setup -params $path
+} -returnCodes error -result {parameter csa.os.w missing}
 
 cleanupTests

@@ -31,14 +31,14 @@ test size-1 {rebuild reproduces the committed parameters and schematics} -setup 
     lassign [runTool size -peaking 25n -charge 1p -out $out] status output
     set same [list]
     lappend same [expr {[readFile [file join $out default.params]] eq [readFile [file join $::testRoot sizing default.params]]}]
-    foreach cell {csa amp} {
+    foreach cell {csa amp shaper} {
         lappend same [expr {[readFile [file join $out $cell.sch]] eq [readFile [file join $::testRoot xschem $cell.sch]]}]
         lappend same [file exists [file join $out netlist $cell.spice]]
     }
     list $status $same
 } -cleanup {
     removeDirectory rebuild
-} -result {0 {1 1 1 1 1}}
+} -result {0 {1 1 1 1 1 1 1}}
 
 # ---------------------------------------------------------------------------
 # Bad input writes nothing
@@ -70,14 +70,19 @@ foreach {number arguments message} $badCases {
     } -result {1 1 1 0}
 }
 
+# A real pole near the default channel's, fixed so that the cases below
+# do not move with the fitted factors
+set real 3.6e7
+
 test size-15 {largest charge still sizes, Cf rounded up to 2 pF} -body {
-    # 31.47 um gives 1.9996 pF, so the side is rounded up
-    lassign [::pecshaper::sizing::csa 2e-12 10e-12] values
+    # 31.12 um gives 1.9996 pF with the 44 fF of wiring, so the side is
+    # rounded up
+    lassign [::pecshaper::sizing::csa 2e-12 10e-12 $real] values
     dict get $values csa.cf.w
-} -result 31.48
+} -result 31.13
 
 test size-16 {smallest charge still sizes} -body {
-    lassign [::pecshaper::sizing::csa 0.1e-12 10e-12] values
+    lassign [::pecshaper::sizing::csa 0.1e-12 10e-12 $real] values
     expr {[dict get $values csa.cf.w] > 0}
 } -result 1
 
@@ -191,8 +196,11 @@ test size-44 {no candidates fail} -body {
 # A2 output coupling
 # ---------------------------------------------------------------------------
 
+# A2's load in the default channel, amp.cload
+set cload 1.278e-12
+
 test size-50 {Rb with Cb and the sink gate holds four peaking times} -body {
-    lassign [::pecshaper::sizing::amp 25e-9] values
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
     set sink [::pecshaper::sizing::fet_point nfet \
         [list [dict get $values amp.sink.w] [dict get $values amp.sink.l] [dict get $values amp.sink.nf]] \
         [expr {[dict get $values amp.sink.nf] * [dict get $values amp.ibias] / [dict get $values amp.bias.nf]}]]
@@ -203,9 +211,159 @@ test size-50 {Rb with Cb and the sink gate holds four peaking times} -body {
 } -result {1 1}
 
 test size-51 {a longer peaking time gives a longer Rb} -body {
-    lassign [::pecshaper::sizing::amp 25e-9] short
-    lassign [::pecshaper::sizing::amp 50e-9] long
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] short
+    lassign [::pecshaper::sizing::amp 50e-9 $cload] long
     expr {[dict get $long amp.rb.l] > 1.9 * [dict get $short amp.rb.l]}
 } -result 1
+
+test size-52 {a heavier load gives a lower output pole, a larger Cc and a longer Rz} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] light
+    lassign [::pecshaper::sizing::amp 25e-9 [expr {2.0 * $cload}]] heavy
+    list [expr {[dict get $heavy amp.pole] < [dict get $light amp.pole]}] \
+         [expr {[dict get $heavy amp.cc.w] > [dict get $light amp.cc.w]}] \
+         [expr {[dict get $heavy amp.cload] == 2.0 * $cload}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------
+# CSA load, offset current and Rf
+# ---------------------------------------------------------------------------
+
+# Sizing with some targets changed, restored afterwards
+proc sizeWith {changes body} {
+    set saved $::pecshaper::sizing::target
+    dict for {key value} $changes {
+        dict set ::pecshaper::sizing::target $key $value
+    }
+    set status [catch {uplevel 1 $body} result]
+    set ::pecshaper::sizing::target $saved
+    return -code $status $result
+}
+
+# One load instance of 51 or 52 fingers of 19.5 um gives 994.5 um or 1014 um
+test size-60 {load instance of 994.5 um sizes} -body {
+    sizeWith {csa_mirror 51 csa_load_split 1} {
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+        list [dict get $values csa.ld.w] [dict get $values csa.ld.nf] [dict get $values csa.ld.count]
+    }
+} -result {994.5 51 1}
+
+test size-61 {load instance of 1014 um, past the 1010 um bin, fails} -body {
+    sizeWith {csa_mirror 52 csa_load_split 1} {
+        ::pecshaper::sizing::csa 1e-12 10e-12 $real
+    }
+} -returnCodes error -result {CSA load instance of 1014.0 um is wider than the 1010 um model bin}
+
+test size-62 {the default load is two equal instances on the 30:1 mirror} -body {
+    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+    list [dict get $values csa.ld.count] [dict get $values csa.ld.nf] \
+         [expr {2 * [dict get $values csa.ld.w] / [dict get $values csa.mr.w]}]
+} -result {2 30 30}
+
+# The offset current reaches 0.8 x 420 uA = 336 uA between a rest of
+# 2.277 V and 2.278 V
+test size-63 {offset current just inside 0.8 of the load sizes} -body {
+    sizeWith {csa_rest 2.277} {
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+        expr {[dict get $values csa.ioff] < 336e-6}
+    }
+} -result 1
+
+test size-64 {offset current just past 0.8 of the load fails} -body {
+    sizeWith {csa_rest 2.278} {
+        ::pecshaper::sizing::csa 1e-12 10e-12 $real
+    }
+} -returnCodes error -result {CSA rest of 2.278 V needs an offset current of 0.000336 A from a load of 420e-6 A}
+
+test size-65 {rest below the input gate needs a negative offset current and fails} -body {
+    sizeWith {csa_rest 0.8} {
+        ::pecshaper::sizing::csa 1e-12 10e-12 $real
+    }
+} -returnCodes error -match glob -result {CSA rest of 0.8 V needs an offset current of -* A*}
+
+test size-66 {input device carries the load less the offset current} -body {
+    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+    set default [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    lmap set [list $values $default] {
+        expr {abs([dict get $set csa.device] - ([dict get $set csa.current] - [dict get $set csa.ioff]))
+              <= 5e-4 * [dict get $set csa.device]}
+    }
+} -result {1 1}
+
+test size-67 {drawn Rf is one segment's value over the number of segments} -body {
+    # four segments of 5.60 um: (2 x 188.2 / 2.044 + 2000 x 5.5408 / 0.634) / 4 = 4415.8 Ohm
+    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values report
+    set drawn [lindex [lsearch -inline -index 0 $report csa.rf] 3]
+    list [dict get $values csa.rf.l] [dict get $values csa.rf.segments] [format %.1f $drawn] \
+         [expr {$drawn == [::pecshaper::sizing::poly_value [dict get $values csa.rf.l]] / 4}]
+} -result {5.6 4 4415.8 1}
+
+test size-68 {Rf Cf of the drawn parts is the real pole within 0.5 %} -body {
+    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values report
+    set rf [lindex [lsearch -inline -index 0 $report csa.rf] 3]
+    set cf [lindex [lsearch -inline -index 0 $report csa.cf] 3]
+    expr {abs(2 * acos(-1) * $real * $rf * $cf - 1) < 0.005}
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Shaper
+# ---------------------------------------------------------------------------
+
+test size-70 {C2 plate is C2 less A2's input capacitance and the wiring} -body {
+    set f0 1.066e7
+    set q 0.568
+    set target $::pecshaper::sizing::target
+    lassign [::pecshaper::sizing::shaper $f0 $q] values report
+    set r [lindex [lsearch -inline -index 0 $report shaper.r] 3]
+    set wanted [lindex [lsearch -inline -index 0 $report shaper.c2] 2]
+    set c2 [expr {1.0 / (2.0 * $q * 2.0 * acos(-1) * $f0 * $r)}]
+    set plate [::pecshaper::sizing::mim_value [dict get $values shaper.c2.w] [dict get $values shaper.c2.l]]
+    list [expr {abs($wanted - ($c2 - [dict get $target amp_input_cap])) < 1e-9 * $c2}] \
+         [expr {abs($plate / ($c2 - [dict get $target amp_input_cap] - [dict get $target shaper_c2_wiring]) - 1) < 0.005}]
+} -result {1 1}
+
+test size-69 {C1 plate is C1 less the wiring} -body {
+    set f0 1.066e7
+    set q 0.568
+    lassign [::pecshaper::sizing::shaper $f0 $q] values report
+    set r [lindex [lsearch -inline -index 0 $report shaper.r] 3]
+    set c1 [expr {2.0 * $q / (2.0 * acos(-1) * $f0 * $r)}]
+    set plate [::pecshaper::sizing::mim_value [dict get $values shaper.c1.w] [dict get $values shaper.c1.l]]
+    expr {abs($plate / ($c1 - [dict get $::pecshaper::sizing::target shaper_c1_wiring]) - 1) < 0.005}
+} -result 1
+
+test size-71 {shaper values of the default channel by hand within 0.5 %} -body {
+    # R = 4 x poly_value(4.76) = 60052.7 Ohm, w0 = 2 pi x 10.66 MHz
+    # C1 = 2 x 0.568 / (w0 R) = 282.43 fF,
+    #   drawn 2 fF x 11.60^2 + 13.4 fF of wiring = 282.52 fF
+    # C2 = 1 / (2 x 0.568 x w0 R) = 218.85 fF,
+    #   drawn 2 fF x 9.87^2 + 15 fF of wiring + 8.8 fF of A2's input = 218.63 fF
+    set target $::pecshaper::sizing::target
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    set r [expr {4 * [::pecshaper::sizing::poly_value [dict get $values shaper.r.l]]}]
+    set w0 [expr {2.0 * acos(-1) * [dict get $values shaper.f0]}]
+    set q [dict get $values shaper.q]
+    set c1 [expr {[::pecshaper::sizing::mim_value [dict get $values shaper.c1.w] [dict get $values shaper.c1.l]]
+                  + [dict get $target shaper_c1_wiring]}]
+    set c2 [expr {[::pecshaper::sizing::mim_value [dict get $values shaper.c2.w] [dict get $values shaper.c2.l]]
+                  + [dict get $target shaper_c2_wiring] + [dict get $target amp_input_cap]}]
+    list [expr {abs($c1 * $w0 * $r / (2.0 * $q) - 1) < 0.005}] \
+         [expr {abs($c2 * 2.0 * $q * $w0 * $r - 1) < 0.005}] \
+         [dict get $values shaper.r.segments]
+} -result {1 1 4}
+
+test size-72 {a larger Q gives a larger C1 and a smaller C2, in both orders} -body {
+    lassign [::pecshaper::sizing::shaper 1.205e7 0.6] - - low
+    lassign [::pecshaper::sizing::shaper 1.205e7 0.7] - - high
+    lassign [::pecshaper::sizing::shaper 1.205e7 0.6] lowValues
+    lassign [::pecshaper::sizing::shaper 1.205e7 0.7] highValues
+    list [expr {$high > $low}] [expr {[dict get $highValues shaper.c2.w] < [dict get $lowValues shaper.c2.w]}]
+} -result {1 1}
+
+test size-73 {poles of the default peaking match the committed parameters} -body {
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    lmap value [::pecshaper::sizing::poles 25e-9] key {shaper.real shaper.f0 shaper.q} {
+        expr {[::pecshaper::sizing::number $value] == [dict get $values $key]}
+    }
+} -result {1 1 1}
 
 cleanupTests

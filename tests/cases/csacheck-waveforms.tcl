@@ -4,7 +4,8 @@
 
 # Run with tclsh from this folder. Each file imitates an ngspice wrdata
 # table of v(out) with a 5 ns delay before the edge and the 2 us Rf Cf
-# droop where noted.
+# droop where noted. The droop argument of a pulse is its second time
+# constant.
 
 set here [file dirname [file normalize [info script]]]
 set droop 2e-6
@@ -47,3 +48,7 @@ waveform falling   60e-9 0.1e-9 [list exponential 1.9 -0.005 3e-9  $droop]
 waveform rising    60e-9 0.1e-9 [list exponential 1.0  0.5   2e-9  0]
 waveform ramp      60e-9 0.1e-9 [list ramp        1.9 -1.0   12e-9 $droop]
 waveform unsettled 60e-9 0.1e-9 [list exponential 1.9 -0.5   30e-9 $droop]
+
+# Pulses of a CSA whose Rf Cf is the shaper's real pole
+waveform pulse     60e-9 0.1e-9 [list exponential 1.4 -0.005 3e-9  4.4e-9]
+waveform slewed    60e-9 0.1e-9 [list ramp        1.4 -0.5   6e-9  200e-9]
