@@ -23,7 +23,7 @@ namespace eval ::pecshaper::chain {
 
     # Currents of the study and the A2 load besides the network
     variable study {
-        csa_current      420e-6
+        csa_current      300e-6
         amp_current      170e-6
     }
     variable outputLoad 1e-12
@@ -53,6 +53,7 @@ namespace eval ::pecshaper::chain {
 
     # Candidate 3: Sallen-Key resistors and the CSA rest level
     variable sallenKey 60e3
+    variable shunt     70e-15
     variable csaRest   1.4
 }
 
@@ -321,9 +322,17 @@ proc ::pecshaper::chain::network {candidate poles csa} {
             set c1 [expr {2.0 * $q / ($w0 * $r)}]
             # A2's gate sits on C2, so the bench element is the plate alone
             set c2 [expr {1.0 / (2.0 * $q * $w0 * $r) - [dict get $csa cin]}]
-            set elements [list \
-                [list Rf in cout $rf R] [list R1 cout m $r R] [list C1 m aout $c1 C] \
-                [list R2 m ap $r R] [list C2 ap 0 $c2 C]]
+            set elements [list [list Rf in cout $rf R]]
+            # A shunt at the middle of R1 keeps the CSA's edge from reaching
+            # the output through R1 and C1 ahead of the pulse
+            set shunt $::pecshaper::chain::shunt
+            if {$shunt > 0} {
+                lappend elements [list R1a cout r2 [expr {$r / 2.0}] R] [list Csh r2 0 $shunt C] \
+                    [list R1b r2 m [expr {$r / 2.0}] R]
+            } else {
+                lappend elements [list R1 cout m $r R]
+            }
+            lappend elements [list C1 m aout $c1 C] [list R2 m ap $r R] [list C2 ap 0 $c2 C]
             return [dict create elements $elements inverting 0 follower 1 \
                 references {} load $c1 rf $rf]
         }
@@ -1142,6 +1151,9 @@ proc ::pecshaper::chain::main {arguments} {
     if {[dict exists $options -factors]} {
         set factors [split [dict get $options -factors] ,]
         ::pecshaper::fit::poles 25e-9 $factors
+    } elseif {$candidate == 3} {
+        # the cells of candidate 3 start as the tool sizes the default design
+        set factors [dict get $::pecshaper::sizing::target shaper_factors]
     } else {
         set factors [dict get [::pecshaper::fit::run 25e-9 {2.2e-9 1.1e-9}] factors]
     }
@@ -1159,7 +1171,12 @@ proc ::pecshaper::chain::main {arguments} {
     if {$count > 0} {
         set search [fit $root $design $count]
         set factors [dict get $search factors]
-        set design [redesign $design $factors]
+
+        # The cells are sized again at the fitted poles, as the tool sizes
+        # them, so that the corners run the design that would be drawn
+        set buffered [dict get $design buffered]
+        set design [prepare $root $candidate $factors]
+        dict set design buffered $buffered
         puts "fit_start = [join [lmap value [dict get $search start] {format %.4f $value}] ,]"
         puts "fit_extra_ns = [join [lmap value [dict get $search extra] {format %.3f [expr {$value * 1e9}]}] ,]"
         puts "fit_evaluations = [dict get $search evaluations]"

@@ -14,6 +14,9 @@ namespace eval ::pecshaper::schematic {
             Mld2  {csa.ld {W w L l nf nf}}
             Mmr   {csa.mr {W w L l nf nf}}
             Mos   {csa.os {W w L l nf nf}}
+            Mor   {csa.os {W w L l nf nf}}
+            Mpr   {csa.op {W w L l nf nf}}
+            Mps   {csa.op {W w L l nf nf}}
             Ccf   {csa.cf {W w L l}}
             Rf1   {csa.rf {L l}}
             Rf2   {csa.rf {L l}}
@@ -45,6 +48,7 @@ namespace eval ::pecshaper::schematic {
             R2d   {shaper.r {L l}}
             Cc1   {shaper.c1 {W w L l}}
             Cc2   {shaper.c2 {W w L l}}
+            Ccs   {shaper.cs {W w L l}}
             Mbp1  {shaper.bp {W w L l nf nf}}
             Mbp2  {shaper.bp {W w L l nf nf}}
             Mbl1  {shaper.bl {W w L l nf nf}}

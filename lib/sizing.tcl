@@ -9,7 +9,7 @@ namespace eval ::pecshaper::sizing {
     # bench/amp_input.sp.
     variable target [dict create \
         csa_step         1.0      \
-        csa_current      420e-6   \
+        csa_current      300e-6   \
         csa_rest         1.4      \
         csa_drain_floor  0.4      \
         csa_load_drop    0.5      \
@@ -35,6 +35,7 @@ namespace eval ::pecshaper::sizing {
         shaper_factors   {2.9392 0.8021 0.9376} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
+        shaper_shunt     70e-15   \
         shaper_c1_wiring 13.4e-15 \
         shaper_c2_wiring 15e-15   \
         blh_current      10e-9    \
@@ -214,8 +215,10 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     set mirror [dict get $target csa_mirror]
     set split [dict get $target csa_load_split]
     set unit [expr {$mirror * $split}]
-    set finger [expr {$loadWidth / $loadFingers}]
+    # The finger count is rounded up to whole mirror units and the fingers
+    # narrowed to keep the width, on a 0.5 um grid
     set loadFingers [expr {$unit * int(ceil(double($loadFingers) / $unit))}]
+    set finger [expr {max(1.0, round(2.0 * $loadWidth / $loadFingers) / 2.0)}]
     set loadSize [list [expr {$finger * $loadFingers}] $loadLength $loadFingers]
     set loadWidth [lindex $loadSize 0]
     set partSize [list [expr {$loadWidth / $split}] $loadLength [expr {$loadFingers / $split}]]
@@ -238,35 +241,36 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
         / (1.0 + [dict get $diodePoint gds_id] * ([dict get $diodePoint vgs] - 1.0))}]
     set ibias [expr {$current / $mirror / $shortfall}]
 
-    # The offset current through Rf lifts the output to its rest, and it is
-    # drawn from the load, so the input device carries the rest. The input
-    # width is the one of least time constant at that current, taking the
-    # narrowest one within 2 % of that least value.
-    set rest [dict get $target csa_rest]
-    set device $current
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set best {}
-        for {set fingers 4} {$fingers <= 60} {incr fingers} {
-            set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
-            if {[catch {fet_point nfet $size $device} point]} {
-                continue
-            }
-            set gm [effective_gm $point $nPoint]
-            set ct [expr {$cdet + [dict get $point cgg]}]
-            lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
+    # The input width is the one of least time constant at the full
+    # current, taking the narrowest one within 2 % of that least value.
+    # Its drain current divides between its own gds and the cascode's
+    # source.
+    set best {}
+    for {set fingers 4} {$fingers <= 60} {incr fingers} {
+        set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
+        if {[catch {fet_point nfet $size $current} point]} {
+            continue
         }
-        if {[llength $best] == 0} {
-            error "no input device width found in the nfet table"
-        }
-        set inputSize [narrowest $best 0.02]
-        set input [fet_point nfet $inputSize $device]
-        set ioff [expr {($rest - [dict get $input vgs]) / $rfDrawn}]
-        if {$ioff <= 0 || $ioff >= 0.8 * $current} {
-            error "CSA rest of $rest V needs an offset current of [format %.3g $ioff] A from a load of $current A"
-        }
-        set device [expr {$current - $ioff}]
+        set gm [effective_gm $point $nPoint]
+        set ct [expr {$cdet + [dict get $point cgg]}]
+        lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
     }
-    set input [fet_point nfet $inputSize $device]
+    if {[llength $best] == 0} {
+        error "no input device width found in the nfet table"
+    }
+    set inputSize [narrowest $best 0.02]
+    set input [fet_point nfet $inputSize $current]
+
+    # The offset current through Rf lifts the output to its rest. A replica
+    # of the offset sink on the same gate feeds a PMOS mirror that returns
+    # the same current into the load's node, so the input device keeps the
+    # load's current whatever the holder sets.
+    set rest [dict get $target csa_rest]
+    set ioff [expr {($rest - [dict get $input vgs]) / $rfDrawn}]
+    if {$ioff <= 0 || $ioff > 0.8 * $current} {
+        error "CSA rest of $rest V needs an offset current of [format %.3g $ioff] A, outside 0 to 0.8 of the input current of $current A"
+    }
+    set device $current
 
     # Bias voltages at the ports. The tables hold Vsb = 0, so the cascodes
     # get an allowance for their raised threshold.
@@ -277,6 +281,7 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     # The offset sink's gate is the baseline holder's output
     set offset [fet_for nfet 1 $ioff 6.0 10.0]
     set offsetPoint [fet_point nfet $offset $ioff]
+    set returnSize [fet_for pfet 1 $ioff 6.0 10.0]
 
     # time constant as drawn, at the input device's own current
     set ct [expr {$cdet + [dict get $input cgg] + [dict get $offsetPoint cdd]}]
@@ -302,6 +307,7 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     dict set values csa.ld.count $split
     store values csa.mr $mirrorSize
     store values csa.os $offset
+    store values csa.op $returnSize
     dict set values csa.cf.w [number $side]
     dict set values csa.cf.l [number $side]
     dict set values csa.rf.l [number $segment]
@@ -427,6 +433,7 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set segments [dict get $target shaper_segments]
     set segment [poly_length [expr {$r / $segments}]]
     set rDrawn [expr {$segments * [poly_value $segment]}]
+    set shuntSide [mim_side [dict get $target shaper_shunt]]
     set c1 [expr {2.0 * $q / ($w0 * $rDrawn)}]
     set c2 [expr {1.0 / (2.0 * $q * $w0 * $rDrawn)}]
     # The extracted cell puts wiring beside each plate (m to out, ap to VSS)
@@ -448,6 +455,8 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     dict set values shaper.r.segments $segments
     dict set values shaper.c1.w       [number $c1Side]
     dict set values shaper.c1.l       [number $c1Side]
+    dict set values shaper.cs.w       [number $shuntSide]
+    dict set values shaper.cs.l       [number $shuntSide]
     dict set values shaper.c2.w       [number $c2Side]
     dict set values shaper.c2.l       [number $c2Side]
     dict set values shaper.vref       [number [dict get $target csa_rest]]

@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=lMinG sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lMinS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=lMinB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -300 0 0 {name=Mcn
-W=76
+W=54
 L=0.5
-nf=4
+nf=3
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 360 -300 0 0 {name=lMcnG sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=lMcnS sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 -300 0 1 {name=lMcnB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=Mcp
-W=234
+W=166.5
 L=0.5
-nf=12
+nf=9
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 540 -300 0 0 {name=lMcpG sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=lMcpS sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=lMcpB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -300 0 0 {name=Mld1
-W=585
+W=225
 L=2
 nf=30
 mult=1
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=lMld1G sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 760 -330 0 1 {name=lMld1S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=lMld1B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 0 {name=Mld2
-W=585
+W=225
 L=2
 nf=30
 mult=1
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 900 -300 0 0 {name=lMld2G sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 940 -330 0 1 {name=lMld2S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -300 0 1 {name=lMld2B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -300 0 0 {name=Mmr
-W=39
+W=15
 L=2
 nf=2
 mult=1
@@ -129,3 +129,36 @@ mult=1}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=lRf4P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=lRf4M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 900 -100 0 0 {name=lRf4B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 100 0 0 {name=Mor
+W=22.5
+L=1
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=lMorD sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=lMorG sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1300 130 0 1 {name=lMorS sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 100 0 1 {name=lMorB sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 100 0 0 {name=Mpr
+W=57
+L=1
+nf=6
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 130 0 1 {name=lMprD sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 1440 100 0 0 {name=lMprG sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 1480 70 0 1 {name=lMprS sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 100 0 1 {name=lMprB sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 100 0 0 {name=Mps
+W=57
+L=1
+nf=6
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1660 130 0 1 {name=lMpsD sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 1620 100 0 0 {name=lMpsG sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 1660 70 0 1 {name=lMpsS sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1660 100 0 1 {name=lMpsB sig_type=std_logic lab=vdd}

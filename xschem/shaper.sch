@@ -197,3 +197,11 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=lCh4c0 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 740 330 0 0 {name=lCh4c1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=Ccs
+model=cap_mim_m3_1
+W=5.77
+L=5.77
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 270 0 0 {name=lCcsc0 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 920 330 0 0 {name=lCcsc1 sig_type=std_logic lab=vss}
