@@ -34,8 +34,12 @@ The input sits at one Vgs of Min. The offset sink Mos draws a current from
 the input to VSS that flows from the output through Rf, so the output rests
 at Vgs + Ioff Rf. The gate of Mos is the port hold, which the baseline holder
 of the shaper drives, so the rest of the CSA follows the shaper's reference
-and not the Vgs of Min. The offset current is taken from the load current,
-so Min carries the load current less Ioff.
+and not the Vgs of Min. A replica of the sink on the same gate (Mor) feeds a
+PMOS mirror (Mpr, Mps) that returns the offset current into the load's node,
+so Min carries the load's current whatever the holder sets. With the offset
+current taken from the load instead, Min ran at 195 uA at ss and 413 uA at
+ff, and the ToT error reached +2.17 ns at ss (Channel design review,
+finding 34).
 
 The ports are listed below with the values of the default design, which the
 benches apply until the bias cell exists.
@@ -57,7 +61,7 @@ benches apply until the bias cell exists.
      - rests at the shaper's reference (1.4 V), falls by up to Q / Cf
    * - ibias
      - current, out of the cell
-     - 14.55 uA (csa.ibias)
+     - 10.4 uA (csa.ibias)
      - diode of the 30:1 load mirror
    * - hold
      - voltage
@@ -82,15 +86,15 @@ The sizing rules are listed below.
   scale step never exceeds 1.0 V. Rf = 1 / (2 pi f Cf), with f the fitted
   real pole, drawn as four equal xhigh_po segments in parallel, which is the
   shape that the trim array of parallel branches will take.
-* The load carries 420 uA at a gm/Id of 7 with L = 2 um, mirrored 30:1 from
-  the diode Mmr, which carries 14.55 uA. It is split into two equal
-  instances, because 1170 um in one device lies above the kit's widest model
-  bin of 1.01 mm.
-* Ioff = (1.4 V - Vgs) / Rf, about 129 uA, so Min runs at about 291 uA. Its
-  width is the narrowest one whose time constant lies within 2 % of the least
-  over 4 to 60 fingers of 20 um at L = 0.5 um, at that current.
-* Mos runs at a gm/Id of 6 with L = 1 um. A low gm/Id lowers the noise
-  current that it puts on the input for its current.
+* Min and the load carry 300 uA. The load runs at a gm/Id of 7 with
+  L = 2 um, mirrored 30:1 from the diode Mmr, which carries 10.4 uA. It is
+  drawn as two equal instances, each below the kit's widest model bin of
+  1.01 mm, with its finger count rounded up to whole mirror units.
+* The width of Min is the narrowest one whose time constant lies within 2 %
+  of the least over 4 to 60 fingers of 20 um at L = 0.5 um.
+* Ioff = (1.4 V - Vgs) / Rf, about 129 uA. Mos and Mor run at a gm/Id of 6
+  with L = 1 um, because a low gm/Id lowers the noise current that Mos puts
+  on the input. Mpr and Mps run at a gm/Id of 6 with L = 1 um.
 * The cascodes run at a gm/Id of 10. The diode current on ibias is raised by
   the ratio of the load's and the diode's output conductance terms, because
   the load sits at 0.5 V and its diode near 1.1 V.
@@ -99,8 +103,7 @@ The sizing rules are listed below.
 
 The closed-loop time constant is (Ct CL + Ct Cf + CL Cf) / (gm Cf). Ct holds
 the detector, the gate of Min and the drain of Mos, CL the external load and
-both cascode drains with their junctions. gm is that of Min at its own
-current, reduced by the share of its current lost in its own gds against the
+both cascode drains with their junctions. gm is that of Min, reduced by the share of its current lost in its own gds against the
 cascode's source.
 
 3 Shaper amplifier A2 (amp)
@@ -144,19 +147,24 @@ The ports are listed below.
      - 3.3 V, 0 V
      -
 
-Of its 170 uA, 5 uA run in the bias diode, 40 uA in the pair and 125 uA in
+Of its 170 uA, 5 uA run in the bias diode, 50 uA in the pair and 115 uA in
 the output. The pair has L = 0.5 um. With the pair at L = 1 um, as in the
-chain study, A2's gate on C2 was 44 fF, a quarter of C2, and it does not follow
-the MIM corner that the calibration tracks (Channel design review, finding
-28). At L = 0.5 um it is about 9 fF, and the sizing takes it off the drawn C2
-plate. The mirror load and Mout share one finger and length, with twice the
-finger ratio of the output to the tail current, so the output carries its
-current with no systematic offset. The unity-gain frequency is set at 1.25
-times the output pole gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of
-output wiring, and the nulling resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts
-the zero on that pole. Ccb is 2.5 times the gate capacitance of Msink, and Rb
-sets a time constant of four peaking times with Ccb and that gate, so the
-sink's bias does not move within a pulse.
+chain study, A2's gate on C2 was 44 fF, a quarter of C2, and it does not
+follow the MIM corner that the calibration tracks (Channel design review,
+finding 28). At L = 0.5 um it is 11 fF (check-amp, bench/amp_input.sp at tt),
+and the sizing takes it off the drawn C2 plate. The mirror load and Mout
+share one finger and length, with twice the finger ratio of the output to
+the tail current, so the output carries its current with no systematic
+offset. The Miller capacitor Cc sets gm(pair) / 2 pi Cc at the output pole
+gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of output wiring, and the
+nulling resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole.
+Rz and the first-stage node then make the next pole. That node holds the
+gate of Mout, Ccb in series with the gate of Msink, both drains and 63 fF of
+wiring, about 0.5 pF in all, so the next pole (95 MHz) lies below
+gm(pair) / 2 pi Cc (180 MHz). The tool's unity-gain frequency is the
+crossing of these two terms, 115 MHz. Ccb is 2.5 times the gate capacitance
+of Msink, and Rb sets a time constant of four peaking times with Ccb and
+that gate, so the sink's bias does not move within a pulse.
 
 4 Shaper (shaper)
 =================
@@ -164,8 +172,13 @@ sink's bias does not move within a pulse.
 The shaper holds A2 (instance xa2), the passives of the Sallen-Key and the
 baseline holder. R1 runs from in to node m and R2 from m to ap, each as four
 equal xhigh_po segments in series. C1 runs from m to the output and C2 from
-ap to VSS. With R1 = R2 = R, C1 = 2 Q / (w0 R) and C2 = 1 / (2 Q w0 R), of
-which A2's gate takes its share. R is 60 kOhm, so that the feed-through of
+ap to VSS. Ccs (70 fF) runs from the middle of R1 to VSS. It keeps the CSA's
+fast edge from reaching the output through R1 and C1 ahead of the pulse,
+where it made a lobe of 4.95 % of full scale at ss, on the threshold
+(Channel design review, finding 35). The chain fit absorbs its pole. With R1 = R2 = R, C1 = 2 Q / (w0 R) and C2 = 1 / (2 Q w0 R), of
+which A2's gate (11 fF) takes its share, and so does the wiring that the
+extracted cell puts beside each plate (13.4 fF from m to the output and
+15 fF from ap to VSS). R is 60 kOhm, so that the feed-through of
 the CSA's fast edge through R1 and C1 into A2's output stays small. The
 segments are placed as two straight chains with their joints reachable, so
 that the trim array can take their place.
@@ -222,7 +235,8 @@ The ports are listed below.
 
 The holder acts as a high-pass at its crossing. A pulse of charge Q leaves an
 undershoot of about w Q Rf, where w is the crossing in rad/s: 28 uV for 1 pC
-against a full scale near 0.12 V, or 0.02 % of it. At a mean rate r of
+at tt against a full scale near 0.11 V, or 0.03 % of it. The review measured
+79 to 95 uV at ff (Channel design review, finding 44). At a mean rate r of
 charges Q the baseline moves by about r Q Rf, 45 uV at 10 kHz of 1 pC. Its
 output starts from a discharged plate at about 1 nA into 7.3 pF, so the CSA
 settles some milliseconds after power-up.

@@ -899,3 +899,119 @@ below under new numbers, with what became of them.
 The review also remarked, without a case, that the aggressor row allows 5.25 mV at tt
 for candidate 3 against 40 mV at the plan's 0.8 V full scale. It is held by
 ``channel:spec:aggressor`` and ``pecshaper:model:full_scale``.
+
+10 Review of the rebuilt cells
+==============================
+
+The cells were rebuilt for the chosen shaper with a baseline holder on the
+CSA's offset sink, Rf as the real pole, A2 with a 0.5 um input pair and the
+Sallen-Key around it. One fresh review was given only the locked
+specification, the plan, the pecshaper cells document and the chain study,
+and ran the committed netlists. Its findings, cases and the parts it found
+sound are in the companion document, Channel design review, rebuilt cells,
+with its decks in ``doc/review_shaper``. They are listed below with what
+became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - A2's supply rejection is 34.0 to 40.6 dB against 40 dB, and a supply
+       edge moves the output by 63 to 91 % of full scale against 5 %, from
+       A2's PMOS output.
+     - high
+     - Not mended here. It needs another A2 (an output that does not lag
+       VDD) or a filtered A2 supply, which the bias and supply work takes
+       up.
+     - ``channel:spec:supply_rejection``, ``channel:spec:aggressor``,
+       ``pecshaper:cell:amp``
+   * - 34
+     - The ToT error reaches +2.17 ns at ss with the area-only trim, because
+       the input device runs at 195 uA at ss and 413 uA at ff: the holder's
+       offset current was taken from the load.
+     - high
+     - Mended. A replica of the offset sink on the hold gate (Mor) feeds a
+       PMOS mirror (Mpr, Mps) that returns the offset current into the
+       load's node, so Min carries the load's 300 uA whatever the holder
+       sets. The chain was fitted again (run 3b).
+     - Chain model and shaper topology study, section 10, and the chain
+       bench
+   * - 35
+     - The Sallen-Key's feed-through lobe reaches 4.95 % of full scale at ss,
+       and at 1.02 pC the pulse crosses the threshold four times.
+     - high
+     - Mended. Ccs (70 fF) from the middle of R1 to VSS. On the chain model
+       at ss with the factors of that time, the 1 pC pulse has no maximum
+       above 0.5 % of its peak before its peak (4.37 % without Ccs).
+     - the chain bench, which fails on a pulse that crosses the threshold
+       twice
+   * - 36
+     - The holder's random offset has a sigma of 8.5 mV over ten seeds, more
+       than the 5.4 mV threshold.
+     - high where the threshold is referenced to vref
+     - None in the cell. The threshold of each channel must be trimmed
+       against its held baseline at calibration, or the discriminator must
+       take the channel's baseline as its reference.
+     - ``pecshaper:cell:tot_discriminator``, ``pecshaper:model:baseline``
+   * - 37
+     - The baseline moves by 127 uV with 1 pC charges at 20 kHz, which
+       shortens the ToT of a 0.1 pC charge by 0.66 ns.
+     - medium
+     - None in the cell. The datasheet must state the rate, or the holder
+       must be made blind to pulses.
+     - ``pecshaper:model:baseline``
+   * - 38
+     - The peak at ss has 0.08 to 0.45 ns of margin to 28 ns.
+     - medium
+     - As finding 34.
+     - the chain bench
+   * - 39
+     - Cf, C1 and C2 are different plates with different corner factors, so
+       a replica that follows one leaves the others off by up to 0.6 %.
+     - medium
+     - Not mended here. The pole capacitors and the replica must be built
+       from one unit plate.
+     - ``pecshaper:cell:rc_reference``
+   * - 40
+     - At ss and -40 C the operating point with a generic nodeset lands on a
+       false state with the output 396 mV below vref.
+     - medium
+     - The chain bench checks that the output rests at vref before it
+       measures.
+     - the chain bench
+   * - 41
+     - A2's loop gain at f0 is below 10 at tt and ss.
+     - medium
+     - As finding 33.
+     - ``pecshaper:cell:amp``
+   * - 42
+     - A trim step of Rf moves the baseline by 3.1 % of full scale for
+       0.59 ms.
+     - low
+     - None yet. A settling mode of the holder, or the code changed in dead
+       time, stated in the datasheet.
+     - ``pecshaper:cell:trim``
+   * - 43
+     - The CSA settles 5.1 to 19.2 ms after power-up.
+     - low
+     - None. The power bench must run at least 25 ms.
+     - ``pecshaper:cell:bias``
+   * - 44
+     - The holder's undershoot is 79 to 95 uV at ff, three times the tt
+       figure of the cells document.
+     - low
+     - The cells document names its figure as a tt figure.
+     - pecshaper cells, section 4
+   * - 45
+     - The chain model left out the 44 fF beside Cf and the 0.2 pF on the
+       CSA output.
+     - low
+     - The 44 fF is in the model since this review. The CSA output's wiring
+       is left to the extracted netlists of the chain bench.
+     - the chain bench on the extracted netlists
