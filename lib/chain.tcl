@@ -54,6 +54,9 @@ namespace eval ::pecshaper::chain {
     # Candidate 3: Sallen-Key resistors and the CSA rest level
     variable sallenKey 60e3
     variable shunt     70e-15
+
+    # Largest offset current against the CSA current in the fit
+    variable offsetShare 0.5
     variable csaRest   1.4
 }
 
@@ -899,6 +902,10 @@ proc ::pecshaper::chain::objective {root design factors} {
         lappend trail [list $factors failed $changed]
         return 1e3
     }
+    if {[catch {offsetCheck $changed} message]} {
+        lappend trail [list $factors failed $message]
+        return 1e3
+    }
     set folder [file join $root fit]
     header $folder [file dirname $root] [corner tt]
     if {[catch {
@@ -912,6 +919,20 @@ proc ::pecshaper::chain::objective {root design factors} {
     set peak [dict get $small peak_ns]
     lappend trail [list $factors $peak $error]
     return [score $peak $error]
+}
+
+# Where Rf is the real pole, a fast real pole means a small Rf and a large
+# offset current, which the CSA's offset branch must carry from VDD
+proc ::pecshaper::chain::offsetCheck {design} {
+    variable offsetShare
+    if {![dict exists $design net rf]} {
+        return
+    }
+    set current [dict get $::pecshaper::chain::study csa_current]
+    set offset [expr {([dict get $design rest] - [dict get $design csa vgs]) / [dict get $design net rf]}]
+    if {$offset > $offsetShare * $current} {
+        error [format "offset current %.3g A above %g of the CSA current" $offset $offsetShare]
+    }
 }
 
 proc ::pecshaper::chain::score {peak error} {

@@ -10,7 +10,7 @@ namespace eval ::pecshaper {
     variable root    [file dirname $library]
 }
 
-foreach part {params kit devices sizing schematic size csacheck ampcheck tot analytic analyticcheck fit chain} {
+foreach part {params kit devices sizing schematic size csacheck ampcheck tot analytic analyticcheck fit chain chainbench} {
     source [file join $::pecshaper::library $part.tcl]
 }
 unset part
