@@ -20,7 +20,9 @@ namespace eval ::pecshaper::layout {
     lassign [mos_size csa.ld] ld_w ld_l ld_nf
     lassign [mos_size csa.mr] mr_w mr_l mr_nf
     lassign [mos_size csa.os] os_w os_l os_nf
+    lassign [mos_size csa.or] or_w or_l or_nf
     lassign [mos_size csa.op] op_w op_l op_nf
+    lassign [mos_size csa.pr] pr_w pr_l pr_nf
     set ld_count  [param csa.ld.count]
     set cf_w      [param csa.cf.w]
     set cf_l      [param csa.cf.l]
@@ -55,9 +57,11 @@ namespace eval ::pecshaper::layout {
     lassign [mos_extent n $cn_w $cn_l $cn_nf] cn_width cn_height
     lassign [mos_extent p $cp_w $cp_l $cp_nf] cp_width cp_height
     lassign [mos_extent n $os_w $os_l $os_nf] os_width os_height
+    lassign [mos_extent n $or_w $or_l $or_nf] or_width or_height
     lassign [mos_extent p $mr_w $mr_l $mr_nf] mr_width mr_height
     lassign [mos_extent p $ld_w $ld_l $ld_nf] ld_width ld_height
     lassign [mos_extent p $op_w $op_l $op_nf] op_width op_height
+    lassign [mos_extent p $pr_w $pr_l $pr_nf] pr_width pr_height
     lassign [mim_extent $cf_w $cf_l] mim_width mim_height
 
     # Lower band, left to right: Min, Mcn, Rf over Mos with Mor beside it,
@@ -69,11 +73,11 @@ namespace eval ::pecshaper::layout {
     set rf_x0  [expr {$cn_x0 + $cn_width + $gap_n}]
     set rf_column [expr {max($rf_width, $os_width)}]
     set column_x  [expr {$rf_x0 + $rf_column / 2.0}]
-    set return_x  [expr {$column_x + $os_width + $gap_pair}]
-    set mim_x0 [expr {max($rf_x0 + $rf_column, $return_x + $os_width / 2.0) + $gap_n}]
+    set return_x  [expr {$column_x + ($os_width + $or_width) / 2.0 + $gap_pair}]
+    set mim_x0 [expr {max($rf_x0 + $rf_column, $return_x + $or_width / 2.0) + $gap_n}]
     set ps_x   [expr {$mim_x0 + $mim_width + $gap_return + $op_width / 2.0}]
-    set pr_x   [expr {$ps_x + $op_width + $gap_pair}]
-    set mr_x   [expr {$pr_x + ($op_width + $mr_width) / 2.0 + $gap_n}]
+    set pr_x   [expr {$ps_x + ($op_width + $pr_width) / 2.0 + $gap_pair}]
+    set mr_x   [expr {$pr_x + ($pr_width + $mr_width) / 2.0 + $gap_n}]
 
     # Upper band: Mcp right-aligned over Mcn, then the Mld1 row with the
     # Mld2 row above it
@@ -86,8 +90,8 @@ namespace eval ::pecshaper::layout {
     # The return PMOS keep 2 um clear at the bottom of the band for the
     # hold bar, which passes under them to the right edge
     set band_1_height [expr {max($in_height, $cn_height, $mim_height,
-                                 $rf_height + $gap_n + $os_height,
-                                 max($op_height, $mr_height) + 2.0)}]
+                                 $rf_height + $gap_n + max($os_height, $or_height),
+                                 max($op_height, $pr_height, $mr_height) + 2.0)}]
     set band_2 [expr {$band_1 + $band_1_height + $gap_wells}]
     set band_3 [expr {$band_2 + $ld_height + $gap_rows}]
     set band_2_height [expr {max($cp_height, $band_3 + $ld_height - $band_2)}]
@@ -106,9 +110,10 @@ namespace eval ::pecshaper::layout {
 
     set rf [resistor Rf sky130_fd_pr__res_xhigh_po_0p69 \
         $column_x [expr {$band_1_top - $rf_height / 2.0}] $rf_w $rf_l $rf_count]
-    set os_y [expr {$band_1 + $os_height / 2.0}]
-    set os [mos Mos n $column_x $os_y $os_w $os_l $os_nf]
-    set or [mos Mor n $return_x $os_y $os_w $os_l $os_nf]
+    # Mor is bottom-aligned with Mos, which puts both rows of gate
+    # contacts on the hold bar at any replica width
+    set os [mos Mos n $column_x [expr {$band_1 + $os_height / 2.0}] $os_w $os_l $os_nf]
+    set or [mos Mor n $return_x [expr {$band_1 + $or_height / 2.0}] $or_w $or_l $or_nf]
 
     set cf [mim Ccf [expr {$mim_x0 + 0.2 + $cf_w / 2.0}] $band_1_middle $cf_w $cf_l]
 
@@ -116,7 +121,7 @@ namespace eval ::pecshaper::layout {
     # Mld1 row that Mps feeds
     set op_y [expr {$band_1_top - $op_height / 2.0}]
     set ps [mos Mps p $ps_x $op_y $op_w $op_l $op_nf]
-    set pr [mos Mpr p $pr_x $op_y $op_w $op_l $op_nf]
+    set pr [mos Mpr p $pr_x [expr {$band_1_top - $pr_height / 2.0}] $pr_w $pr_l $pr_nf]
     set mr [mos Mmr p $mr_x [expr {$band_1_top - $mr_height / 2.0}] $mr_w $mr_l $mr_nf]
 
     set cp [mos Mcp p $cascode_x [expr {$band_2 + $cp_height / 2.0}] $cp_w $cp_l $cp_nf]
@@ -188,7 +193,7 @@ namespace eval ::pecshaper::layout {
     lassign [dict get $cf top] plate_x0
     rect m4 [expr {$strap_x - 0.3}] [expr {$in_y - 0.4}] [expr {$plate_x0 + 1.0}] [expr {$in_y + 0.4}]
 
-    lassign [dict get $os diff] os_low os_high
+    lassign [dict get $os diff] - os_high
     mos_strap $os 0 [expr {$os_high - 0.9}] [expr {$os_high - 0.2}]
     path m2 0.4 [list $column_x [expr {$os_high - 0.5}] $column_x $in_y]
 
@@ -221,9 +226,10 @@ namespace eval ::pecshaper::layout {
     # -----------------------------------------------------------------------
 
     foreach device [list $os $or] {
-        mos_strap $device 1 [expr {$os_low + 0.2}] [expr {$os_low + 0.9}]
+        lassign [dict get $device diff] low
+        mos_strap $device 1 [expr {$low + 0.2}] [expr {$low + 0.9}]
         foreach column [mos_columns $device 1] {
-            path m2 0.4 [list $column [expr {$rail - 0.1}] $column [expr {$os_low + 0.5}]]
+            path m2 0.4 [list $column [expr {$rail - 0.1}] $column [expr {$low + 0.5}]]
         }
     }
 
@@ -318,13 +324,20 @@ namespace eval ::pecshaper::layout {
 
     # pr leaves Mor upwards beside Rf and runs in the gap under the Mld1
     # row, above out's trunk, so that it passes neither plate of Ccf
-    mos_strap $or 0 [expr {$os_high - 0.9}] [expr {$os_high - 0.2}]
+    lassign [dict get $or diff] - or_high
+    mos_strap $or 0 [expr {$or_high - 0.9}] [expr {$or_high - 0.2}]
     set pr_y [expr {$band_2 - 0.8}]
     set pr_bar [dict get $ps gate_top]
     set pr_drop [lindex [dict get $ps gates] 0]
-    path m2 0.4 [list $return_x [expr {$os_high - 0.5}] $return_x $pr_y $pr_drop $pr_y $pr_drop $pr_bar]
+    set pr_rise [lindex [mos_columns $or 0] 0]
+    path m2 0.4 [list $pr_rise [expr {$or_high - 0.5}] $pr_rise $pr_y $pr_drop $pr_y $pr_drop $pr_bar]
     stack_at m1 m2 $pr_drop $pr_bar 0.3
-    mos_gate_bar $ps top "" [expr {[lindex [dict get $pr gates] end] + $op_l / 2.0 - 0.02}]
+
+    # The bar is drawn on over Mpr's last drain column, which lies
+    # outside its gate when Mpr has one finger
+    set bar_x1 [expr {max([lindex [dict get $pr gates] end] + $pr_l / 2.0 - 0.02,
+                          [lindex [mos_columns $pr 1] end] + 0.115)}]
+    mos_gate_bar $ps top "" $bar_x1
     mos_diode $pr 1 top
 
     # Mps drains up to the p1 plate of the Mld1 row. A riser that would

@@ -935,6 +935,22 @@ proc ::pecshaper::chain::offsetCheck {design} {
     }
 }
 
+# A start whose real pole would need more offset current than the fit
+# allows is moved to 0.95 of that limit, so that the simplex starts on a
+# valid point
+proc ::pecshaper::chain::startWithin {design factors} {
+    variable offsetShare
+    if {[dict get $design candidate] != 3} {
+        return $factors
+    }
+    set current [dict get $::pecshaper::chain::study csa_current]
+    set least [expr {([dict get $design rest] - [dict get $design csa vgs]) / ($offsetShare * $current)}]
+    set highest [expr {0.95 / (2.0 * acos(-1) * $least * [dict get $design csa cf])}]
+    set unit [lindex [shaper {1.0 1.0 1.0}] 0]
+    set real [expr {min([lindex $factors 0], $highest / $unit)}]
+    return [lreplace $factors 0 0 $real]
+}
+
 proc ::pecshaper::chain::score {peak error} {
     variable latest
     return [expr {$error + ($peak > $latest ? 5.0 * ($peak - $latest) : 0.0)}]
@@ -953,7 +969,7 @@ proc ::pecshaper::chain::fit {root design count} {
     set trail [list]
     set values [dict get $design values]
     set extra [list [dict get $values csa.tau] [expr {1.0 / (2.0 * acos(-1) * [dict get $values amp.unity])}]]
-    set ideal [dict get [::pecshaper::fit::run 25e-9 $extra] factors]
+    set ideal [startWithin $design [dict get [::pecshaper::fit::run 25e-9 $extra] factors]]
 
     set scaled $ideal
     for {set step 0} {$step < 2} {incr step} {
@@ -963,7 +979,8 @@ proc ::pecshaper::chain::fit {root design count} {
             break
         }
         set scale [expr {$peak / 25.5}]
-        set scaled [list [expr {[lindex $scaled 0] * $scale}] [expr {[lindex $scaled 1] * $scale}] [lindex $scaled 2]]
+        set scaled [startWithin $design [list [expr {[lindex $scaled 0] * $scale}] \
+            [expr {[lindex $scaled 1] * $scale}] [lindex $scaled 2]]]
     }
 
     set best ""

@@ -14,8 +14,8 @@ namespace eval ::pecshaper::schematic {
             Mld2  {csa.ld {W w L l nf nf}}
             Mmr   {csa.mr {W w L l nf nf}}
             Mos   {csa.os {W w L l nf nf}}
-            Mor   {csa.os {W w L l nf nf}}
-            Mpr   {csa.op {W w L l nf nf}}
+            Mor   {csa.or {W w L l nf nf}}
+            Mpr   {csa.pr {W w L l nf nf}}
             Mps   {csa.op {W w L l nf nf}}
             Ccf   {csa.cf {W w L l}}
             Rf1   {csa.rf {L l}}

@@ -17,6 +17,7 @@ namespace eval ::pecshaper::sizing {
         csa_mirror       30       \
         csa_load_split   2        \
         csa_cload        0.2e-12  \
+        csa_return_ratio 10       \
         csa_cf_wiring    44e-15   \
         rf_segments      4        \
         cf_min           0.1e-12  \
@@ -124,6 +125,13 @@ proc ::pecshaper::sizing::fet_point {type size current} {
     dict set point cgg  [expr {[dict get $point cgg_w] * $width}]
     dict set point cdd  [expr {([dict get $point cdd_w] + $drains * [dict get $point cjd_w]) * $width}]
     return $point
+}
+
+# The same width in a given number of fingers, each on a 0.5 um grid
+proc ::pecshaper::sizing::fingered {size fingers} {
+    lassign $size width length
+    set each [expr {max(1.0, round(2.0 * $width / $fingers) / 2.0)}]
+    return [list [expr {$each * $fingers}] $length $fingers]
 }
 
 proc ::pecshaper::sizing::effective_gm {input cascode} {
@@ -278,10 +286,15 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     set vcasn [expr {[dict get $target csa_drain_floor] + [dict get $nPoint vgs] + $allowance}]
     set vcaspDrop [expr {[dict get $target csa_load_drop] + [dict get $pPoint vgs] + $allowance}]
 
-    # The offset sink's gate is the baseline holder's output
-    set offset [fet_for nfet 1 $ioff 6.0 10.0]
+    # The offset sink's gate is the baseline holder's output. The replica
+    # and the return mirror's diode are one finger of the sink and of the
+    # return source, so the return branch costs a tenth of Ioff.
+    set ratio [dict get $target csa_return_ratio]
+    set offset [fingered [fet_for nfet 1 $ioff 6.0 10.0] $ratio]
     set offsetPoint [fet_point nfet $offset $ioff]
-    set returnSize [fet_for pfet 1 $ioff 6.0 10.0]
+    set returnSize [fingered [fet_for pfet 1 $ioff 6.0 10.0] $ratio]
+    set replicaSize [list [expr {[lindex $offset 0] / $ratio}] 1 1]
+    set diodeSize [list [expr {[lindex $returnSize 0] / $ratio}] 1 1]
 
     # time constant as drawn, at the input device's own current
     set ct [expr {$cdet + [dict get $input cgg] + [dict get $offsetPoint cdd]}]
@@ -307,7 +320,9 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     dict set values csa.ld.count $split
     store values csa.mr $mirrorSize
     store values csa.os $offset
+    store values csa.or $replicaSize
     store values csa.op $returnSize
+    store values csa.pr $diodeSize
     dict set values csa.cf.w [number $side]
     dict set values csa.cf.l [number $side]
     dict set values csa.rf.l [number $segment]

@@ -79,9 +79,9 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=lMmrG sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=lMmrS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=lMmrB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -300 0 0 {name=Mos
-W=22.5
+W=25
 L=1
-nf=3
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -130,9 +130,9 @@ C {devices/lab_pin.sym} 920 -130 0 0 {name=lRf4P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=lRf4M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 900 -100 0 0 {name=lRf4B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 100 0 0 {name=Mor
-W=22.5
+W=2.5
 L=1
-nf=3
+nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -141,9 +141,9 @@ C {devices/lab_pin.sym} 1260 100 0 0 {name=lMorG sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=lMorS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 100 0 1 {name=lMorB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 100 0 0 {name=Mpr
-W=57
+W=5.5
 L=1
-nf=6
+nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -152,9 +152,9 @@ C {devices/lab_pin.sym} 1440 100 0 0 {name=lMprG sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 1480 70 0 1 {name=lMprS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 100 0 1 {name=lMprB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 100 0 0 {name=Mps
-W=57
+W=55
 L=1
-nf=6
+nf=10
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
