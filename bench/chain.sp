@@ -19,11 +19,13 @@
 .param vcasp_drop  = 1.674
 .param vref        = 1.4
 
-* test plate of C1, test segment of R1 and R2, and the Rf segment
+* test plate and test segment, and the segments of Rf, R1 and R2
 .param plate       = 11.45
 .param segment     = 4.76
-.param rf_segment  = 5.69
+.param rf_segment  = 5.1
 .param rf_count    = 4
+.param r1_segment  = 6.66
+.param r2_segment  = 2.85
 
 * The same plate, segment and Vgs over R reference at tt, from this bench
 * at tt. cap_ratio and bias_ratio are taken against them.
@@ -54,6 +56,8 @@
 .csparam vref_level   = {vref}
 .csparam rf_segment   = {rf_segment}
 .csparam rf_count     = {rf_count}
+.csparam r1_segment   = {r1_segment}
+.csparam r2_segment   = {r2_segment}
 .csparam tot_ref_010  = {tot_ref_010}
 .csparam tot_ref_015  = {tot_ref_015}
 .csparam tot_ref_020  = {tot_ref_020}
@@ -199,12 +203,14 @@ destroy $run
 
 * The trim brings R C of the test pair back to its tt value, so a segment
 * must become trim_scale times its value at this corner. Two lengths give
-* the segment's head, so the Rf segment is worked out at its own length
-* (leff = L - 0.0592 um in the kit's xhigh_po).
+* the segment's head, so each pole resistor's segment is worked out at its
+* own length (leff = L - 0.0592 um in the kit's xhigh_po).
 let body_per_length = (long_resistance - test_resistance) / segment
 let head = test_resistance - body_per_length * (segment - 0.0592)
 let trim_scale = segment_tt / cap_ratio / test_resistance
 let rf_resistance = (head + body_per_length * (rf_segment - 0.0592)) / rf_count
+let r1_resistance = head + body_per_length * (r1_segment - 0.0592)
+let r2_resistance = head + body_per_length * (r2_segment - 0.0592)
 
 * This stands in for the calibration of the pole resistors, which does not
 * exist yet: a bench resistor beside each of them sets the value that the
@@ -213,15 +219,22 @@ let rf_resistance = (head + body_per_length * (rf_segment - 0.0592)) / rf_count
 * sheet with a GAUSS term, so alterparam cannot move the sheet itself.
 let beside_segment = 1e15
 let beside_rf = 1e15
+let beside_r1 = 1e15
+let beside_r2 = 1e15
 if abs(trim_scale - 1) gt 1e-9
   let beside_segment = test_resistance * trim_scale / (1 - trim_scale)
   let beside_rf = rf_resistance * trim_scale / (1 - trim_scale)
+  let beside_r1 = r1_resistance * trim_scale / (1 - trim_scale)
+  let beside_r2 = r2_resistance * trim_scale / (1 - trim_scale)
 end
 alterparam bias_ratio = $&bias_ratio
 reset
 alter rtrim_f = $&beside_rf
-foreach segment 1a 1b 1c 1d 2a 2b 2c 2d
-  alter rtrim_$segment = $&beside_segment
+foreach segment 1a 1b 1c 1d
+  alter rtrim_$segment = $&beside_r1
+end
+foreach segment 2a 2b 2c 2d
+  alter rtrim_$segment = $&beside_r2
 end
 
 op

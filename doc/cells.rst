@@ -92,9 +92,12 @@ The sizing rules are listed below.
   1.01 mm, with its finger count rounded up to whole mirror units.
 * The width of Min is the narrowest one whose time constant lies within 2 %
   of the least over 4 to 60 fingers of 20 um at L = 0.5 um.
-* Ioff = (1.4 V - Vgs) / Rf, about 129 uA. Mos and Mor run at a gm/Id of 6
-  with L = 1 um, because a low gm/Id lowers the noise current that Mos puts
-  on the input. Mpr and Mps run at a gm/Id of 6 with L = 1 um.
+* Ioff = (1.4 V - Vgs) / Rf, about 143 uA. Mos runs at a gm/Id of 6 with
+  L = 1 um, because a low gm/Id lowers the noise current that it puts on
+  the input, and Mps at a gm/Id of 6 with L = 1 um, each in ten fingers. The
+  replica Mor and the diode Mpr are one finger of each, so the return branch
+  costs a tenth of Ioff. Rf sets Ioff, so the chain fit holds the real pole
+  where Ioff stays within half the CSA current.
 * The cascodes run at a gm/Id of 10. The diode current on ibias is raised by
   the ratio of the load's and the diode's output conductance terms, because
   the load sits at 0.5 V and its diode near 1.1 V.
@@ -172,16 +175,22 @@ that gate, so the sink's bias does not move within a pulse.
 The shaper holds A2 (instance xa2), the passives of the Sallen-Key and the
 baseline holder. R1 runs from in to node m and R2 from m to ap, each as four
 equal xhigh_po segments in series. C1 runs from m to the output and C2 from
-ap to VSS. Ccs (70 fF) runs from the middle of R1 to VSS. It keeps the CSA's
-fast edge from reaching the output through R1 and C1 ahead of the pulse,
-where it made a lobe of 4.95 % of full scale at ss, on the threshold
-(Channel design review, finding 35). The chain fit absorbs its pole. With R1 = R2 = R, C1 = 2 Q / (w0 R) and C2 = 1 / (2 Q w0 R), of
-which A2's gate (11 fF) takes its share, and so does the wiring that the
+ap to VSS. With a unity-gain follower, C2 = 1 / (Q w0 (R1 + R2)) and
+C1 = Q (R1 + R2) / (w0 R1 R2), of which A2's gate (11 fF) takes its share, and so does the wiring that the
 extracted cell puts beside each plate (13.4 fF from m to the output and
-15 fF from ap to VSS). R is 60 kOhm, so that the feed-through of
-the CSA's fast edge through R1 and C1 into A2's output stays small. The
-segments are placed as two straight chains with their joints reachable, so
-that the trim array can take their place.
+15 fF from ap to VSS). R1 is 84 kOhm and R2 36 kOhm (0.7 and 0.3 of
+120 kOhm). The CSA's fast edge reaches the output through R1 and C1 ahead of
+the pulse, where A2's output impedance rises, and with R1 = R2 = 60 kOhm it
+made a lobe of 4.95 % of full scale at ss, on the threshold, so that a pulse
+just above 1 pC crossed it four times (Channel design review, finding 35).
+The lobe falls as R1 grows. At 0.7 of the sum no 1 pC pulse of the chain
+model shows a maximum before its peak at tt, ss or ff (run 3b of the chain
+study). A shunt capacitor at the middle of R1 removed the lobe as well, but
+its pole left a larger ToT error after the fit (Chain model and shaper
+topology study, section 10). The unequal split lowers
+A2's loop gain at f0, because C1 carries more of the feedback. The segments
+are placed as two straight chains with their joints reachable, so that the
+trim array can take their place.
 
 The baseline holder is a transconductor of about 1 nA (Mbp1, Mbp2 over the
 mirror Mbl1, Mbl2, with the tail Mbt mirrored 10:1 from Mbd on port iblh).

@@ -47,23 +47,6 @@ proc ::pecshaper::shaper::instance {name cell x y} {
     units {*}$saved
 }
 
-# MIM with its bottom plate strip on the left: the library's capacitor
-# flipped about the centre of its capacitor area
-proc ::pecshaper::shaper::mirroredMim {name x y width length} {
-    set item [mim $name $x $y $width $length]
-    lassign [plateEdges $x $width] low high
-    select clear
-    select cell $name
-    sideways
-    move w [um [expr {$low + $high - 2.0 * $x}]]
-    select clear
-    foreach key {cap top bottom strip} {
-        lassign [dict get $item $key] x0 y0 x1 y1
-        dict set item $key [list [expr {2.0 * $x - $x1}] $y0 [expr {2.0 * $x - $x0}] $y1]
-    }
-    return $item
-}
-
 proc ::pecshaper::shaper::positive {key} {
     set value [param $key]
     if {![string is double -strict $value] || $value <= 0} {
@@ -99,12 +82,12 @@ proc ::pecshaper::shaper::build {} {
     foreach device {bp bl bt bd} {
         set size($device) [mos_size shaper.$device]
     }
-    foreach key {r.l c1.w c1.l c2.w c2.l cs.w cs.l ch.w ch.l} {
+    foreach key {r1.l r2.l c1.w c1.l c2.w c2.l ch.w ch.l} {
         set value($key) [positive shaper.$key]
     }
     set resCount [param shaper.r.segments]
-    if {$resCount ne "4"} {
-        error "the schematic has four segments in each of R1 and R2, shaper.r.segments is '$resCount'"
+    if {![string is integer -strict $resCount] || $resCount < 2 || $resCount % 2} {
+        error "parameter shaper.r.segments must be an even count of two or more, got '$resCount'"
     }
     if {[param shaper.ch.count] != 4} {
         error "the floorplan places four hold capacitors, shaper.ch.count is [param shaper.ch.count]"
@@ -144,22 +127,19 @@ proc ::pecshaper::shaper::build {} {
     set c2Y [expr {$capBottom + $value(c2.l) / 2.0}]
     lassign [plateEdges $c2X $value(c2.w)] - c2Right
 
+    # R1 and R2 differ in segment length. Each row is placed so that its
+    # bottom heads, where the chains are wired, sit at one height.
     set resPitch [expr {$resWidth + 0.48}]
-    lassign [resistor_extent $resWidth $value(r.l) $resCount] resOuterWidth resOuterHeight
+    set headY [expr {$capBottom + $value(c1.l) + 1.9}]
+    set resTop $headY
+    foreach chain {r1 r2} {
+        set length $value($chain.l)
+        lassign [resistor_extent $resWidth $length $resCount] resOuterWidth height
+        set resY($chain) [on_grid [expr {$headY + 1.22 + $length / 2.0}]]
+        set resTop [expr {max($resTop, $resY($chain) + $height / 2.0)}]
+    }
     set r2X [expr {$apX - ($resCount - 1) / 2.0 * $resPitch}]
     set r1X [expr {$r2X - $resOuterWidth - $ringGap}]
-    set headY [expr {$capBottom + $value(c1.l) + 1.9}]
-    set resY [expr {$headY + 3.6}]
-
-    # Ccs left of R1, its top plate facing the R1b-R1c joint at the
-    # bottom of the second segment and its strip turned away. The joint's
-    # via stack and the in track are unrelated metal3, so the capacitor
-    # keeps the capm.11 distance from both.
-    set csHalf [expr {$value(cs.w) / 2.0}]
-    set jointX [on_grid [expr {$r1X - 0.5 * $resPitch}]]
-    set jointY [expr {$headY + 0.75}]
-    set csX [on_grid [expr {$jointX - 0.25 - $mimClear - 0.05 - $csHalf}]]
-    set csY [on_grid [expr {$headY + 0.3 + $mimClear + 0.1 + $value(cs.l) / 2.0}]]
 
     # hold capacitors: two over A2's rows beside ap, two over the holder
     set chHalf [expr {$value(ch.w) / 2.0}]
@@ -197,7 +177,7 @@ proc ::pecshaper::shaper::build {} {
     set blY [expr {$vrefY + 1.2 + $blHeight / 2.0}]
     set bl1X $bp1X
     set bl2X [expr {$bl1X - $blWidth - $deviceGap}]
-    set railBottom [expr {max($blY + $blHeight / 2.0 + 0.9, $resY + $resOuterHeight / 2.0 + 0.75)}]
+    set railBottom [expr {max($blY + $blHeight / 2.0 + 0.9, $resTop + 0.75)}]
     set railTop [expr {$railBottom + $railHeight}]
 
     lassign [plateEdges $ch4X $value(ch.w)] - ch4Right
@@ -207,20 +187,15 @@ proc ::pecshaper::shaper::build {} {
     if {$railTop > $top - 0.5 || $bdX + $bdWidth / 2.0 > $right - 1.0} {
         error "the holder does not fit under Ch3 and Ch4"
     }
-    set csPlateLeft [expr {2.0 * $csX - [lindex [plateEdges $csX $value(cs.w)] 1]}]
-    if {$csY + $value(cs.l) / 2.0 + 0.2 > $railBottom - 0.4 || $csPlateLeft < $left + $strapWidth + 0.5} {
-        error "Ccs does not fit left of R1 under the rail"
-    }
 
     # -----------------------------------------------------------------------
     # Devices
     # -----------------------------------------------------------------------
 
-    set r1 [resistor R1 sky130_fd_pr__res_xhigh_po_0p69 $r1X $resY $resWidth $value(r.l) $resCount]
-    set r2 [resistor R2 sky130_fd_pr__res_xhigh_po_0p69 $r2X $resY $resWidth $value(r.l) $resCount]
+    set r1 [resistor R1 sky130_fd_pr__res_xhigh_po_0p69 $r1X $resY(r1) $resWidth $value(r1.l) $resCount]
+    set r2 [resistor R2 sky130_fd_pr__res_xhigh_po_0p69 $r2X $resY(r2) $resWidth $value(r2.l) $resCount]
     set c1 [mim Cc1 $c1X $c1Y $value(c1.w) $value(c1.l)]
     set c2 [mim Cc2 $c2X $c2Y $value(c2.w) $value(c2.l)]
-    set cs [mirroredMim Ccs $csX $csY $value(cs.w) $value(cs.l)]
 
     set ch1 [mim Ch1 $ch1X $overAmpY $value(ch.w) $value(ch.l)]
     set ch2 [mim Ch2 $ch2X $overAmpY $value(ch.w) $value(ch.l)]
@@ -306,25 +281,6 @@ proc ::pecshaper::shaper::build {} {
     pad $mX $headY
     lassign [dict get $c1 top] - - - c1PlateTop
     rect m4 [expr {$mX - 0.25}] [expr {$c1PlateTop - 0.5}] [expr {$mX + 0.25}] [expr {$headY + 0.25}]
-
-    # r2: the joint straight onto the Ccs top plate on metal4, the bottom
-    # plate up to the rail through a tab
-    set joint [lindex [dict get $r1 segments] 1]
-    if {abs([dict get $joint x] - $jointX) > 0.01 || [resistor_joint $resCount 1] ne "bottom"} {
-        error "the R1b-R1c joint is not at the bottom of the second segment"
-    }
-    lassign [dict get $joint bottom] - - - jointHigh
-    if {$jointY + 0.3 > $jointHigh} {
-        error "the r2 via stack leaves the joint head"
-    }
-    stack_at m1 m4 $jointX $jointY 0.3
-    pad $jointX $jointY
-    lassign [dict get $cs cap] - csBottom csRight csTop
-    set legY [expr {$csBottom + 0.6}]
-    path m4 0.5 [list $jointX $jointY $jointX $legY [expr {$csRight - 0.6}] $legY]
-    lassign [dict get $cs bottom] - - - csPlateTop
-    rect m3 [expr {$csX - 1.5}] [expr {$csPlateTop - 0.1}] [expr {$csX + 1.5}] [expr {$railTop - 0.1}]
-    cut m2 m3 [expr {$csX - 1.2}] [expr {$railBottom + 0.2}] [expr {$csX + 1.2}] [expr {$railTop - 0.2}]
 
     # ap: A2's inp strap, the C2 top plate and the last head of R2
     if {abs($apHeadX - $apX) > 0.01} {

@@ -15,9 +15,9 @@ namespace eval ::pecshaper::chainbench {
     # A rest this far from vref is a false operating point
     variable restLimit 20.0
 
-    # Bias and reference values that the bench holds, as the sizing names
-    # them. signoff runs the bench as it is, so they are checked rather
-    # than passed in.
+    # Bias, reference and segment values that the bench holds, as the
+    # sizing names them. signoff runs the bench as it is, so they are
+    # checked rather than passed in.
     variable biasKeys {
         csa_ibias   csa.ibias
         amp_ibias   amp.ibias
@@ -25,6 +25,10 @@ namespace eval ::pecshaper::chainbench {
         vcasn       csa.vcasn
         vcasp_drop  csa.vcasp_drop
         vref        shaper.vref
+        rf_segment  csa.rf.l
+        rf_count    csa.rf.segments
+        r1_segment  shaper.r1.l
+        r2_segment  shaper.r2.l
     }
 }
 

@@ -38,17 +38,16 @@ namespace eval ::pecshaper::schematic {
             Rb    {amp.rb {L l}}
         }
         shaper {
-            R1a   {shaper.r {L l}}
-            R1b   {shaper.r {L l}}
-            R1c   {shaper.r {L l}}
-            R1d   {shaper.r {L l}}
-            R2a   {shaper.r {L l}}
-            R2b   {shaper.r {L l}}
-            R2c   {shaper.r {L l}}
-            R2d   {shaper.r {L l}}
+            R1a   {shaper.r1 {L l}}
+            R1b   {shaper.r1 {L l}}
+            R1c   {shaper.r1 {L l}}
+            R1d   {shaper.r1 {L l}}
+            R2a   {shaper.r2 {L l}}
+            R2b   {shaper.r2 {L l}}
+            R2c   {shaper.r2 {L l}}
+            R2d   {shaper.r2 {L l}}
             Cc1   {shaper.c1 {W w L l}}
             Cc2   {shaper.c2 {W w L l}}
-            Ccs   {shaper.cs {W w L l}}
             Mbp1  {shaper.bp {W w L l nf nf}}
             Mbp2  {shaper.bp {W w L l nf nf}}
             Mbl1  {shaper.bl {W w L l nf nf}}

@@ -33,10 +33,10 @@ namespace eval ::pecshaper::sizing {
         amp_wiring       0.06e-12 \
         amp_node_wiring  0.063e-12 \
         amp_input_cap    11e-15   \
-        shaper_factors   {2.9392 0.8021 0.9376} \
+        shaper_factors   {3.2763 0.8281 0.9134} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
-        shaper_shunt     70e-15   \
+        shaper_input_share 0.7    \
         shaper_c1_wiring 13.4e-15 \
         shaper_c2_wiring 15e-15   \
         blh_current      10e-9    \
@@ -437,20 +437,24 @@ proc ::pecshaper::sizing::amp {peaking cload} {
 # Shaper
 # ---------------------------------------------------------------------------
 
-# Unity-gain Sallen-Key with A2 as its follower, R1 = R2 as series
-# segments. A2's gate sits on C2, so its input capacitance is taken off
-# the drawn plate.
+# Unity-gain Sallen-Key with A2 as its follower, R1 and R2 as series
+# segments. R1 takes 0.7 of R1 + R2, because the CSA's edge reaches the
+# output through R1 and C1 ahead of the pulse, as a lobe that falls as R1
+# grows. A2's gate sits on C2, so its input capacitance is taken off the
+# drawn plate.
 proc ::pecshaper::sizing::shaper {f0 q} {
     variable target
     set values [dict create]
     set w0 [expr {2.0 * acos(-1) * $f0}]
     set r [dict get $target shaper_impedance]
+    set share [dict get $target shaper_input_share]
     set segments [dict get $target shaper_segments]
-    set segment [poly_length [expr {$r / $segments}]]
-    set rDrawn [expr {$segments * [poly_value $segment]}]
-    set shuntSide [mim_side [dict get $target shaper_shunt]]
-    set c1 [expr {2.0 * $q / ($w0 * $rDrawn)}]
-    set c2 [expr {1.0 / (2.0 * $q * $w0 * $rDrawn)}]
+    set segment1 [poly_length [expr {2.0 * $r * $share / $segments}]]
+    set segment2 [poly_length [expr {2.0 * $r * (1.0 - $share) / $segments}]]
+    set r1 [expr {$segments * [poly_value $segment1]}]
+    set r2 [expr {$segments * [poly_value $segment2]}]
+    set c1 [expr {$q * ($r1 + $r2) / ($w0 * $r1 * $r2)}]
+    set c2 [expr {1.0 / ($q * $w0 * ($r1 + $r2))}]
     # The extracted cell puts wiring beside each plate (m to out, ap to VSS)
     set plate1 [expr {$c1 - [dict get $target shaper_c1_wiring]}]
     set plate2 [expr {$c2 - [dict get $target amp_input_cap] - [dict get $target shaper_c2_wiring]}]
@@ -466,12 +470,11 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set holdSide [dict get $target blh_hold_side]
     set units [dict get $target blh_hold_units]
     set ratio [dict get $target blh_ratio]
-    dict set values shaper.r.l        [number $segment]
+    dict set values shaper.r1.l       [number $segment1]
+    dict set values shaper.r2.l       [number $segment2]
     dict set values shaper.r.segments $segments
     dict set values shaper.c1.w       [number $c1Side]
     dict set values shaper.c1.l       [number $c1Side]
-    dict set values shaper.cs.w       [number $shuntSide]
-    dict set values shaper.cs.l       [number $shuntSide]
     dict set values shaper.c2.w       [number $c2Side]
     dict set values shaper.c2.l       [number $c2Side]
     dict set values shaper.vref       [number [dict get $target csa_rest]]
@@ -489,7 +492,8 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     dict set values shaper.ch.count $units
 
     set report [list \
-        [list shaper.r  "R1, R2" $r $rDrawn Ohm] \
+        [list shaper.r1 "R1" [expr {2.0 * $r * $share}] $r1 Ohm] \
+        [list shaper.r2 "R2" [expr {2.0 * $r * (1.0 - $share)}] $r2 Ohm] \
         [list shaper.c1 "C1" $c1 $c1Drawn F] \
         [list shaper.c2 "C2" [expr {$c2 - [dict get $target amp_input_cap]}] $c2Drawn F]]
     return [list $values $report $c1Drawn]

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 240 -280 0 0 {name=lxa2ibias sig_type=std_logic lab=iamp
 C {devices/lab_pin.sym} 240 -260 0 0 {name=lxa2vdd sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 -240 0 0 {name=lxa2vss sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 -100 0 0 {name=R1a
-L=4.76
+L=6.66
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 200 -130 0 0 {name=lR1aP sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=lR1aM sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=lR1aB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 -100 0 0 {name=R1b
-L=4.76
+L=6.66
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 380 -130 0 0 {name=lR1bP sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lR1bM sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=lR1bB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=R1c
-L=4.76
+L=6.66
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 560 -130 0 0 {name=lR1cP sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lR1cM sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=lR1cB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=R1d
-L=4.76
+L=6.66
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=lR1dP sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lR1dM sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lR1dB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=R2a
-L=4.76
+L=2.85
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 920 -130 0 0 {name=lR2aP sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=lR2aM sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 900 -100 0 0 {name=lR2aB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -100 0 0 {name=R2b
-L=4.76
+L=2.85
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1100 -130 0 0 {name=lR2bP sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=lR2bM sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=lR2bB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1280 -100 0 0 {name=R2c
-L=4.76
+L=2.85
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1280 -130 0 0 {name=lR2cP sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 1280 -70 0 0 {name=lR2cM sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1260 -100 0 0 {name=lR2cB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1460 -100 0 0 {name=R2d
-L=4.76
+L=2.85
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -85,16 +85,16 @@ C {devices/lab_pin.sym} 1460 -70 0 0 {name=lR2dM sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1440 -100 0 0 {name=lR2dB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=Cc1
 model=cap_mim_m3_1
-W=11.45
-L=11.45
+W=12.19
+L=12.19
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=lCc1c0 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 200 130 0 0 {name=lCc1c1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 100 0 0 {name=Cc2
 model=cap_mim_m3_1
-W=9.67
-L=9.67
+W=9.64
+L=9.64
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 70 0 0 {name=lCc2c0 sig_type=std_logic lab=ap}
@@ -197,11 +197,3 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=lCh4c0 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 740 330 0 0 {name=lCh4c1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=Ccs
-model=cap_mim_m3_1
-W=5.77
-L=5.77
-MF=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 0 {name=lCcsc0 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 920 330 0 0 {name=lCcsc1 sig_type=std_logic lab=vss}
