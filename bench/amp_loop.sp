@@ -23,13 +23,13 @@ cinject inn drive 1
 vdrive drive 0  dc 0 ac 1
 rdc    fb   inn 1
 
-* Unity-gain Sallen-Key at the shaper's drawn R1 = R2, C1 and C2 plate.
+* Unity-gain Sallen-Key at the shaper's drawn R1, R2, C1 and C2 plate.
 * A2's own gate adds to C2. vloop injects between the output and the
 * inverting gate.
 isk    vdd  skbias {ibias}
 vsk    skin 0  {vrest}
-r1     skin skm  {r}
-r2     skm  skap {r}
+r1     skin skm  {r1}
+r2     skm  skap {r2}
 c1     skm  skout {c1}
 c2     skap 0  {c2}
 xsk    skap skag skout skbias vdd vss amp

@@ -81,12 +81,14 @@ proc ::pecshaper::ampcheck::network {values} {
     variable load
     set get [list ::pecshaper::params::get $values]
     set target $::pecshaper::sizing::target
-    set r [expr {[{*}$get shaper.r.segments] * [::pecshaper::sizing::poly_value [{*}$get shaper.r.l]]}]
+    set segments [{*}$get shaper.r.segments]
+    set r1 [expr {$segments * [::pecshaper::sizing::poly_value [{*}$get shaper.r1.l]]}]
+    set r2 [expr {$segments * [::pecshaper::sizing::poly_value [{*}$get shaper.r2.l]]}]
     set c1 [expr {[::pecshaper::sizing::mim_value [{*}$get shaper.c1.w] [{*}$get shaper.c1.l]]
                   + [dict get $target shaper_c1_wiring]}]
     set c2 [expr {[::pecshaper::sizing::mim_value [{*}$get shaper.c2.w] [{*}$get shaper.c2.l]]
                   + [dict get $target shaper_c2_wiring]}]
-    return [list vrest [{*}$get shaper.vref] r $r c1 $c1 c2 $c2 load $load f0 [{*}$get shaper.f0]]
+    return [list vrest [{*}$get shaper.vref] r1 $r1 r2 $r2 c1 $c1 c2 $c2 load $load f0 [{*}$get shaper.f0]]
 }
 
 proc ::pecshaper::ampcheck::main {arguments} {

@@ -53,7 +53,12 @@ namespace eval ::pecshaper::chain {
 
     # Candidate 3: Sallen-Key resistors and the CSA rest level
     variable sallenKey 60e3
-    variable shunt     70e-15
+    variable shunt     0.0
+    # Factors at which the cells of candidate 3 are sized before the fit
+    variable cellFactors {3.0 0.8 0.9}
+
+    # R1 against R1 + R2: the feed-through falls as R1 grows
+    variable inputShare 0.7
 
     # Largest offset current against the CSA current in the fit
     variable offsetShare 0.5
@@ -322,20 +327,23 @@ proc ::pecshaper::chain::network {candidate poles csa} {
             # R1 carries the CSA's fast edge into C1 and the A2 output, so
             # it is made large to keep that feed-through below threshold
             set r $::pecshaper::chain::sallenKey
-            set c1 [expr {2.0 * $q / ($w0 * $r)}]
+            set share $::pecshaper::chain::inputShare
+            set ra [expr {2.0 * $r * $share}]
+            set rb [expr {2.0 * $r * (1.0 - $share)}]
+            set c1 [expr {$q * ($ra + $rb) / ($w0 * $ra * $rb)}]
             # A2's gate sits on C2, so the bench element is the plate alone
-            set c2 [expr {1.0 / (2.0 * $q * $w0 * $r) - [dict get $csa cin]}]
+            set c2 [expr {1.0 / ($q * $w0 * ($ra + $rb)) - [dict get $csa cin]}]
             set elements [list [list Rf in cout $rf R]]
             # A shunt at the middle of R1 keeps the CSA's edge from reaching
             # the output through R1 and C1 ahead of the pulse
             set shunt $::pecshaper::chain::shunt
             if {$shunt > 0} {
-                lappend elements [list R1a cout r2 [expr {$r / 2.0}] R] [list Csh r2 0 $shunt C] \
-                    [list R1b r2 m [expr {$r / 2.0}] R]
+                lappend elements [list R1a cout r2 [expr {$ra / 2.0}] R] [list Csh r2 0 $shunt C] \
+                    [list R1b r2 m [expr {$ra / 2.0}] R]
             } else {
-                lappend elements [list R1 cout m $r R]
+                lappend elements [list R1 cout m $ra R]
             }
-            lappend elements [list C1 m aout $c1 C] [list R2 m ap $r R] [list C2 ap 0 $c2 C]
+            lappend elements [list C1 m aout $c1 C] [list R2 m ap $rb R] [list C2 ap 0 $c2 C]
             return [dict create elements $elements inverting 0 follower 1 \
                 references {} load $c1 rf $rf]
         }
@@ -1190,8 +1198,9 @@ proc ::pecshaper::chain::main {arguments} {
         set factors [split [dict get $options -factors] ,]
         ::pecshaper::fit::poles 25e-9 $factors
     } elseif {$candidate == 3} {
-        # the cells of candidate 3 start as the tool sizes the default design
-        set factors [dict get $::pecshaper::sizing::target shaper_factors]
+        # The cells of candidate 3 are first sized at fixed factors, so that
+        # the fit does not depend on the factors that the sizing holds
+        set factors $::pecshaper::chain::cellFactors
     } else {
         set factors [dict get [::pecshaper::fit::run 25e-9 {2.2e-9 1.1e-9}] factors]
     }

@@ -63,20 +63,21 @@ test ampcheck-16 {a low loop gain is named beside a low margin and fails on its 
 # Shaper network
 # ---------------------------------------------------------------------------
 
-test ampcheck-17 {network takes the drawn R, C1 and C2 of the parameters} -body {
-    # R = 4 x (2 x 188.2 / 2.044 + 2000 x 4.7008 / 0.634) = 60052.7 Ohm
+test ampcheck-17 {network takes the drawn R1, R2, C1 and C2 of the parameters} -body {
+    # R1 = 4 x (2 x 188.2 / 2.044 + 2000 x 6.6008 / 0.634) = 84027.4 Ohm
+    # R2 = 4 x (2 x 188.2 / 2.044 + 2000 x 2.7908 / 0.634) = 35951.7 Ohm
     # C1 = 2 fF x (11.45 + 0.15)^2 + 13.4 fF = 282.52 fF
     # C2 = 2 fF x (9.72 + 0.15)^2 + 15 fF = 209.83 fF
-    set values {shaper.vref 1.4 shaper.r.l 4.76 shaper.r.segments 4 shaper.c1.w 11.45
+    set values {shaper.vref 1.4 shaper.r1.l 6.66 shaper.r2.l 2.85 shaper.r.segments 4 shaper.c1.w 11.45
                 shaper.c1.l 11.45 shaper.c2.w 9.72 shaper.c2.l 9.72 shaper.f0 1.066e7}
     set network [::pecshaper::ampcheck::network $values]
-    list [dict get $network vrest] [format %.1f [dict get $network r]] \
+    list [dict get $network vrest] [format %.1f [dict get $network r1]] [format %.1f [dict get $network r2]] \
          [format %.5g [dict get $network c1]] [format %.5g [dict get $network c2]] \
          [dict get $network load] [dict get $network f0]
-} -result {1.4 60052.7 2.8252e-13 2.0983e-13 1e-12 1.066e7}
+} -result {1.4 84027.4 35951.7 2.8252e-13 2.0983e-13 1e-12 1.066e7}
 
 test ampcheck-18 {a parameter file without f0 fails} -body {
-    ::pecshaper::ampcheck::network {shaper.vref 1.4 shaper.r.l 4.76 shaper.r.segments 4 shaper.c1.w 11.45
+    ::pecshaper::ampcheck::network {shaper.vref 1.4 shaper.r1.l 6.66 shaper.r2.l 2.85 shaper.r.segments 4 shaper.c1.w 11.45
         shaper.c1.l 11.45 shaper.c2.w 9.72 shaper.c2.l 9.72}
 } -returnCodes error -result {parameter shaper.f0 missing}
 

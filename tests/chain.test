@@ -371,7 +371,7 @@ test chain-37 {the shunt splits R1 of candidate 3 in two halves} -body {
         lassign $element name plus minus value
         format "%s %s %s %.4g" $name $plus $minus $value
     }
-} -match glob -result {{Rf in cout *} {R1a cout r2 3e+04} {Csh r2 0 7e-14} {R1b r2 m 3e+04} {C1 m aout *} {R2 m ap 6e+04} {C2 ap 0 *}}
+} -match glob -result {{Rf in cout *} {R1a cout r2 4.2e+04} {Csh r2 0 7e-14} {R1b r2 m 4.2e+04} {C1 m aout *} {R2 m ap 3.6e+04} {C2 ap 0 *}}
 
 test chain-28 {a kit option is refused} -body {
     runTool chain -candidate 3 -kit nokit

@@ -76,8 +76,9 @@ set real 3.6e7
 
 test size-15 {largest charge still sizes, Cf rounded up to 2 pF} -body {
     # 31.12 um gives 1.9996 pF with the 44 fF of wiring, so the side is
-    # rounded up
-    lassign [::pecshaper::sizing::csa 2e-12 10e-12 $real] values
+    # rounded up. The real pole is halved with Cf doubled, so that Rf and
+    # the offset current stay as in the default design.
+    lassign [::pecshaper::sizing::csa 2e-12 10e-12 [expr {$real / 2.0}]] values
     dict get $values csa.cf.w
 } -result 31.13
 
@@ -240,18 +241,18 @@ proc sizeWith {changes body} {
 }
 
 # One load instance of 51 or 52 fingers of 19.5 um gives 994.5 um or 1014 um
-test size-60 {load instance of 994.5 um sizes} -body {
-    sizeWith {csa_mirror 51 csa_load_split 1} {
+test size-60 {load instance of 990 um sizes} -body {
+    sizeWith {csa_current 690e-6 csa_load_split 1} {
         lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
         list [dict get $values csa.ld.w] [dict get $values csa.ld.nf] [dict get $values csa.ld.count]
     }
-} -result {994.5 51 1}
+} -result {990 60 1}
 
-test size-61 {load instance of 1014 um, past the 1010 um bin, fails} -body {
-    sizeWith {csa_mirror 52 csa_load_split 1} {
+test size-61 {load instance of 1020 um, past the 1010 um bin, fails} -body {
+    sizeWith {csa_current 700e-6 csa_load_split 1} {
         ::pecshaper::sizing::csa 1e-12 10e-12 $real
     }
-} -returnCodes error -result {CSA load instance of 1014.0 um is wider than the 1010 um model bin}
+} -returnCodes error -result {CSA load instance of 1020.0 um is wider than the 1010 um model bin}
 
 test size-62 {the default load is two equal instances on the 30:1 mirror} -body {
     lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
@@ -259,20 +260,20 @@ test size-62 {the default load is two equal instances on the 30:1 mirror} -body 
          [expr {2 * [dict get $values csa.ld.w] / [dict get $values csa.mr.w]}]
 } -result {2 30 30}
 
-# The offset current reaches 0.8 x 420 uA = 336 uA between a rest of
-# 2.277 V and 2.278 V
-test size-63 {offset current just inside 0.8 of the load sizes} -body {
-    sizeWith {csa_rest 2.277} {
+# The offset current reaches 0.8 x 300 uA = 240 uA between a rest of
+# 1.882 V and 1.884 V
+test size-63 {offset current just inside 0.8 of the input current sizes} -body {
+    sizeWith {csa_rest 1.882} {
         lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
-        expr {[dict get $values csa.ioff] < 336e-6}
+        expr {[dict get $values csa.ioff] < 240e-6}
     }
 } -result 1
 
-test size-64 {offset current just past 0.8 of the load fails} -body {
-    sizeWith {csa_rest 2.278} {
+test size-64 {offset current just past 0.8 of the input current fails} -body {
+    sizeWith {csa_rest 1.884} {
         ::pecshaper::sizing::csa 1e-12 10e-12 $real
     }
-} -returnCodes error -result {CSA rest of 2.278 V needs an offset current of 0.000336 A from a load of 420e-6 A}
+} -returnCodes error -result {CSA rest of 1.884 V needs an offset current of 0.00024 A, outside 0 to 0.8 of the input current of 300e-6 A}
 
 test size-65 {rest below the input gate needs a negative offset current and fails} -body {
     sizeWith {csa_rest 0.8} {
@@ -280,14 +281,13 @@ test size-65 {rest below the input gate needs a negative offset current and fail
     }
 } -returnCodes error -match glob -result {CSA rest of 0.8 V needs an offset current of -* A*}
 
-test size-66 {input device carries the load less the offset current} -body {
+test size-66 {input device carries the load's current, and the return branch a tenth of Ioff} -body {
     lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
-    set default [::pecshaper::params::read [file join $::testRoot sizing default.params]]
-    lmap set [list $values $default] {
-        expr {abs([dict get $set csa.device] - ([dict get $set csa.current] - [dict get $set csa.ioff]))
-              <= 5e-4 * [dict get $set csa.device]}
-    }
-} -result {1 1}
+    list [expr {[dict get $values csa.device] == [dict get $values csa.current]}] \
+         [expr {[dict get $values csa.os.w] / [dict get $values csa.or.w]}] \
+         [expr {[dict get $values csa.op.w] / [dict get $values csa.pr.w]}] \
+         [dict get $values csa.or.nf] [dict get $values csa.pr.nf]
+} -result {1 10.0 10.0 1 1}
 
 test size-67 {drawn Rf is one segment's value over the number of segments} -body {
     # four segments of 5.60 um: (2 x 188.2 / 2.044 + 2000 x 5.5408 / 0.634) / 4 = 4415.8 Ohm
@@ -313,9 +313,10 @@ test size-70 {C2 plate is C2 less A2's input capacitance and the wiring} -body {
     set q 0.568
     set target $::pecshaper::sizing::target
     lassign [::pecshaper::sizing::shaper $f0 $q] values report
-    set r [lindex [lsearch -inline -index 0 $report shaper.r] 3]
+    set r1 [lindex [lsearch -inline -index 0 $report shaper.r1] 3]
+    set r2 [lindex [lsearch -inline -index 0 $report shaper.r2] 3]
     set wanted [lindex [lsearch -inline -index 0 $report shaper.c2] 2]
-    set c2 [expr {1.0 / (2.0 * $q * 2.0 * acos(-1) * $f0 * $r)}]
+    set c2 [expr {1.0 / ($q * 2.0 * acos(-1) * $f0 * ($r1 + $r2))}]
     set plate [::pecshaper::sizing::mim_value [dict get $values shaper.c2.w] [dict get $values shaper.c2.l]]
     list [expr {abs($wanted - ($c2 - [dict get $target amp_input_cap])) < 1e-9 * $c2}] \
          [expr {abs($plate / ($c2 - [dict get $target amp_input_cap] - [dict get $target shaper_c2_wiring]) - 1) < 0.005}]
@@ -325,31 +326,32 @@ test size-69 {C1 plate is C1 less the wiring} -body {
     set f0 1.066e7
     set q 0.568
     lassign [::pecshaper::sizing::shaper $f0 $q] values report
-    set r [lindex [lsearch -inline -index 0 $report shaper.r] 3]
-    set c1 [expr {2.0 * $q / (2.0 * acos(-1) * $f0 * $r)}]
+    set r1 [lindex [lsearch -inline -index 0 $report shaper.r1] 3]
+    set r2 [lindex [lsearch -inline -index 0 $report shaper.r2] 3]
+    set c1 [expr {$q * ($r1 + $r2) / (2.0 * acos(-1) * $f0 * $r1 * $r2)}]
     set plate [::pecshaper::sizing::mim_value [dict get $values shaper.c1.w] [dict get $values shaper.c1.l]]
     expr {abs($plate / ($c1 - [dict get $::pecshaper::sizing::target shaper_c1_wiring]) - 1) < 0.005}
 } -result 1
 
 test size-71 {shaper values of the default channel by hand within 0.5 %} -body {
-    # R = 4 x poly_value(4.76) = 60052.7 Ohm, w0 = 2 pi x 10.66 MHz
-    # C1 = 2 x 0.568 / (w0 R) = 282.43 fF,
-    #   drawn 2 fF x 11.60^2 + 13.4 fF of wiring = 282.52 fF
-    # C2 = 1 / (2 x 0.568 x w0 R) = 218.85 fF,
-    #   drawn 2 fF x 9.87^2 + 15 fF of wiring + 8.8 fF of A2's input = 218.63 fF
+    # R1 = 4 x poly_value(shaper.r1.l), R2 = 4 x poly_value(shaper.r2.l)
+    # C1 = Q (R1 + R2) / (w0 R1 R2), drawn plate plus 13.4 fF of wiring
+    # C2 = 1 / (Q w0 (R1 + R2)), drawn plate plus 15 fF of wiring and 11 fF
+    # of A2's input
     set target $::pecshaper::sizing::target
     set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
-    set r [expr {4 * [::pecshaper::sizing::poly_value [dict get $values shaper.r.l]]}]
+    set r1 [expr {4 * [::pecshaper::sizing::poly_value [dict get $values shaper.r1.l]]}]
+    set r2 [expr {4 * [::pecshaper::sizing::poly_value [dict get $values shaper.r2.l]]}]
     set w0 [expr {2.0 * acos(-1) * [dict get $values shaper.f0]}]
     set q [dict get $values shaper.q]
     set c1 [expr {[::pecshaper::sizing::mim_value [dict get $values shaper.c1.w] [dict get $values shaper.c1.l]]
                   + [dict get $target shaper_c1_wiring]}]
     set c2 [expr {[::pecshaper::sizing::mim_value [dict get $values shaper.c2.w] [dict get $values shaper.c2.l]]
                   + [dict get $target shaper_c2_wiring] + [dict get $target amp_input_cap]}]
-    list [expr {abs($c1 * $w0 * $r / (2.0 * $q) - 1) < 0.005}] \
-         [expr {abs($c2 * 2.0 * $q * $w0 * $r - 1) < 0.005}] \
-         [dict get $values shaper.r.segments]
-} -result {1 1 4}
+    list [expr {abs($c1 * $w0 * $r1 * $r2 / ($q * ($r1 + $r2)) - 1) < 0.005}] \
+         [expr {abs($c2 * $q * $w0 * ($r1 + $r2) - 1) < 0.005}] \
+         [expr {abs($r1 / ($r1 + $r2) - 0.7) < 0.005}] [dict get $values shaper.r.segments]
+} -result {1 1 1 4}
 
 test size-72 {a larger Q gives a larger C1 and a smaller C2, in both orders} -body {
     lassign [::pecshaper::sizing::shaper 1.205e7 0.6] - - low
