@@ -22,7 +22,7 @@
 * test plate and test segment, and the segments of Rf, R1 and R2
 .param plate       = 11.45
 .param segment     = 4.76
-.param rf_segment  = 5.1
+.param rf_segment  = 4.95
 .param rf_count    = 4
 .param r1_segment  = 6.66
 .param r2_segment  = 2.85

@@ -493,35 +493,28 @@ and the Sallen-Key of run 3i was not solved with A2's gate counted.
 =============================
 
 The csa, amp and shaper cells were rebuilt for candidate 3 with the changes
-that the review asked for (Channel design review, findings 27 to 29), as the
-pecshaper cells document describes. The chain model follows them. Its CSA
-is the rebuilt csa with Rf as a bench element, its A2 is the rebuilt amp,
-and the baseline holder is a transconductor of 14 nS into 7.27 pF at the
-gate of the offset sink, which holds the output at 1.4 V. C2 of the network
-is the wanted C2 less A2's gate (8.8 fF), and 44 fF sits beside Cf, as in the
-extracted csa. The runs of this section were made by ``make chain-study``
-on these cells (runs 3b, 3c and 3bt of the tables in section 3). The runs of
-sections 3 to 9 were made at commit 85e0e16 on the cells of that time.
+that the reviews asked for (Channel design review, findings 27 to 29 and 34
+to 35), as the pecshaper cells document describes. The chain model follows
+them. Its CSA is the rebuilt csa with Rf as a bench element, with its
+offset return branch, so that Min carries the load's 300 uA whatever the
+offset current. Its A2 is the rebuilt amp. The baseline holder is a
+transconductor of 14 nS into 7.27 pF at the gate of the offset sink, which
+holds the output at 1.4 V. R1 takes 0.7 of R1 + R2 (84 and 36 kOhm). C2 of
+the network is the wanted C2 less A2's gate (11 fF), and 44 fF sits beside
+Cf, as in the extracted csa. Because Rf is the real pole, a fast real pole
+needs a large offset current, so the fit treats a point whose offset current
+exceeds half the CSA current as invalid, and moves a start beyond that
+limit to 0.95 of it. The cells are first sized at the factors 3.0, 0.8 and
+0.9 and sized again at the fitted factors before the corners run.
 
-The rebuilt chain differs from run 3 in the following ways.
-
-* The pulse no longer rests on the CSA level. The holder sets the rest,
-  within its transconductor's offset of -2.3 mV at tt
-  (``ngspice -b`` of bench/holder.sp through a wrapper, tt, 27 C, 3.3 V).
-* A2's gate on C2 is 8.8 fF instead of 44 fF, because its input pair has
-  L = 0.5 um instead of 1 um, and the sizing takes it off the drawn plate.
-* With the rest at 1.4 V and Rf at 4.49 kOhm, the offset current is 129 uA
-  and Min runs at 291 uA instead of 256 uA. The CSA pole in the tool is
-  2.76 ns (run 3b, fit_extra_ns), not 3.46 ns.
-* A2 runs 40 uA in its pair and 125 uA in its output, with 5 uA in its bias
-  diode, and its unity-gain frequency is 243 MHz instead of 162 MHz.
-
-The fit with the small-signal peak at or below 26.5 ns puts the 1 pC peak at
-28.12 ns at ss (a run made while the cells were being rebuilt, with the
-factors 2.5552, 0.8135, 0.9411), above the 28 ns of the peaking_time row. Run
-3b holds the small-signal peak at 25.8 ns, and its factors 2.9392, 0.8021 and
-0.9376 are those of the default design. Its figures against the constraints
-of section 4.4 of the plan are listed below.
+The runs of this section were made by ``make chain-study`` on these cells
+(runs 3b, 3c and 3bt of the tables in section 3). The runs of sections 3 to
+9 were made at commit 85e0e16 on the cells of that time, and are not made
+again. Run 3b holds the small-signal peak at tt at or below 25.8 ns, run 3c
+at or below 26.0 ns, and run 3bt is run 3b with the bias currents from the
+trimmed resistor. The factors of run 3b (3.3795, 0.8239, 0.9174) are those
+of the default design. Its figures against the constraints of section 4.4 of
+the plan are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -532,37 +525,64 @@ of section 4.4 of the plan are listed below.
      - outcome
    * - 1 pC peak
      - 23 to 27.5 ns (peaking_time row 22 to 28 ns)
-     - 25.16 / 27.78 / 23.52 ns
-     - fails the plan's window at ss by 0.28 ns, meets the row
+     - 25.09 / 27.69 / 23.13 ns
+     - fails the plan's window at ss by 0.19 ns, meets the row
    * - ToT error, 0.1 to 1 of full scale
      - at most 0.7 ns
-     - -0.61 / +1.11 / -0.82 ns
+     - -0.63 / +1.45 / -1.32 ns
      - fails at ss and ff
    * - loop gain of A2 at f0
      - at least 10
-     - 9.5 / 6.2 / 16.0
-     - fails at tt and ss
+     - 5.9 / 3.9 / 9.8
+     - fails at every corner
    * - CSA and A2 swing at 1.12 pC, 3.0 V
      - margin above 0
-     - CSA 0.24 / 0.39 / 0.06 V, A2 0.88 / 0.90 / 0.86 V
-     - met, with 0.06 V at ff
+     - CSA 0.28 / 0.41 / 0.11 V, A2 0.90 / 0.91 / 0.88 V
+     - met
    * - power, every branch
      - at most 3 mW
-     - 2.10 / 1.57 / 2.83 mW
+     - 2.12 / 1.72 / 2.67 mW
      - met
    * - ENC at 10 pF
      - 800 e- (stretch row)
-     - 21.0 / 25.8 / 17.3 ke-
+     - 23.3 / 28.4 / 19.1 ke-
      - fails
 
-The ENC of the rebuilt chain is led by A2's input pair (9.5 and 9.4 ke- at
-tt) and the offset sink (6.7 ke-), and the resistors of the Sallen-Key give
-10.5 ke- together. The offset mirror's diode of run 3 (26 ke-) is gone,
-because the hold plates filter the sink's gate.
+The 1 pC pulses show no maximum before their peak at tt and ss, and one of
+2.1 % of the peak at 7.7 ns at ff, below the threshold of 5 % (the pulse
+files of run 3b read by a scratch script that looks for a local maximum
+before the peak). Full scale is 0.093 V at tt (0.079 to 0.108 V over the
+corners).
+
+Several designs were run while the cells were rebuilt, by the same chain
+command with other settings. Their outputs were not kept, so their figures
+below are not reproduced by ``make chain-study``.
+
+* With R1 = R2 = 60 kOhm and no shunt, the ToT error was -0.56 / +0.89 /
+  -0.93 ns, but the 1 pC pulse at ss rose to a lobe of 4.98 % of its peak
+  at 8.7 ns before the pulse, on the threshold (Channel design review,
+  finding 35).
+* A shunt of 70 fF at the middle of R1, with R1 = R2, removed the lobe, but
+  the fit left a ToT error of -1.82 / +1.64 / -2.16 ns. With the offset
+  current allowed up to 0.8 of the CSA current, the fit moved Rf to 2.6 kOhm,
+  full scale fell to 0.061 V at tt and the lobe came back at ss.
+* With the offset current taken from the load, as in run 3 (no return
+  branch), the input device ran at 195 uA at ss and 413 uA at ff in the
+  review's runs (finding 34).
+
+The ENC of the rebuilt chain is led by A2's input pair (10.1 and 10.0 ke-
+at tt) and the offset sink (7.3 ke-), and the resistors of the Sallen-Key
+give 13.1 ke- together. The offset mirror's diode of run 3 (26 ke-) is gone,
+because the hold plates filter the sink's gate. The unequal split of R1 and
+R2 lowers A2's loop gain at f0 from 7.7 to 5.9 at tt, because C1 carries
+more of the feedback.
 
 The bias law weighs most on the corners. Run 3bt takes the bias currents
 from the trimmed resistor (1.046 of tt at ss and 0.952 at ff) at the same
-factors. Its peaks are 25.16 / 26.16 / 24.15 ns, its ToT errors -0.61 /
-+0.34 / -0.79 ns, its loop gain 9.5 / 7.5 / 12.8 and its power at ff
-2.15 mW. The bias cell is not designed, and the default design keeps the
+factors. Its peaks are 25.09 / 26.29 / 23.85 ns, its ToT errors -0.63 /
++0.59 / -1.14 ns, its loop gain 5.9 / 4.8 / 7.9 and its power at ff
+2.13 mW. The bias cell is not designed, and the default design keeps the
 reference law of the study.
+
+The chain model is held against the chain bench on the drawn cells in the
+pecshaper cells document, section 5.

@@ -98,7 +98,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 -100 0 0 {name=Rf1
-L=5.69
+L=4.95
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 380 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lRf1M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf2
-L=5.69
+L=4.95
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf2P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf2M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf3
-L=5.69
+L=4.95
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf3P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf3M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf4
-L=5.69
+L=4.95
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1260 100 0 0 {name=lMorG sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=lMorS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 100 0 1 {name=lMorB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 100 0 0 {name=Mpr
-W=5.5
+W=6.5
 L=1
 nf=1
 mult=1
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1440 100 0 0 {name=lMprG sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 1480 70 0 1 {name=lMprS sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 100 0 1 {name=lMprB sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 100 0 0 {name=Mps
-W=55
+W=65
 L=1
 nf=10
 mult=1

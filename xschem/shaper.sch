@@ -85,16 +85,16 @@ C {devices/lab_pin.sym} 1460 -70 0 0 {name=lR2dM sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1440 -100 0 0 {name=lR2dB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=Cc1
 model=cap_mim_m3_1
-W=12.19
-L=12.19
+W=12.25
+L=12.25
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=lCc1c0 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 200 130 0 0 {name=lCc1c1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 100 0 0 {name=Cc2
 model=cap_mim_m3_1
-W=9.64
-L=9.64
+W=9.65
+L=9.65
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 70 0 0 {name=lCc2c0 sig_type=std_logic lab=ap}
