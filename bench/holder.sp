@@ -16,11 +16,11 @@ xsh    cout out vref iamp iblh hold vdd vss shaper
 * supplies and bias
 vvdd   vdd    0     {vdd}
 vvss   vss    0     0
-ibias  ibias  0     14.55u
+ibias  ibias  0     10.38u
 iamp   vdd    iamp  5u
 iblh   iblh   0     10n
-vcasn  vcasn  0     1.427
-vcasp  vcasp  vdd   -1.673
+vcasn  vcasn  0     1.428
+vcasp  vcasp  vdd   -1.674
 vvref  vref_s 0     dc 1.4 ac 0
 rvref  vref_s vref  100k
 cvref  vref   0     10p

@@ -16,10 +16,10 @@ the rest for positive charge.
 The values in this document are those that ``./pecshaper size -peaking 25n
 -charge 1p`` writes into ``sizing/default.params`` for the default design.
 The shaper's real pole, f0 and Q are the ideal third-order poles times the
-factors 2.9392, 0.8021 and 0.9376, which the chain model fitted with the
+factors 3.3795, 0.8239 and 0.9174, which the chain model fitted with the
 small-signal peak at tt held at or below 25.8 ns (run 3b of the study,
 ``./pecshaper chain -candidate 3 -count 120 -peak 25.8n``). They give a real
-pole of 35.45 MHz, f0 of 10.66 MHz and Q of 0.568.
+pole of 40.76 MHz, f0 of 10.95 MHz and Q of 0.556.
 
 2 Charge-sensitive amplifier (csa)
 ==================================
@@ -92,7 +92,7 @@ The sizing rules are listed below.
   1.01 mm, with its finger count rounded up to whole mirror units.
 * The width of Min is the narrowest one whose time constant lies within 2 %
   of the least over 4 to 60 fingers of 20 um at L = 0.5 um.
-* Ioff = (1.4 V - Vgs) / Rf, about 143 uA. Mos runs at a gm/Id of 6 with
+* Ioff = (1.4 V - Vgs) / Rf, about 148 uA. Mos runs at a gm/Id of 6 with
   L = 1 um, because a low gm/Id lowers the noise current that it puts on
   the input, and Mps at a gm/Id of 6 with L = 1 um, each in ten fingers. The
   replica Mor and the diode Mpr are one finger of each, so the return branch
@@ -243,9 +243,250 @@ The ports are listed below.
      -
 
 The holder acts as a high-pass at its crossing. A pulse of charge Q leaves an
-undershoot of about w Q Rf, where w is the crossing in rad/s: 28 uV for 1 pC
-at tt against a full scale near 0.11 V, or 0.03 % of it. The review measured
+undershoot of about w Q Rf, where w is the crossing in rad/s: 23 uV for 1 pC
+at tt against a full scale near 0.09 V (29 uV in bench/holder.sp). The review measured
 79 to 95 uV at ff (Channel design review, finding 44). At a mean rate r of
-charges Q the baseline moves by about r Q Rf, 45 uV at 10 kHz of 1 pC. Its
+charges Q the baseline moves by about r Q Rf, 39 uV at 10 kHz of 1 pC. Its
 output starts from a discharged plate at about 1 nA into 7.3 pF, so the CSA
 settles some milliseconds after power-up.
+
+5 Measured figures
+==================
+
+5.1 Cell checks
+---------------
+
+The figures below were made at tt, 27 C and 3.3 V by ``./pecshaper
+check-csa`` and ``./pecshaper check-amp`` on the schematic netlists and on
+the netlists that ``signoff extract signoff/channel.toml csa amp shaper``
+writes from the layouts (``-netlist build/extracted/CELL.spice``), against
+the values that the tool computed. The CSA runs use the 10 pF detector and a
+0.2 pF load, with the offset sink's gate set by a bench diode, and the A2 run
+holds a 1.32 pF load at unity feedback and, for the loop gain, the drawn
+Sallen-Key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tool
+     - schematic
+     - extracted
+     - limit of the check
+   * - CSA time constant, 5 fC
+     - 2.98 ns
+     - 3.18 ns
+     - 3.05 ns
+     - within 10 %
+   * - CSA 1 pC leading edge against the 5 fC edge
+     -
+     - -24.7 %
+     - -23.5 %
+     - within 15 % (missed, csacheck-25 and -26)
+   * - CSA input device current
+     - 300 uA
+     - 283 uA
+     - 304 uA
+     -
+   * - CSA output rest
+     - 1.4 V
+     - 1.41 V
+     - 1.36 V
+     -
+   * - A2 unity-gain frequency
+     - 113 MHz
+     - 127 MHz
+     - 115 MHz
+     - within 15 %
+   * - A2 phase margin
+     -
+     - 50.3 degrees
+     - 44.2 degrees
+     - at least 45 degrees (missed on the extracted amp, ampcheck-21)
+   * - A2 gain at 1 kHz
+     -
+     - 59.0 dB
+     - 58.7 dB
+     - at least 60 dB (missed, ampcheck-20 and -21)
+   * - A2 loop gain at f0 in the Sallen-Key
+     -
+     - 5.96
+     - 5.76
+     - at least 10 (missed, ampcheck-24 and -25)
+   * - A2 input capacitance as a follower
+     - 11 fF
+     - 11.0 fF
+     - 14.7 fF
+     -
+
+The holder was run on the schematic netlists at tt by bench/holder.sp
+through a plain wrapper (the tt models, 3.3 V). Its output rests 2.36 mV
+below vref, its crossing is 926 Hz (about 1 kHz by hand from 13 nS, 3.5 and
+7.3 pF), and the undershoot after 1 pC is 29 uV, 0.029 % of full scale
+(23 uV by hand from w Q Rf at the measured crossing).
+
+5.2 Chain bench
+---------------
+
+The chain bench (bench/chain.sp) holds the csa and the shaper with the 10 pF
+detector, the 1 pF load and bench bias sources that follow a Vgs over R
+reference in the bench. Until the calibration exists, it sets each pole
+resistor to the value that the trim would reach: a bench resistor beside Rf
+and beside each segment of R1 and R2 brings R C of a test pair (a segment
+and an 11.45 um plate) back to its tt value. The bench prints this as
+trim_scale. A2's Rz and Rb keep the corner's values, as under the trim. The
+figures below were made by ``./pecshaper chain-bench`` at each corner, on the
+schematic netlists and on the extracted netlists (``-netlist
+build/extracted``), against the chain model at the same factors (run 3b of
+the chain study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - chain model
+     - schematic
+     - extracted
+   * - 1 pC peak
+     - tt / ss / ff
+     - 25.09 / 27.69 / 23.13 ns
+     - 24.00 / 26.45 / 22.11 ns
+     - 25.31 / 27.77 / 23.49 ns
+   * - largest ToT error, at amplitude
+     - tt
+     - -0.63 ns at 0.1
+     - -5.16 ns at 1.0
+     - +0.95 ns at 0.7
+   * - largest ToT error, at amplitude
+     - ss
+     - +1.45 ns at 0.3
+     - -3.97 ns at 1.0
+     - +1.58 ns at 0.3
+   * - largest ToT error, at amplitude
+     - ff
+     - -1.32 ns at 0.1
+     - -5.37 ns at 1.0
+     - +1.86 ns at 1.0
+   * - full scale
+     - tt / ss / ff
+     - 0.093 / 0.079 / 0.108 V
+     - 0.098 / 0.082 / 0.116 V
+     - 0.092 / 0.077 / 0.107 V
+   * - amplitude term
+     - tt / ss / ff
+     - -0.34 / -0.52 / -0.17 ns
+     - -0.39 / -0.44 / -0.19 ns
+     - -0.42 / -0.36 / -0.23 ns
+   * - output rest against vref
+     - tt / ss / ff
+     - 0 (ideal holder)
+     - -2.46 / -3.61 / -1.56 mV
+     - -2.46 / -3.62 / -1.54 mV
+   * - pulses crossing the threshold more than twice
+     - every corner
+     - none
+     - none
+     - none
+
+The differences over 0.3 ns and their causes are listed below.
+
+* Schematic against the model, every figure. The sizing draws Cf, C1 and C2
+  smaller by the wiring that the extracted cells put beside them (44, 13.4
+  and 15 fF), and the model holds that wiring. The schematic has none of
+  it, so its poles are faster: its peaks are 1.0 to 1.2 ns earlier and its
+  ToT 4 to 5.4 ns shorter. The schematic alone is not the design.
+* Extracted against the model, the largest ToT error at tt (+1.58 ns) and
+  at ff (+3.18 ns), and the peak at ff (+0.36 ns). The extraction puts more
+  on the nodes than the sizing counts, such as 95 fF on the CSA output, of
+  which 42 fF lie beside Cf and the rest is not in the model, and 14.7 fF
+  at A2's input against 11 fF. The wiring beside the plates does not follow
+  the MIM corner, which the model scales with the plates, and the bench
+  trims by the test plate's own corner factor (1.1333 at ss and 0.8755 at
+  ff, with the perimeter term) where the model scales by the area factor
+  (1.115 and 0.89). At ff both raise R C above nominal, which lengthens the
+  pulse. The share of each cause was not separated.
+
+The bench was also run at the crossings on the same netlists. Its figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - netlist
+     - 1 pC peak
+     - largest ToT error
+     - full scale
+   * - ss, 3.0 V, -40 C
+     - schematic
+     - 23.32 ns
+     - -5.38 ns at 1.0
+     - 0.088 V
+   * - ss, 3.0 V, -40 C
+     - extracted
+     - 24.48 ns
+     - -0.68 ns at 0.1
+     - 0.082 V
+   * - ff, 3.0 V, 85 C
+     - schematic
+     - 24.43 ns
+     - -4.80 ns at 1.0
+     - 0.112 V
+   * - ff, 3.0 V, 85 C
+     - extracted
+     - 25.92 ns
+     - +2.24 ns at 1.0
+     - 0.103 V
+
+At ff, 3.0 V and 85 C the extracted chain's ToT error (+2.24 ns) is above the
+2 ns of the tot_error row, before the calibration residual, mismatch and the
+level terms. It is listed in ``pecshaper:crossings``. Every output rested
+within 3.7 mV of vref, and no pulse crossed the threshold more than twice.
+
+Each kind of figure that the bench prints was compared once by hand. On a
+plain ngspice deck of the same circuit at tt, before the return branch and
+the unequal R1 and R2, the waveforms of the 1 pC and 0.01 pC pulses were read
+with the chain model's own procedures (deviation, crest, ToT width) and gave
+the bench's peak (24.553152 ns), ToT at 1.0 (72.981396 ns), full scale
+(0.1132022 V) and amplitude term (-0.340605 against -0.340601 ns). The
+bench's bias ratios (0.8155 at ss, 1.2582 at ff, 0.967 and 1.060 at the
+crossings) are those of bench/reference_corners.sp in the chain study.
+
+The planted fault (tests/faults/c1_doubled.patch, C1 of the Sallen-Key at
+twice its value) is applied by tests/fault.test to a copy of the tool, whose
+sizing then writes the netlists that chain-bench runs. Its 1 pC peak must lie
+above 28 ns at tt, ss and ff, and it passes in ``tclsh tests/all.tcl``.
+
+6 Layout
+========
+
+Each cell is drawn whole by its Magic script (``layout/csa.tcl``,
+``layout/amp.tcl``, ``layout/shaper.tcl``) from the parameter file, with the
+kit's device generators and the shared procedures of ``layout/lib.tcl``. The
+shaper draws A2 as a subcell from the amp's script. Every port is labelled
+on metal in the top cell. The Sallen-Key's resistors are two straight
+chains of four segments with their joints reachable, and Rf is four
+parallel branches joined by a bar at each end, so that the trim arrays can
+take their place. The figures of ``signoff run signoff/channel.toml --only
+drc,lvs,pex`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - drc, lvs, pex
+   * - csa
+     - 5473 um2
+     - 759 fF
+     - pass
+   * - amp
+     - 5773 um2
+     - 511 fF
+     - pass
+   * - shaper
+     - 10242 um2
+     - 1216 fF
+     - pass

@@ -936,21 +936,25 @@ became of them.
        the input device runs at 195 uA at ss and 413 uA at ff: the holder's
        offset current was taken from the load.
      - high
-     - Mended. A replica of the offset sink on the hold gate (Mor) feeds a
-       PMOS mirror (Mpr, Mps) that returns the offset current into the
-       load's node, so Min carries the load's 300 uA whatever the holder
-       sets. The chain was fitted again (run 3b).
+     - Mended. A replica of the offset sink on the hold gate (Mor, one
+       finger of its ten) feeds a 1:10 PMOS mirror (Mpr, Mps) that returns
+       the offset current into the load's node, so Min carries the load's
+       300 uA whatever the holder sets. The chain was fitted again (run 3b),
+       with the offset current held within half the CSA current.
      - Chain model and shaper topology study, section 10, and the chain
        bench
    * - 35
      - The Sallen-Key's feed-through lobe reaches 4.95 % of full scale at ss,
        and at 1.02 pC the pulse crosses the threshold four times.
      - high
-     - Mended. Ccs (70 fF) from the middle of R1 to VSS. On the chain model
-       at ss with the factors of that time, the 1 pC pulse has no maximum
-       above 0.5 % of its peak before its peak (4.37 % without Ccs).
+     - Mended. R1 takes 0.7 of R1 + R2 (84 and 36 kOhm), and the lobe
+       falls as R1 grows. In run 3b the 1 pC pulse has no maximum before
+       its peak at tt and ss, and one of 2.1 % of its peak at ff. A shunt
+       capacitor at the middle of R1 removed the lobe too, but left a larger
+       ToT error after the fit (Chain model and shaper topology study,
+       section 10).
      - the chain bench, which fails on a pulse that crosses the threshold
-       twice
+       more than twice
    * - 36
      - The holder's random offset has a sigma of 8.5 mV over ten seeds, more
        than the 5.4 mV threshold.
@@ -969,7 +973,8 @@ became of them.
    * - 38
      - The peak at ss has 0.08 to 0.45 ns of margin to 28 ns.
      - medium
-     - As finding 34.
+     - As finding 34. Run 3b peaks at 27.69 ns at ss, and the chain bench
+       on the extracted cells at 27.77 ns.
      - the chain bench
    * - 39
      - Cf, C1 and C2 are different plates with different corner factors, so
@@ -982,8 +987,9 @@ became of them.
      - At ss and -40 C the operating point with a generic nodeset lands on a
        false state with the output 396 mV below vref.
      - medium
-     - The chain bench checks that the output rests at vref before it
-       measures.
+     - The chain bench fails when the output rests more than 20 mV from
+       vref, and its operating point has a nodeset of every holder and
+       reference node.
      - the chain bench
    * - 41
      - A2's loop gain at f0 is below 10 at tt and ss.
