@@ -92,18 +92,7 @@ proc ::pecshaper::ampcheck::network {values} {
 }
 
 proc ::pecshaper::ampcheck::main {arguments} {
-    set options [dict create]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option ni {-params -netlist -kit -corner -run}} {
-            error "unknown option '$option'"
-        }
-        if {[llength $arguments] == 0} {
-            error "option $option needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $option $value
-    }
+    set options [::pecshaper::size::options $arguments {-params -netlist -kit -corner -run}]
     set result [run $options]
     dict for {name value} [dict get $result figures] {
         puts [format "%-15s = %.4g" $name $value]

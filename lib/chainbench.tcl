@@ -92,17 +92,9 @@ proc ::pecshaper::chainbench::checkLog {text} {
     return $text
 }
 
-# ngspice in batch mode on one thread, in the run folder
+# ngspice in the run folder, its output kept and judged by checkLog
 proc ::pecshaper::chainbench::ngspice {deck folder} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice not found on PATH"
-    }
-    set saved [pwd]
-    cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(OMP_WAIT_POLICY) passive
-    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
-    cd $saved
+    lassign [::pecshaper::kit::batch $deck $folder] status output
     set channel [open [file join $folder ngspice.out] w]
     puts -nonewline $channel $output
     close $channel
@@ -246,17 +238,11 @@ proc ::pecshaper::chainbench::main {arguments} {
     variable bench
     set usage "usage: pecshaper chain-bench ?-corner tt|ss|ff? ?-vdd V? ?-temp T? ?-netlist DIR? ?-run DIR?"
     if {[catch {
-        set options [dict create]
-        while {[llength $arguments] > 0} {
-            set arguments [lassign $arguments option]
-            if {$option ni {-corner -vdd -temp -netlist -run}} {
-                error "unknown option '$option', $usage"
+        if {[catch {::pecshaper::size::options $arguments {-corner -vdd -temp -netlist -run}} options]} {
+            if {[string match "unknown option*" $options]} {
+                error "$options, $usage"
             }
-            if {[llength $arguments] == 0} {
-                error "option $option needs a value"
-            }
-            set arguments [lassign $arguments value]
-            dict set options $option $value
+            error $options
         }
         set name tt
         if {[dict exists $options -corner]} {

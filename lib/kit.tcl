@@ -40,14 +40,11 @@ proc ::pecshaper::kit::path {kit args} {
     return $path
 }
 
-# ngspice in batch mode on one thread. Fails when ngspice is missing,
-# exits non-zero, or reports an error in its output.
-proc ::pecshaper::kit::ngspice {deck {directory ""}} {
+# ngspice in batch mode on one thread, in the deck's folder, as its exit
+# status and output
+proc ::pecshaper::kit::batch {deck directory} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice not found on PATH"
-    }
-    if {$directory eq ""} {
-        set directory [file dirname $deck]
     }
     set saved [pwd]
     cd $directory
@@ -57,6 +54,16 @@ proc ::pecshaper::kit::ngspice {deck {directory ""}} {
     set ::env(OMP_WAIT_POLICY) passive
     set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
     cd $saved
+    return [list $status $output]
+}
+
+# ngspice in batch mode. Fails when ngspice is missing, exits non-zero, or
+# reports an error in its output.
+proc ::pecshaper::kit::ngspice {deck {directory ""}} {
+    if {$directory eq ""} {
+        set directory [file dirname $deck]
+    }
+    lassign [batch $deck $directory] status output
     if {$status} {
         error "ngspice failed on [file tail $deck]: [lindex [split $output \n] end]"
     }
