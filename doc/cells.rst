@@ -390,7 +390,7 @@ the chain study).
      - none
 
 ``signoff sim signoff/channel.toml chain`` ran the same deck on the
-extracted netlists at tt, ss and ff and on the schematic at tt, and printed
+extracted netlists and on the schematic at tt, ss and ff, and printed
 the same figures to its five digits, with trim_rc at 1 at every corner.
 
 The differences over 0.3 ns and their causes are listed below.
