@@ -26,6 +26,7 @@
 .param rf_count    = 4
 .param r1_segment  = 6.66
 .param r2_segment  = 2.85
+.param r_count     = 4
 
 * The same plate, segment and Vgs over R reference at tt, from this bench
 * at tt. cap_ratio and bias_ratio are taken against them.
@@ -58,6 +59,7 @@
 .csparam rf_count     = {rf_count}
 .csparam r1_segment   = {r1_segment}
 .csparam r2_segment   = {r2_segment}
+.csparam r_count      = {r_count}
 .csparam tot_ref_010  = {tot_ref_010}
 .csparam tot_ref_015  = {tot_ref_015}
 .csparam tot_ref_020  = {tot_ref_020}
@@ -97,17 +99,12 @@ rs_vref  vref_s  vref_r  100k
 rl_vref  vref_r  vref    100k
 cl_vref  vref    0       10p
 
-* Trim of the pole resistors: one bench resistor beside Rf and beside each
-* segment of R1 and R2, open until the control section sets it
+* Trim of the pole resistors: one bench resistor beside Rf, R1 and R2,
+* open until the control section sets it. The extracted shaper names m and
+* ap but not the joints of its chains.
 rtrim_f  in            cout          1e15
-rtrim_1a cout          xshaper.r1    1e15
-rtrim_1b xshaper.r1    xshaper.r2    1e15
-rtrim_1c xshaper.r2    xshaper.r3    1e15
-rtrim_1d xshaper.r3    xshaper.m     1e15
-rtrim_2a xshaper.m     xshaper.r5    1e15
-rtrim_2b xshaper.r5    xshaper.r6    1e15
-rtrim_2c xshaper.r6    xshaper.r7    1e15
-rtrim_2d xshaper.r7    xshaper.ap    1e15
+rtrim_1  cout          xshaper.m     1e15
+rtrim_2  xshaper.m     xshaper.ap    1e15
 
 * detector, load and charge, centroid at 5.75 ns
 cdet     in    0     10p
@@ -122,6 +119,7 @@ iq       0     in    pulse(0 1m 5n 0.5n 0.5n 0.5n 1)
 * scale.
 vtest_a  test_a 0    10m
 xrtest_a test_a 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={segment} mult=1 m=1
+rtrim_t  test_a 0    1e15
 vtest_b  test_b 0    10m
 xrtest_b test_b 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={2 * segment} mult=1 m=1
 vtest_c  test_c 0    1
@@ -209,8 +207,8 @@ let body_per_length = (long_resistance - test_resistance) / segment
 let head = test_resistance - body_per_length * (segment - 0.0592)
 let trim_scale = segment_tt / cap_ratio / test_resistance
 let rf_resistance = (head + body_per_length * (rf_segment - 0.0592)) / rf_count
-let r1_resistance = head + body_per_length * (r1_segment - 0.0592)
-let r2_resistance = head + body_per_length * (r2_segment - 0.0592)
+let r1_resistance = (head + body_per_length * (r1_segment - 0.0592)) * r_count
+let r2_resistance = (head + body_per_length * (r2_segment - 0.0592)) * r_count
 
 * This stands in for the calibration of the pole resistors, which does not
 * exist yet: a bench resistor beside each of them sets the value that the
@@ -230,17 +228,15 @@ end
 alterparam bias_ratio = $&bias_ratio
 reset
 alter rtrim_f = $&beside_rf
-foreach segment 1a 1b 1c 1d
-  alter rtrim_$segment = $&beside_r1
-end
-foreach segment 2a 2b 2c 2d
-  alter rtrim_$segment = $&beside_r2
-end
+alter rtrim_1 = $&beside_r1
+alter rtrim_2 = $&beside_r2
+alter rtrim_t = $&beside_segment
 
+* the test segment with its own trim resistor, as the circuit now holds it
 op
 set run = $curplot
 setplot const
-let trimmed = 1 / (1 / test_resistance + 1 / beside_segment)
+let trimmed = {$run}.test_a / -{$run}.vtest_a#branch
 let trim_rc = trimmed * plate_capacitance / (segment_tt * plate_tt)
 destroy $run
 

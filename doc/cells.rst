@@ -331,10 +331,14 @@ below vref, its crossing is 926 Hz (about 1 kHz by hand from 13 nS, 3.5 and
 The chain bench (bench/chain.sp) holds the csa and the shaper with the 10 pF
 detector, the 1 pF load and bench bias sources that follow a Vgs over R
 reference in the bench. Until the calibration exists, it sets each pole
-resistor to the value that the trim would reach: a bench resistor beside Rf
-and beside each segment of R1 and R2 brings R C of a test pair (a segment
-and an 11.45 um plate) back to its tt value. The bench prints this as
-trim_scale. A2's Rz and Rb keep the corner's values, as under the trim. The
+resistor to the value that the trim would reach: a bench resistor beside Rf,
+beside R1 and beside R2 brings R C of a test pair (a segment and an
+11.45 um plate) back to its tt value. The bench prints the scale as
+trim_scale, and as trim_rc the R C of the test segment with its own bench
+resistor after the change, which must come back to 1. A2's Rz and Rb keep
+the corner's values, as under the trim. The resistors sit across the whole
+chains, because the extracted shaper names m and ap but not the chains'
+joints. The
 figures below were made by ``./pecshaper chain-bench`` at each corner, on the
 schematic netlists and on the extracted netlists (``-netlist
 build/extracted``), against the chain model at the same factors (run 3b of

@@ -29,6 +29,7 @@ namespace eval ::pecshaper::chainbench {
         rf_count    csa.rf.segments
         r1_segment  shaper.r1.l
         r2_segment  shaper.r2.l
+        r_count     shaper.r.segments
     }
 }
 

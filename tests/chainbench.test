@@ -121,9 +121,9 @@ test chainbench-14 {ngspice error line fails} -body {
 test chainbench-15 {bench bias that differs from the sizing fails} -body {
     set text ".param csa_ibias   = 14.55u\n.param amp_ibias   = 5u\n.param blh_current = 10n\n"
     append text ".param vcasn       = 1.427\n.param vcasp_drop  = 1.673\n.param vref        = 1.4\n"
-    append text ".param rf_segment  = 4.95\n.param rf_count    = 4\n.param r1_segment  = 6.66\n.param r2_segment  = 2.85\n"
+    append text ".param rf_segment  = 4.95\n.param rf_count    = 4\n.param r1_segment  = 6.66\n.param r2_segment  = 2.85\n.param r_count     = 4\n"
     set values {csa.ibias 1.455e-05 amp.ibias 5e-06 shaper.iblh 1e-08 csa.vcasn 1.427 csa.vcasp_drop 1.673 shaper.vref 1.4
-        csa.rf.l 4.95 csa.rf.segments 4 shaper.r1.l 6.66 shaper.r2.l 2.85}
+        csa.rf.l 4.95 csa.rf.segments 4 shaper.r1.l 6.66 shaper.r2.l 2.85 shaper.r.segments 4}
     list [catch {::pecshaper::chainbench::checkBias $text $values}] \
          [catch {::pecshaper::chainbench::checkBias $text [dict replace $values csa.ibias 1.038e-05]} message] $message \
          [catch {::pecshaper::chainbench::checkBias [string map {vref vreference} $text] $values} message] $message
