@@ -53,7 +53,6 @@ namespace eval ::pecshaper::chain {
 
     # Candidate 3: Sallen-Key resistors and the CSA rest level
     variable sallenKey 60e3
-    variable shunt     0.0
     # Factors at which the cells of candidate 3 are sized before the fit
     variable cellFactors {3.0 0.8 0.9}
 
@@ -333,17 +332,9 @@ proc ::pecshaper::chain::network {candidate poles csa} {
             set c1 [expr {$q * ($ra + $rb) / ($w0 * $ra * $rb)}]
             # A2's gate sits on C2, so the bench element is the plate alone
             set c2 [expr {1.0 / ($q * $w0 * ($ra + $rb)) - [dict get $csa cin]}]
-            set elements [list [list Rf in cout $rf R]]
-            # A shunt at the middle of R1 keeps the CSA's edge from reaching
-            # the output through R1 and C1 ahead of the pulse
-            set shunt $::pecshaper::chain::shunt
-            if {$shunt > 0} {
-                lappend elements [list R1a cout r2 [expr {$ra / 2.0}] R] [list Csh r2 0 $shunt C] \
-                    [list R1b r2 m [expr {$ra / 2.0}] R]
-            } else {
-                lappend elements [list R1 cout m $ra R]
-            }
-            lappend elements [list C1 m aout $c1 C] [list R2 m ap $rb R] [list C2 ap 0 $c2 C]
+            set elements [list \
+                [list Rf in cout $rf R] [list R1 cout m $ra R] [list C1 m aout $c1 C] \
+                [list R2 m ap $rb R] [list C2 ap 0 $c2 C]]
             return [dict create elements $elements inverting 0 follower 1 \
                 references {} load $c1 rf $rf]
         }

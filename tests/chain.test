@@ -78,9 +78,6 @@ set csaOne {cf 1.0008e-12 tauf 2e-6 step 0.9992 vgs 0.85 cin 0.0}
 set csaTwo {cf 2.0e-12 tauf 2e-6 step 0.5 vgs 0.85 cin 0.0}
 set fitted {19.0e6 14.0e6 0.57}
 
-# The closed-form checks of the networks run without the shunt of R1
-set ::pecshaper::chain::shunt 0.0
-
 # ---------------------------------------------------------------------------
 # Polynomials and the network solve
 # ---------------------------------------------------------------------------
@@ -363,15 +360,13 @@ test chain-36 {A2's gate is taken off C2 of candidate 3, and C1 keeps its value}
     set result
 } -result {Rf 0.00 R1 0.00 C1 0.00 R2 0.00 C2 10.00}
 
-test chain-37 {the shunt splits R1 of candidate 3 in two halves} -body {
-    set ::pecshaper::chain::shunt 70e-15
+test chain-37 {R1 of candidate 3 takes 0.7 of R1 + R2} -body {
     set net [::pecshaper::chain::network 3 $fitted $csaOne]
-    set ::pecshaper::chain::shunt 0.0
     lmap element [dict get $net elements] {
         lassign $element name plus minus value
         format "%s %s %s %.4g" $name $plus $minus $value
     }
-} -match glob -result {{Rf in cout *} {R1a cout r2 4.2e+04} {Csh r2 0 7e-14} {R1b r2 m 4.2e+04} {C1 m aout *} {R2 m ap 3.6e+04} {C2 ap 0 *}}
+} -match glob -result {{Rf in cout *} {R1 cout m 8.4e+04} {C1 m aout *} {R2 m ap 3.6e+04} {C2 ap 0 *}}
 
 test chain-28 {a kit option is refused} -body {
     runTool chain -candidate 3 -kit nokit
