@@ -554,9 +554,10 @@ files of run 3b read by a scratch script that looks for a local maximum
 before the peak). Full scale is 0.093 V at tt (0.079 to 0.108 V over the
 corners).
 
-Several designs were run while the cells were rebuilt, by the same chain
-command with other settings. Their outputs were not kept, so their figures
-below are not reproduced by ``make chain-study``.
+Several designs were run while the cells were rebuilt, by the chain model
+with other settings (the shunt as a network element that was removed
+afterwards). Their outputs were not kept, so their figures below are not
+reproduced by ``make chain-study``.
 
 * With R1 = R2 = 60 kOhm and no shunt, the ToT error was -0.56 / +0.89 /
   -0.93 ns, but the 1 pC pulse at ss rose to a lobe of 4.98 % of its peak
