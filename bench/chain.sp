@@ -173,7 +173,7 @@ vprobe  r_out  0 1.0
 * Starting levels of the operating point, at the rest and at the
 * reference's working state. Without the reference's levels ngspice falls
 * back to gmin stepping, in which the xhigh_po body overflows at tt.
-.nodeset v(in)=0.82 v(cout)=1.4 v(out)=1.4 v(hold)=1.1
+.nodeset v(in)=0.82 v(cout)=1.4 v(out)=1.4 v(hold)=1.1 v(xshaper.m)=1.4 v(xshaper.ap)=1.4
 .nodeset v(r_vgs)=0.862 v(r_a)=1.96 v(r_pd)=2.056 v(r_pc)=1.625 v(r_st)=0.0147
 .nodeset v(r_p1)=2.848 v(r_p2)=2.847 v(r_p3)=2.843 v(r_u1)=2.94 v(r_u2)=2.469
 
