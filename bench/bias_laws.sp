@@ -3,8 +3,9 @@
 * bias_laws.sp   bias law stand-ins against their tt values
 * ---------------------------------------------------------------------------
 
-* corner.spice is read from the folder ngspice runs in. It holds the kit
-* models of the point, .temp and the parameter vdd.
+* corner.spice and .spiceinit are read from the folder ngspice runs in. The
+* first holds the kit models of the point, .temp and the parameter vdd, the
+* second the kit's start-up settings (ngbehavior=hsa).
 .include corner.spice
 
 * ---------------------------------------------------------------------------
@@ -27,22 +28,22 @@
 .param plate_tt   = 2.6912e-13
 .param segment_tt = 15012.998654
 .param cc_tt      = 3.416498e-13
-.param vr_tt      = 9.97701862e-06
+.param vr_tt      = 9.97698263e-06
 .param vr_r_tt    = 86424.178
-.param vr_pair_tt = 0.00036356039
-.param vr_min_tt  = 0.00497333557
-.param vt_tt      = 9.97701862e-06
+.param vr_pair_tt = 0.000375193648
+.param vr_min_tt  = 0.00497331854
+.param vt_tt      = 9.97698263e-06
 .param vt_r_tt    = 86424.178
-.param vt_pair_tt = 0.00036356039
-.param vt_min_tt  = 0.00497333557
-.param cw_tt      = 1.04712108e-05
-.param cw_r_tt    = 7567.78205
-.param cw_pair_tt = 0.000377671758
-.param cw_min_tt  = 0.0051855888
-.param cs_tt      = 1.01290093e-05
-.param cs_r_tt    = 25231.9404
-.param cs_pair_tt = 0.000367932874
-.param cs_min_tt  = 0.00503895377
+.param vt_pair_tt = 0.000375193648
+.param vt_min_tt  = 0.00497331854
+.param cw_tt      = 1.04853296e-05
+.param cw_r_tt    = 7567.7809
+.param cw_pair_tt = 0.00039023856
+.param cw_min_tt  = 0.00519160628
+.param cs_tt      = 9.77197314e-06
+.param cs_r_tt    = 25232.0707
+.param cs_pair_tt = 0.000369036076
+.param cs_min_tt  = 0.0048844084
 
 .csparam plate_tt    = {plate_tt}
 .csparam segment_tt  = {segment_tt}

@@ -29,6 +29,14 @@ namespace eval ::biaslaws {
     # A start-up that still injects this share of the output is on
     variable startLimit 0.01
 
+    # The kit's start-up settings, without which ngspice reads W against nf
+    # otherwise than the kit's models expect
+    variable spiceinit {
+        "set num_threads=1"
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"
+    }
+
     variable laws {vr vt cw cs}
     variable lawFigures {ua ratio core_ua pair_ratio fu_ratio min_ratio min_vgs r rc margin kick}
     variable commonFigures {trim_scale cap_ratio cc_ratio cw_gm_r cs_gm_r}
@@ -388,6 +396,7 @@ proc ::biaslaws::tables {results} {
 
 proc ::biaslaws::main {arguments} {
     variable points
+    variable spiceinit
     variable deck
     variable reference
     variable pointData
@@ -420,6 +429,7 @@ proc ::biaslaws::main {arguments} {
             file mkdir $folder
             write [file join $folder corner.spice] \
                 [header $combined $point $fet $resistor $capacitor $supply $temperature]
+            write [file join $folder .spiceinit] [join $spiceinit \n]
             set figures [checkPoint $point [readFigures [simulate $point $folder]]]
             dict set results $point $figures
         }

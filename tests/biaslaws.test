@@ -41,15 +41,15 @@ test biaslaws-1 {every figure is read from the run at ss, 3.6 V, 85 C} -body {
     set figures [::biaslaws::readFigures $runText]
     list [dict size $figures] [dict get $figures vt_ratio] [dict get $figures cw_ratio] \
          [dict get $figures cw_fu_ratio] [dict get $figures cs_kick]
-} -result {49 1.0918168233e+00 1.3557507677e+00 9.4913982036e-01 3.8027953526e-07}
+} -result {49 1.0916944911e+00 1.3584375736e+00 9.3809951238e-01 3.9558101836e-07}
 
 test biaslaws-2 {missing figure fails} -body {
     ::biaslaws::readFigures [regsub -line {^cw_core_ua = .*$} $runText ""]
 } -returnCodes error -result {ngspice printed no figure cw_core_ua}
 
 test biaslaws-3 {garbled figure fails} -body {
-    ::biaslaws::readFigures [string map {"vt_min_vgs = 8.2294244225e-01" "vt_min_vgs = 8.2294244225e-01 V"} $runText]
-} -returnCodes error -result {figure vt_min_vgs is not a number: '8.2294244225e-01 V'}
+    ::biaslaws::readFigures [string map {"vt_min_vgs = 8.2293446490e-01" "vt_min_vgs = 8.2293446490e-01 V"} $runText]
+} -returnCodes error -result {figure vt_min_vgs is not a number: '8.2293446490e-01 V'}
 
 test biaslaws-4 {figure printed twice fails} -body {
     ::biaslaws::readFigures "$runText\ncap_ratio = 1.0\n"
