@@ -28,14 +28,19 @@
 .param r2_segment  = 2.85
 .param r_count     = 4
 
-* The same plate, segment and Vgs over R reference at tt, from this bench
-* at tt. cap_ratio and bias_ratio are taken against them.
+* The same plate and segment, and the probe currents of the bias laws, at
+* tt, from this bench at tt. cap_ratio and the bias ratios are taken
+* against them.
 .param plate_tt    = 2.6912e-13
 .param segment_tt  = 15012.998654
-.param iref_tt     = 9.9769826e-06
+.param vt_tt       = 9.97698263e-06
+.param cw_tt       = 1.04853296e-05
 
-* set by the control section: the bias currents against tt
-.param bias_ratio  = 1
+* set by the control section: each bias current against tt, following its
+* law (CSA on vt, A2 and holder on cw)
+.param csa_ratio    = 1
+.param amp_ratio    = 1
+.param holder_ratio = 1
 
 * ToT of the analytic shaper in ns, from ./pecshaper analytic -peaking 25n
 * -threshold 0.05 -amplitudes 0.1,0.15,0.2,0.3,0.4,0.5,0.7,0.85,1.0,
@@ -52,7 +57,8 @@
 
 .csparam plate_tt     = {plate_tt}
 .csparam segment_tt   = {segment_tt}
-.csparam iref_tt      = {iref_tt}
+.csparam vt_tt        = {vt_tt}
+.csparam cw_tt        = {cw_tt}
 .csparam segment      = {segment}
 .csparam vref_level   = {vref}
 .csparam rf_segment   = {rf_segment}
@@ -80,10 +86,10 @@ xshaper  cout  out   vref  iamp iblh  hold  vdd vss shaper
 vvdd     vdd   0     {vdd}
 vvss     vss   0     0
 
-* bias currents, following the reference
-icsa     ibias 0     {bias_ratio * csa_ibias}
-iamp     vdd   iamp  {bias_ratio * amp_ibias}
-iblh     iblh  0     {bias_ratio * blh_current}
+* bias currents, each following its law
+icsa     ibias 0     {csa_ratio * csa_ibias}
+iamp     vdd   iamp  {amp_ratio * amp_ibias}
+iblh     iblh  0     {holder_ratio * blh_current}
 
 * filtered references
 vs_vcasn vcasn_s 0       {vcasn}
@@ -126,56 +132,129 @@ vtest_c  test_c 0    1
 xctest   test_c 0    sky130_fd_pr__cap_mim_m3_1 W={plate} L={plate} MF=1 m=1
 
 * ---------------------------------------------------------------------------
-* Vgs over R reference (bench/reference_corners.sp), on its own supply
+* Bias laws (bench/bias_laws.sp), on their own supplies
 * ---------------------------------------------------------------------------
 
-XMgs    r_a r_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMreg   r_pd r_a r_vgs vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Vsense  r_vgs r_rtop 0
-XRref   r_rtop vss vss sky130_fd_pr__res_xhigh_po_0p69 L=27.4 mult=1 m=1
+* These stand in for the bias cell, which comes later. The CSA follows Vgs
+* over a resistor under the calibration code (vt), A2 and the holder a
+* constant-gm core in weak inversion on such a resistor (cw). The control
+* section trims both resistors and scales each bench source by its law's
+* probe current against tt.
 
-XMmir   r_p1 r_pd r_vdd r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMmirc  r_pd r_pc r_p1 r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMfeed  r_p2 r_pd r_vdd r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMfeedc r_a r_pc r_p2 r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMout   r_p3 r_pd r_vdd r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMoutc  r_out r_pc r_p3 r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vvt      vt_vdd 0  {vdd}
+vcw      cw_vdd 0  {vdd}
 
-XMbn    r_pc r_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* Vgs over the trimmed resistor, the Vgs of Xvtgs held across it by Xvtreg
+Xvtgs    vt_a vt_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMbp    r_pc r_pc r_vdd r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xvtreg   vt_pd vt_a vt_vgs vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vvtsense vt_vgs vt_rtop 0
+Xvtref   vt_rtop vss vss sky130_fd_pr__res_xhigh_po_0p69 L=27.4 mult=1 m=1
+rvttrim  vt_rtop vss 1e15
 
-XMup1   r_u1 vss r_vdd r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* PMOS mirror, low-voltage cascode
+Xvtmir   vt_p1 vt_pd vt_vdd vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMup2   r_u2 vss r_u1 r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xvtmirc  vt_pd vt_pc vt_p1 vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMup3   r_st vss r_u2 r_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xvtfeed  vt_p2 vt_pd vt_vdd vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMsense r_st r_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMkick  r_pd r_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMkickc r_pc r_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xvtfeedc vt_a vt_pc vt_p2 vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-vvddr   r_vdd  0 {vdd}
-vprobe  r_out  0 1.0
+* cascode bias
+Xvtbn    vt_pc vt_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtbp    vt_pc vt_pc vt_vdd vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* Starting levels of the operating point, at the rest and at the
-* reference's working state. Without the reference's levels ngspice falls
-* back to gmin stepping, in which the xhigh_po body overflows at tt.
+* start-up
+Xvtup1   vt_u1 vss vt_vdd vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtup2   vt_u2 vss vt_u1 vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtup3   vt_st vss vt_u2 vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtsense vt_st vt_vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtkick  vt_pd vt_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtkickc vt_pc vt_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* probe at 1 V
+Xvtout   vt_p3 vt_pd vt_vdd vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xvtoutc  vt_out vt_pc vt_p3 vt_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vvtprobe vt_out 0 1.0
+
+* constant-gm core, K = 8, m1 and m2 in weak inversion
+Xcwc1    cw_a cw_ncas cw_n1 vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwm1    cw_n1 cw_a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=50 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwc2    cw_pd cw_ncas cw_n2 vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwm2    cw_n2 cw_a cw_rs vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vcwsense cw_rs cw_rtop 0
+Xcwref   cw_rtop vss vss sky130_fd_pr__res_xhigh_po_0p69 L=2.4 mult=1 m=1
+rcwtrim  cw_rtop vss 1e15
+
+* cascode gate of the NMOS pair
+Xcwnl    cw_ncas cw_pd cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwnb    cw_ncas cw_ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* PMOS mirror, low-voltage cascode
+Xcwmir   cw_p1 cw_pd cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwmirc  cw_pd cw_pc cw_p1 cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwfeed  cw_p2 cw_pd cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwfeedc cw_a cw_pc cw_p2 cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* cascode bias
+Xcwbn    cw_pc cw_a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=12.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwbp    cw_pc cw_pc cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* start-up
+Xcwup1   cw_u1 vss cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwup2   cw_u2 vss cw_u1 cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwup3   cw_st vss cw_u2 cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwsense cw_st cw_a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwkick  cw_pd cw_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwkickc cw_pc cw_st vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* probe at 1 V
+Xcwout   cw_p3 cw_pd cw_vdd cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xcwoutc  cw_out cw_pc cw_p3 cw_vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vcwprobe cw_out 0 1.0
+
+* Starting levels of the operating point, at the rest and at the bias
+* laws' working state. Without the laws' levels ngspice falls back to gmin
+* stepping, in which the xhigh_po body overflows at tt.
 .nodeset v(in)=0.82 v(cout)=1.4 v(out)=1.4 v(hold)=1.1 v(xshaper.m)=1.4 v(xshaper.ap)=1.4
-.nodeset v(r_vgs)=0.862 v(r_a)=1.96 v(r_pd)=2.056 v(r_pc)=1.625 v(r_st)=0.0147
-.nodeset v(r_p1)=2.848 v(r_p2)=2.847 v(r_p3)=2.843 v(r_u1)=2.94 v(r_u2)=2.469
+.nodeset v(vt_vgs)=0.862 v(vt_a)=1.96 v(vt_pd)=2.056 v(vt_pc)=1.625 v(vt_st)=0.0147
+.nodeset v(vt_p1)=2.853 v(vt_p2)=2.853 v(vt_p3)=2.849 v(vt_u1)=2.94 v(vt_u2)=2.469
+.nodeset v(cw_a)=0.814 v(cw_n1)=0.226 v(cw_n2)=0.309 v(cw_rs)=0.0792 v(cw_ncas)=1.134
+.nodeset v(cw_pd)=2.05 v(cw_pc)=1.57 v(cw_st)=0.0027 v(cw_p1)=2.813 v(cw_p2)=2.807
+.nodeset v(cw_p3)=2.808 v(cw_u1)=2.94 v(cw_u2)=2.469
 
 * gmin stepping stays on, because the holder's node carries about 1 nA.
 * Source stepping fails there, and the transient fallback stops with the
@@ -196,7 +275,8 @@ let test_resistance = {$run}.test_a / -{$run}.vtest_a#branch
 let long_resistance = {$run}.test_b / -{$run}.vtest_b#branch
 let plate_capacitance = @c.xctest.c1[capacitance]
 let cap_ratio = plate_capacitance / plate_tt
-let bias_ratio = {$run}.vprobe#branch / iref_tt
+let vt_resistance = {$run}.vt_rtop / {$run}.vvtsense#branch
+let cw_resistance = {$run}.cw_rtop / {$run}.vcwsense#branch
 destroy $run
 
 * The trim brings R C of the test pair back to its tt value, so a segment
@@ -225,7 +305,34 @@ if abs(trim_scale - 1) gt 1e-9
   let beside_r1 = r1_resistance * trim_scale / (1 - trim_scale)
   let beside_r2 = r2_resistance * trim_scale / (1 - trim_scale)
 end
-alterparam bias_ratio = $&bias_ratio
+
+* The law resistors take the same trim_scale as the pole resistors, in two
+* passes because the xhigh_po body depends on its voltage. The bias
+* sources then follow the laws' probes.
+let beside_vt = 1e15
+let beside_cw = 1e15
+foreach pass 1 2
+  setplot const
+  if abs(trim_scale - 1) gt 1e-9
+    let beside_vt = vt_resistance * trim_scale / (1 - trim_scale)
+    let beside_cw = cw_resistance * trim_scale / (1 - trim_scale)
+  end
+  alter rvttrim = $&beside_vt
+  alter rcwtrim = $&beside_cw
+  op
+  set run = $curplot
+  setplot const
+  let vt_resistance = {$run}.vt_rtop / ({$run}.vvtsense#branch - {$run}.vt_rtop / beside_vt)
+  let cw_resistance = {$run}.cw_rtop / ({$run}.vcwsense#branch - {$run}.cw_rtop / beside_cw)
+  let csa_ratio = {$run}.vvtprobe#branch / vt_tt
+  let amp_ratio = {$run}.vcwprobe#branch / cw_tt
+  destroy $run
+end
+let holder_ratio = amp_ratio
+print csa_ratio amp_ratio holder_ratio
+alterparam csa_ratio = $&csa_ratio
+alterparam amp_ratio = $&amp_ratio
+alterparam holder_ratio = $&holder_ratio
 reset
 alter rtrim_f = $&beside_rf
 alter rtrim_1 = $&beside_r1
@@ -341,7 +448,7 @@ end
 let amplitude_term_ns = tot_ns_100 - tot_ns_001
 let rest_offset_mv = 1000 * (rest_v - vref_level)
 
-print trim_scale cap_ratio bias_ratio trim_rc rest_v rest_offset_mv
+print trim_scale cap_ratio trim_rc rest_v rest_offset_mv
 print peaking_ns full_scale_v
 print tot_ns_010 tot_ns_015 tot_ns_020 tot_ns_030 tot_ns_040 tot_ns_050 tot_ns_070 tot_ns_085 tot_ns_100
 print tot_error_ns_010 tot_error_ns_015 tot_error_ns_020 tot_error_ns_030 tot_error_ns_040

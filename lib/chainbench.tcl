@@ -35,7 +35,7 @@ namespace eval ::pecshaper::chainbench {
 
 proc ::pecshaper::chainbench::figureNames {} {
     variable amplitudes
-    set names {trim_scale cap_ratio bias_ratio trim_rc rest_v rest_offset_mv peaking_ns full_scale_v}
+    set names {trim_scale cap_ratio csa_ratio amp_ratio holder_ratio trim_rc rest_v rest_offset_mv peaking_ns full_scale_v}
     foreach amplitude $amplitudes {
         lappend names tot_ns_$amplitude
     }

@@ -44,7 +44,7 @@ test chainbench-1 {every figure is read from a tt run} -body {
     set figures [caseFigures ngspice]
     list [dict size $figures] [dict get $figures peaking_ns] [dict get $figures tot_ns_100] \
          [dict get $figures tot_error_amplitude] [dict get $figures extra_crossings]
-} -result {32 2.4192864781e+01 7.2628432470e+01 1.0000000000e+00 0.0000000000e+00}
+} -result {34 2.4192864781e+01 7.2628432470e+01 1.0000000000e+00 0.0000000000e+00}
 
 test chainbench-2 {missing figure fails} -body {
     caseFigures missing
@@ -63,13 +63,23 @@ test chainbench-5 {empty value fails} -body {
         [readText [file join $cases chainbench-ngspice.out]]]
 } -returnCodes error -result {figure rest_v is not a number: ''}
 
+test chainbench-22 {each bias law prints its own ratio, and the single ratio of the old bench fails} -body {
+    set text [readText [file join $cases chainbench-ngspice.out]]
+    set figures [::pecshaper::chainbench::readFigures $text]
+    set old [string map {"csa_ratio = 1.0000000003e+00\namp_ratio = 1.0000000021e+00\nholder_ratio = 1.0000000021e+00\n"
+        "bias_ratio = 1.0000000032e+00\n"} $text]
+    list [dict get $figures csa_ratio] [dict get $figures amp_ratio] [dict get $figures holder_ratio] \
+         [catch {::pecshaper::chainbench::readFigures $old} message] $message \
+         [catch {::pecshaper::chainbench::readFigures [regsub -line {^holder_ratio = .*$} $text ""]} message] $message
+} -result {1.0000000003e+00 1.0000000021e+00 1.0000000021e+00 1 {ngspice printed no figure csa_ratio} 1 {ngspice printed no figure holder_ratio}}
+
 # ---------------------------------------------------------------------------
 # Judging the figures
 # ---------------------------------------------------------------------------
 
 test chainbench-6 {figures of the tt run stand} -body {
     dict size [::pecshaper::chainbench::checkFigures [caseFigures ngspice]]
-} -result 32
+} -result 34
 
 test chainbench-7 {trim that missed fails} -body {
     set figures [caseFigures ngspice]
