@@ -33,6 +33,20 @@ namespace eval ::pecshaper::fit {
     variable penalty         1000.0
 
     variable corners {0.8 1.25}
+
+    # The amplitude search lowers the real factor, which sets most of the
+    # amplitude, and refits f0 and Q at each value for the least error,
+    # until that error meets the least one plus the margin. It steps the
+    # real factor down by heldShrink at a time to bracket the bound, then
+    # narrows the bracket by regula falsi. Each refit starts from the last
+    # one that kept the bound and restarts the simplex on each of
+    # heldSteps.
+    variable heldSteps     {0.05 0.01 0.002}
+    variable heldCount     120
+    variable heldShrink    0.9
+    variable heldBrackets  6
+    variable heldNarrows   6
+    variable heldTolerance 0.001
 }
 
 # ---------------------------------------------------------------------------
@@ -72,6 +86,46 @@ proc ::pecshaper::fit::pole_figures {poles} {
     set twoPi [expr {2.0 * acos(-1)}]
     set w0 [expr {hypot($re, $im)}]
     return [list [expr {-[lindex $real 0] / $twoPi}] [expr {$w0 / $twoPi}] [expr {$w0 / (-2.0 * $re)}]]
+}
+
+# ---------------------------------------------------------------------------
+# Amplitude per unit CSA step
+# ---------------------------------------------------------------------------
+
+# The CSA output is the step Q / Cf decaying with the first pole, so the
+# chain is 1 / (s - p0) followed by every later pole at unity DC gain, and
+# its impulse response peaks at the output per unit of Q / Cf.
+proc ::pecshaper::fit::step_gain {poles} {
+    set gain 1.0
+    foreach pole [lrange $poles 1 end] {
+        set gain [expr {$gain * hypot([lindex $pole 0], [lindex $pole 1])}]
+    }
+    return $gain
+}
+
+# Peak output per unit CSA step of a pole list, the first pole the CSA's.
+# The step only has to separate the lobes, because the peak is then
+# bisected on the closed-form slope.
+proc ::pecshaper::fit::step_peak {poles step} {
+    if {[llength $poles] < 1} {
+        error "step_peak needs at least the CSA pole"
+    }
+    set model [::pecshaper::analytic::model $poles]
+    set end [expr {20.0 * [::pecshaper::analytic::slowest $model] + 2.0 * $step}]
+    lassign [::pecshaper::analytic::samples $model $step $end] times values
+    lassign [::pecshaper::analytic::peak $model $times $values] peakTime peakValue
+    if {$peakValue <= 0} {
+        error "response has no positive peak"
+    }
+    return [expr {$peakValue * [step_gain $poles]}]
+}
+
+# Output peak per unit Q / Cf of the shaper at the factors with the extra
+# poles after it, for the chain model and the sizing
+proc ::pecshaper::fit::amplitude {peaking factors constants} {
+    variable searchDivisions
+    set poles [concat [poles $peaking $factors] [::pecshaper::analytic::extra_poles $constants]]
+    return [step_peak $poles [expr {$peaking / $searchDivisions}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -310,7 +364,7 @@ proc ::pecshaper::fit::quick {poles peaking amplitudes threshold step} {
         }
         lappend curve $amplitude [expr {($fall - $rise) * 1e9}]
     }
-    return [dict create peak $peakTime curve $curve]
+    return [dict create peak $peakTime curve $curve amplitude [expr {$peakValue * [step_gain $poles]}]]
 }
 
 # Errors in ns of a curve against the reference, amplitude by amplitude.
@@ -340,26 +394,60 @@ proc ::pecshaper::fit::context {peaking constants} {
         limit [expr {$peakLimit * $peaking}] step $step reference $reference]
 }
 
-# Largest absolute ToT error in ns, plus the penalty past the peak limit
-proc ::pecshaper::fit::objective {context factors} {
+# Largest absolute ToT error in ns, peak and amplitude of the search
+# evaluation at the factors, or an empty list where the response cannot
+# be measured
+proc ::pecshaper::fit::point {context factors} {
     variable amplitudes
     variable threshold
-    variable invalid
-    variable penalty
     set peaking [dict get $context peaking]
     if {[catch {
         set poles [concat [poles $peaking $factors] [dict get $context extra]]
         set result [quick $poles $peaking $amplitudes $threshold [dict get $context step]]
         set errors [errors [dict get $result curve] [dict get $context reference]]
     }]} {
-        return $invalid
+        return ""
     }
     set largest [tcl::mathfunc::max {*}[lmap {amplitude error} $errors {expr {abs($error)}}]]
-    set excess [expr {[dict get $result peak] - [dict get $context limit]}]
+    return [dict create factors $factors error $largest peak [dict get $result peak] \
+        amplitude [dict get $result amplitude]]
+}
+
+# Largest absolute ToT error in ns, plus the penalty past the peak limit
+proc ::pecshaper::fit::objective {context factors} {
+    variable invalid
+    variable penalty
+    set point [point $context $factors]
+    if {$point eq ""} {
+        return $invalid
+    }
+    set largest [dict get $point error]
+    set excess [expr {[dict get $point peak] - [dict get $context limit]}]
     if {$excess > 0} {
         set largest [expr {$largest + $penalty * $excess * 1e9}]
     }
     return $largest
+}
+
+# The point of largest amplitude among those whose error is at most the
+# least plus the margin and whose peak is at most the limit. Of equal
+# amplitudes the first is taken.
+proc ::pecshaper::fit::choose {points least margin limit} {
+    set bound [expr {$least + $margin}]
+    set best ""
+    foreach point $points {
+        if {[dict get $point error] > $bound || [dict get $point peak] > $limit} {
+            continue
+        }
+        if {$best eq "" || [dict get $point amplitude] > [dict get $best amplitude]} {
+            set best $point
+        }
+    }
+    if {$best eq ""} {
+        error [format "no point within %g ns of the least error %g ns with the peak at most %g ns" \
+            $margin $least [expr {$limit * 1e9}]]
+    }
+    return $best
 }
 
 # ---------------------------------------------------------------------------
@@ -374,7 +462,9 @@ proc ::pecshaper::fit::final {peaking factors constants reference} {
     set poles [concat [poles $peaking $factors] [::pecshaper::analytic::extra_poles $constants]]
     set pulse [::pecshaper::analytic::pulse $poles $peaking]
     set curve [::pecshaper::analytic::curve_ns $pulse $amplitudes $threshold]
-    return [dict create peak [dict get $pulse peak] curve $curve errors [errors $curve $reference]]
+    set peakValue [::pecshaper::analytic::value [dict get $pulse model] [dict get $pulse peak]]
+    return [dict create peak [dict get $pulse peak] curve $curve errors [errors $curve $reference] \
+        amplitude [expr {$peakValue * [step_gain $poles]}]]
 }
 
 # The same with every extra time constant scaled by each corner factor
@@ -436,7 +526,119 @@ proc ::pecshaper::fit::logarithmic {context logs} {
     return [objective $context [lmap log $logs {expr {exp($log)}}]]
 }
 
-proc ::pecshaper::fit::run {peaking constants} {
+# Least error over f0 and Q with the real factor held. Returns the point
+# found and the count of evaluations.
+proc ::pecshaper::fit::held {context real start} {
+    variable heldSteps
+    variable heldCount
+    variable tolerance
+    set command [list [namespace current]::held_objective $context $real]
+    set logs [lmap factor [lrange $start 1 2] {expr {log($factor)}}]
+    set best [dict create point $logs value [{*}$command $logs]]
+    set used 1
+    foreach step $heldSteps {
+        set result [simplex $command [dict get $best point] [list $step $step] $heldCount $tolerance]
+        incr used [dict get $result evaluations]
+        if {[dict get $result value] < [dict get $best value]} {
+            set best $result
+        }
+    }
+    set factors [list $real {*}[lmap log [dict get $best point] {expr {exp($log)}}]]
+    return [list [point $context $factors] $used]
+}
+
+proc ::pecshaper::fit::held_objective {context real logs} {
+    return [objective $context [list $real {*}[lmap log $logs {expr {exp($log)}}]]]
+}
+
+# Points of the amplitude search from the least-error point, and the one
+# chosen among them
+proc ::pecshaper::fit::widen {context least margin} {
+    variable heldShrink
+    variable heldBrackets
+    variable heldNarrows
+    variable heldTolerance
+    set leastPoint [point $context $least]
+    if {$leastPoint eq ""} {
+        error "the least-error point cannot be measured"
+    }
+    set bound [expr {[dict get $leastPoint error] + $margin}]
+    set limit [dict get $context limit]
+    set points [list $leastPoint]
+    set used 0
+
+    # bracket: inside is the lowest real factor that kept the bound
+    set inside [lindex $least 0]
+    set insideValue [expr {[dict get $leastPoint error] - $bound}]
+    set start $least
+    set outside ""
+    for {set index 0} {$index < $heldBrackets && $outside eq ""} {incr index} {
+        set real [expr {$inside * $heldShrink}]
+        lassign [Refit $context $real $start $bound $limit points used] kept value
+        if {$kept} {
+            set inside $real
+            set insideValue $value
+            set start [dict get [lindex $points end] factors]
+        } else {
+            set outside $real
+            set outsideValue $value
+        }
+    }
+
+    # regula falsi on the error less the bound, with the Illinois halving,
+    # until a kept point comes within heldTolerance of the bound
+    set side 0
+    set gap [expr {-$insideValue}]
+    for {set index 0} {$index < $heldNarrows && $outside ne "" && $gap > $heldTolerance} {incr index} {
+        set real [expr {($inside * $outsideValue - $outside * $insideValue) / ($outsideValue - $insideValue)}]
+        lassign [Refit $context $real $start $bound $limit points used] kept value
+        if {$kept} {
+            set inside $real
+            set insideValue $value
+            set gap [expr {-$value}]
+            set start [dict get [lindex $points end] factors]
+            if {$side > 0} {
+                set outsideValue [expr {0.5 * $outsideValue}]
+            }
+            set side 1
+        } else {
+            set outside $real
+            set outsideValue $value
+            if {$side < 0} {
+                set insideValue [expr {0.5 * $insideValue}]
+            }
+            set side -1
+        }
+    }
+    set chosen [choose $points [dict get $leastPoint error] $margin $limit]
+    return [dict create point $chosen least $leastPoint points $points evaluations $used]
+}
+
+# One refit of the search: whether it kept the bound and the peak limit,
+# and its error less the bound. A peak past the limit adds its penalty to
+# a value of at least zero, and a point that cannot be measured counts as
+# far outside, so that only a kept point has a value of zero or less.
+proc ::pecshaper::fit::Refit {context real start bound limit pointsName usedName} {
+    variable invalid
+    variable penalty
+    upvar 1 $pointsName points $usedName used
+    lassign [held $context $real $start] found count
+    incr used $count
+    if {$found eq ""} {
+        return [list 0 $invalid]
+    }
+    lappend points $found
+    set value [expr {[dict get $found error] - $bound}]
+    set excess [expr {[dict get $found peak] - $limit}]
+    if {$excess > 0} {
+        return [list 0 [expr {max($value, 0.0) + $penalty * $excess * 1e9}]]
+    }
+    return [list [expr {$value <= 0}] $value]
+}
+
+# With a margin in ns the fit takes the point of largest amplitude within
+# that margin of the least error, otherwise the point of least error.
+proc ::pecshaper::fit::run {peaking constants {margin ""}} {
     variable invalid
     variable amplitudes
     variable threshold
@@ -447,13 +649,27 @@ proc ::pecshaper::fit::run {peaking constants} {
         error "fit found no point where the response could be measured"
     }
     set factors [dict get $search factors]
+    set reference [::pecshaper::analytic::reference $peaking $threshold $amplitudes]
+
+    # amplitude mode
+    set mode least_error
+    set least ""
+    if {$margin ne ""} {
+        set mode amplitude
+        set widened [widen $context $factors $margin]
+        set least [final $peaking $factors $constants $reference]
+        dict set least search_error [dict get $widened least error]
+        set factors [dict get $widened point factors]
+        dict set search factors $factors
+        dict set search value [dict get $widened point error]
+        dict incr search evaluations [dict get $widened evaluations]
+    }
 
     # search figures at the fitted point, held against the final ones
     set poles [concat [poles $peaking $factors] [dict get $context extra]]
     set quick [quick $poles $peaking $amplitudes $threshold [dict get $context step]]
     set searchErrors [errors [dict get $quick curve] [dict get $context reference]]
 
-    set reference [::pecshaper::analytic::reference $peaking $threshold $amplitudes]
     set result [final $peaking $factors $constants $reference]
     set difference [expr {abs([dict get $result peak] - [dict get $quick peak]) * 1e9}]
     foreach {amplitude error} [dict get $result errors] {
@@ -462,7 +678,8 @@ proc ::pecshaper::fit::run {peaking constants} {
 
     set cornerResults [corners $peaking $factors $constants $reference]
     return [dict create factors $factors search $search result $result \
-        corners $cornerResults difference $difference limit [dict get $context limit]]
+        corners $cornerResults difference $difference limit [dict get $context limit] \
+        mode $mode margin $margin least $least]
 }
 
 # The largest ToT error with its sign, and its amplitude
@@ -480,9 +697,15 @@ proc ::pecshaper::fit::report {peaking constants fit} {
     lassign $factors realFactor f0Factor qFactor
 
     set figures [list \
-        peaking_ns          [$number [expr {$peaking * 1e9}]] \
-        extra_ns            [join [lmap constant $constants {$number [expr {$constant * 1e9}] 3}] ,] \
-        peak_limit_ns       [$number [expr {[dict get $fit limit] * 1e9}]] \
+        peaking_ns    [$number [expr {$peaking * 1e9}]] \
+        extra_ns      [join [lmap constant $constants {$number [expr {$constant * 1e9}] 3}] ,] \
+        peak_limit_ns [$number [expr {[dict get $fit limit] * 1e9}]] \
+        fit_mode      [dict get $fit mode] \
+    ]
+    if {[dict get $fit mode] eq "amplitude"} {
+        lappend figures margin_ns [$number [dict get $fit margin] 3]
+    }
+    lappend figures \
         real_factor         [$number $realFactor 6] \
         f0_factor           [$number $f0Factor 6] \
         q_factor            [$number $qFactor 6] \
@@ -492,12 +715,23 @@ proc ::pecshaper::fit::report {peaking constants fit} {
         peak_ns             [$number [expr {[dict get $result peak] * 1e9}]] \
         tot_error_ns        [$number $error 3] \
         tot_error_amplitude $amplitude \
-    ]
+        amplitude_per_step  [$number [dict get $result amplitude] 5]
+
+    # the least-error point the margin was taken from
+    if {[dict get $fit mode] eq "amplitude"} {
+        set least [dict get $fit least]
+        lassign [worst [dict get $least errors]] leastError
+        lappend figures \
+            least_error_ns           [$number $leastError 3] \
+            least_peak_ns            [$number [expr {[dict get $least peak] * 1e9}]] \
+            least_amplitude_per_step [$number [dict get $least amplitude] 5]
+    }
     dict for {corner cornerResult} [dict get $fit corners] {
         lassign [worst [dict get $cornerResult errors]] cornerError
         lappend figures \
-            peak_ns_$corner      [$number [expr {[dict get $cornerResult peak] * 1e9}]] \
-            tot_error_ns_$corner [$number $cornerError 3]
+            peak_ns_$corner            [$number [expr {[dict get $cornerResult peak] * 1e9}]] \
+            tot_error_ns_$corner       [$number $cornerError 3] \
+            amplitude_per_step_$corner [$number [dict get $cornerResult amplitude] 5]
     }
     lappend figures \
         evaluations          [dict get $fit search evaluations] \
@@ -519,35 +753,60 @@ proc ::pecshaper::fit::report {peaking constants fit} {
 # ---------------------------------------------------------------------------
 
 proc ::pecshaper::fit::options {arguments} {
-    set given [::pecshaper::size::options $arguments {-peaking -extra -factors}]
+    set given [::pecshaper::size::options $arguments {-peaking -extra -factors -margin}]
     foreach required {-peaking -extra} {
         if {![dict exists $given $required]} {
             error "missing $required"
         }
     }
     set peaking [::pecshaper::size::peaking [dict get $given -peaking]]
-    set text [dict get $given -extra]
+    set constants [extra_list $peaking [dict get $given -extra]]
+    set factors ""
+    if {[dict exists $given -factors]} {
+        set factors [factor_list [dict get $given -factors]]
+    }
+
+    # A bare number is read in seconds like every other time, so a margin
+    # above the peaking time is refused rather than searched.
+    set margin ""
+    if {[dict exists $given -margin]} {
+        set text [dict get $given -margin]
+        if {$factors ne ""} {
+            error "-margin has no use with -factors, which fix the point"
+        }
+        set value [::pecshaper::size::quantity -margin $text]
+        if {$value < 0 || $value > $peaking} {
+            error "-margin must lie between 0 and the peaking time: '$text'"
+        }
+        set margin [expr {$value * 1e9}]
+    }
+    return [list $peaking $constants $factors $margin]
+}
+
+# Extra time constants from the text of -extra, none above the peaking
+# time
+proc ::pecshaper::fit::extra_list {peaking text} {
     set constants [::pecshaper::analytic::time_list -extra $text]
     foreach constant $constants part [split $text ,] {
         if {$constant > $peaking * (1.0 + 1e-9)} {
             error "-extra: time constant above the peaking time: '$part'"
         }
     }
-    set factors ""
-    if {[dict exists $given -factors]} {
-        set text [dict get $given -factors]
-        set factors [split $text ,]
-        if {[llength $factors] != 3 || "" in $factors} {
-            error "-factors is not a list of three factors: '$text'"
-        }
-        foreach factor $factors {
-            if {![string is double -strict $factor] || $factor <= 0} {
-                error "-factors: each factor must be a positive number: '$factor'"
-            }
-        }
-        set factors [lmap factor $factors {expr {double($factor)}}]
+    return $constants
+}
+
+# The three factors from the text of -factors
+proc ::pecshaper::fit::factor_list {text} {
+    set factors [split $text ,]
+    if {[llength $factors] != 3 || "" in $factors} {
+        error "-factors is not a list of three factors: '$text'"
     }
-    return [list $peaking $constants $factors]
+    foreach factor $factors {
+        if {![string is double -strict $factor] || $factor <= 0} {
+            error "-factors: each factor must be a positive number: '$factor'"
+        }
+    }
+    return [lmap factor $factors {expr {double($factor)}}]
 }
 
 # The figures of run at given factors, without a search: the check of a
@@ -565,13 +824,14 @@ proc ::pecshaper::fit::evaluate {peaking constants factors} {
     set result [final $peaking $factors $constants $reference]
     set cornerResults [corners $peaking $factors $constants $reference]
     return [dict create factors $factors search [dict create value $value evaluations 0] \
-        result $result corners $cornerResults difference 0.0 limit [dict get $context limit]]
+        result $result corners $cornerResults difference 0.0 limit [dict get $context limit] \
+        mode given margin "" least ""]
 }
 
 proc ::pecshaper::fit::main {arguments} {
-    lassign [options $arguments] peaking constants factors
+    lassign [options $arguments] peaking constants factors margin
     if {$factors eq ""} {
-        puts [report $peaking $constants [run $peaking $constants]]
+        puts [report $peaking $constants [run $peaking $constants $margin]]
     } else {
         puts [report $peaking $constants [evaluate $peaking $constants $factors]]
     }

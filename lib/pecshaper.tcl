@@ -10,7 +10,7 @@ namespace eval ::pecshaper {
     variable root    [file dirname $library]
 }
 
-foreach part {params kit devices sizing schematic size csacheck ampcheck tot analytic analyticcheck fit chain chainbench} {
+foreach part {params kit devices sizing schematic size csacheck ampcheck tot analytic analyticcheck fit amplitudecheck chain chainbench} {
     source [file join $::pecshaper::library $part.tcl]
 }
 unset part

@@ -47,9 +47,11 @@ proc processFit {} {
 }
 
 set nineAmplitudes {0.1 0.15 0.2 0.3 0.4 0.5 0.7 0.85 1.0}
-set reportNames {peaking_ns extra_ns peak_limit_ns real_factor f0_factor q_factor real_pole_hz
-    f0_hz q peak_ns tot_error_ns tot_error_amplitude peak_ns_0.8 tot_error_ns_0.8
-    peak_ns_1.25 tot_error_ns_1.25 evaluations search_difference_ns}
+set reportNames {peaking_ns extra_ns peak_limit_ns fit_mode real_factor f0_factor q_factor real_pole_hz
+    f0_hz q peak_ns tot_error_ns tot_error_amplitude amplitude_per_step peak_ns_0.8 tot_error_ns_0.8
+    amplitude_per_step_0.8 peak_ns_1.25 tot_error_ns_1.25 amplitude_per_step_1.25 evaluations
+    search_difference_ns}
+set marginNames [concat $reportNames {margin_ns least_error_ns least_peak_ns least_amplitude_per_step}]
 
 # ---------------------------------------------------------------------------
 # Poles from the factors
@@ -89,6 +91,64 @@ test fit-5 {a Q factor that leaves no complex pair and a zero factor fail} -body
     list [catch {::pecshaper::fit::poles 25e-9 {1 1 0.8}} first] $first \
          [catch {::pecshaper::fit::poles 25e-9 {1 0 1}} second] $second
 } -result {1 {q_factor 0.8 leaves no complex pair (Q at or below 0.5)} 1 {f0_factor must be positive: '0'}}
+
+# ---------------------------------------------------------------------------
+# Amplitude per CSA step
+# ---------------------------------------------------------------------------
+
+# Three poles at w: w^2 t^2 / 2 exp(-w t) peaks at t = 2 / w with 2 / e^2.
+test fit-43 {a triple pole gives the closed form 2 / e^2 = 0.27067} -body {
+    set poles [lrepeat 3 {-1e8 0.0}]
+    within [expr {2.0 * exp(-2.0)}] [::pecshaper::fit::step_peak $poles 1e-9] 1e-4
+} -result 1
+
+# The CSA pole a and one extra pole b: b / (b - a) (exp(-a t) - exp(-b t))
+# peaks at (a / b)^(a / (b - a)), 0.6118 for 13.2 ns and 3.65 ns and
+# 0.1692 with the two swapped.
+test fit-44 {the CSA pole and one extra pole give (a / b)^(a / (b - a)), in both orders of size} -body {
+    set checks [list]
+    foreach {slow fast} {13.2e-9 3.65e-9 3.65e-9 13.2e-9} {
+        set a [expr {1.0 / $slow}]
+        set b [expr {1.0 / $fast}]
+        set expected [expr {pow($a / $b, $a / ($b - $a))}]
+        lappend checks [format %.4f $expected] \
+            [within $expected [::pecshaper::fit::step_peak [list [list -$a 0.0] [list -$b 0.0]] 1e-9] 1e-6]
+    }
+    set checks
+} -result {0.6118 1 0.1692 1}
+
+# The note's program peaks at 0.4118 with a gain of alpha^3 p0 |p1|^2, so
+# at unity pair gain and 1 / (s + p0) the peak is 0.4118 / 1.263 = 0.3260.
+test fit-45 {analytic poles give the note's 0.4118 / 1.263 within 0.1 %, at any peaking time} -body {
+    set hand [expr {0.4118 / 1.263}]
+    set at25 [::pecshaper::fit::amplitude 25e-9 {1 1 1} {}]
+    set at100 [::pecshaper::fit::amplitude 100e-9 {1 1 1} {}]
+    list [format %.4f $hand] [within $hand $at25 [expr {0.001 * $hand}]] [within $at25 $at100 1e-9]
+} -result {0.3260 1 1}
+
+# Channel design review, finding 20: 0.0988 of Q / Cf at the built
+# chain's factors with the CSA at 2.98 ns and A2 at 1 ns
+test fit-46 {the built chain's factors give 0.0988, less with the slower CSA pole} -body {
+    set built {3.3795 0.8239 0.9174}
+    set nominal [::pecshaper::fit::amplitude 25e-9 $built {2.98e-9 1e-9}]
+    set slow [::pecshaper::fit::amplitude 25e-9 $built {3.65e-9 1e-9}]
+    list [within 0.0988 $nominal 0.00005] [expr {$slow < $nominal}] [within 0.0977 $slow 0.00005]
+} -result {1 1 1}
+
+test fit-47 {the search, the final evaluation and the exported procedure agree on the amplitude} -body {
+    set factors {2.9 0.79 0.98}
+    set context [::pecshaper::fit::context 25e-9 {3.65e-9 1e-9}]
+    set point [::pecshaper::fit::point $context $factors]
+    set reference [::pecshaper::analytic::reference 25e-9 0.05 $nineAmplitudes]
+    set final [::pecshaper::fit::final 25e-9 $factors {3.65e-9 1e-9} $reference]
+    set exported [::pecshaper::fit::amplitude 25e-9 $factors {3.65e-9 1e-9}]
+    list [within $exported [dict get $point amplitude] 1e-9] [within $exported [dict get $final amplitude] 1e-9]
+} -result {1 1}
+
+test fit-48 {fewer than one pole, or a pole in the right half plane, fails} -body {
+    list [catch {::pecshaper::fit::step_peak {} 1e-9} first] $first \
+         [catch {::pecshaper::fit::step_peak {{1e8 0.0} {-1e8 0.0}} 1e-9} second] $second
+} -result {1 {step_peak needs at least the CSA pole} 1 {pole at 1e8 0.0 is not in the left half plane}}
 
 # ---------------------------------------------------------------------------
 # Simplex
@@ -168,9 +228,10 @@ test fit-12 {a point just past the peak limit is penalised, one just inside is n
 # ---------------------------------------------------------------------------
 
 proc fakeFit {errors} {
-    set result [dict create peak 26.4e-9 errors $errors]
+    set result [dict create peak 26.4e-9 errors $errors amplitude 0.1]
     dict create factors {1 1 1} result $result limit 26.5e-9 difference 0.0 \
-        search [dict create evaluations 10] corners [dict create 0.8 $result 1.25 $result]
+        search [dict create evaluations 10] corners [dict create 0.8 $result 1.25 $result] \
+        mode least_error margin "" least ""
 }
 
 test fit-13 {the worst error keeps its sign and amplitude, in both orders} -body {
@@ -302,6 +363,85 @@ test fit-42 {an amplitude below the threshold fails the error list, in the curve
 } -result {1 {amplitude 0.1 does not pass the threshold} 1 {amplitude 1.0 does not pass the threshold} {0.1 0.5 1.0 -0.5}}
 
 # ---------------------------------------------------------------------------
+# Amplitude mode
+# ---------------------------------------------------------------------------
+
+proc candidate {error amplitude {peak 26.0e-9}} {
+    dict create factors [list $error $amplitude] error $error peak $peak amplitude $amplitude
+}
+
+# The least error 0.25 ns and the margin 0.125 ns are exact in binary, so
+# the bound of 0.375 ns is exact as well.
+test fit-49 {a point exactly at the least error plus the margin is taken, one just past is not} -body {
+    set least [candidate 0.25 0.10]
+    lmap {error margin} {0.375 0.125 0.375000001 0.125 0.25 0.0 0.250000001 0.0} {
+        dict get [::pecshaper::fit::choose [list $least [candidate $error 0.11]] 0.25 $margin 26.5e-9] amplitude
+    }
+} -result {0.11 0.10 0.11 0.10}
+
+test fit-50 {the larger amplitude is taken in both orders and with the amplitudes swapped} -body {
+    set checks [list]
+    foreach {first second} {0.10 0.11 0.11 0.10} {
+        set one [candidate 0.25 $first]
+        set two [candidate 0.30 $second]
+        lappend checks [dict get [::pecshaper::fit::choose [list $one $two] 0.25 0.1 26.5e-9] amplitude] \
+                       [dict get [::pecshaper::fit::choose [list $two $one] 0.25 0.1 26.5e-9] amplitude]
+    }
+    set checks
+} -result {0.11 0.11 0.11 0.11}
+
+test fit-51 {a peak exactly at the limit is taken, one just past is not} -body {
+    set least [candidate 0.25 0.10]
+    lmap peak {26.5e-9 26.50001e-9} {
+        dict get [::pecshaper::fit::choose [list $least [candidate 0.3 0.12 $peak]] 0.25 0.1 26.5e-9] amplitude
+    }
+} -result {0.12 0.10}
+
+test fit-52 {no point within the margin and the peak limit fails} -body {
+    ::pecshaper::fit::choose [list [candidate 0.5 0.12] [candidate 0.3 0.12 27e-9]] 0.25 0.1 26.5e-9
+} -returnCodes error -result {no point within 0.1 ns of the least error 0.25 ns with the peak at most 26.5 ns}
+
+proc marginFit {margin} {
+    if {![info exists ::marginOutputs($margin)]} {
+        set ::marginOutputs($margin) [runTool fit -peaking 25n -extra 2n,1n -margin $margin]
+    }
+    return $::marginOutputs($margin)
+}
+
+test fit-53 {a margin of 0.1 ns gains amplitude within the margin and the peak limit} -body {
+    lassign [marginFit 0.1n] status output
+    set figures [parseReport $output]
+    set least [parseReport [lindex [toolFit 2n,1n] 1]]
+    list $status [expr {[lsort [dict keys $figures]] eq [lsort $marginNames]}] \
+         [dict get $figures fit_mode] [dict get $figures margin_ns] \
+         [expr {abs([dict get $figures tot_error_ns]) <= abs([dict get $figures least_error_ns]) + 0.1 + 0.002}] \
+         [expr {[dict get $figures amplitude_per_step] > [dict get $figures least_amplitude_per_step]}] \
+         [expr {[dict get $figures peak_ns] <= 26.5}] \
+         [expr {[dict get $figures least_error_ns] eq [dict get $least tot_error_ns]}] \
+         [expr {[dict get $figures least_amplitude_per_step] eq [dict get $least amplitude_per_step]}] \
+         [expr {[dict get $figures search_difference_ns] <= 0.01}]
+} -result {0 1 amplitude 0.100 1 1 1 1 1 1}
+
+test fit-54 {the margin fit in process gives the tool's report, and the reported amplitude is that of its factors} -body {
+    set fit [::pecshaper::fit::run 25e-9 {2e-9 1e-9} 0.1]
+    set text [::pecshaper::fit::report 25e-9 {2e-9 1e-9} $fit]
+    set amplitude [::pecshaper::fit::amplitude 25e-9 [dict get $fit factors] {2e-9 1e-9}]
+    set corner [::pecshaper::fit::amplitude 25e-9 [dict get $fit factors] {2.5e-9 1.25e-9}]
+    list [expr {$text eq [lindex [marginFit 0.1n] 1]}] \
+         [within $amplitude [dict get $fit result amplitude] 1e-9] \
+         [within $corner [dict get $fit corners 1.25 amplitude] 1e-9] \
+         [expr {[dict get $fit result peak] <= [dict get $fit limit]}]
+} -result {1 1 1 1}
+
+test fit-55 {a margin of zero keeps the least-error point} -body {
+    lassign [marginFit 0n] status output
+    set figures [parseReport $output]
+    list $status [dict get $figures margin_ns] \
+         [expr {[dict get $figures amplitude_per_step] eq [dict get $figures least_amplitude_per_step]}] \
+         [expr {[dict get $figures tot_error_ns] eq [dict get $figures least_error_ns]}]
+} -result {0 0.000 1 1}
+
+# ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
 
@@ -325,6 +465,16 @@ set badCases {
     39 {-peaking 25n -extra 2n -factors 1,1,-1e-9} {-factors: each factor must be a positive number: '-1e-9'}
     40 {-peaking 25n -extra 2n -factors 1,x,1}     {-factors: each factor must be a positive number: 'x'}
     41 {-peaking 25n -extra 2n -factors 1,1,0.01}  {-factors: the response cannot be measured at these factors}
+    56 {-peaking 25n -extra 2n -margin x}          {-margin: not a number: 'x'}
+    57 {-peaking 25n -extra 2n -margin -0.1n}      {-margin must lie between 0 and the peaking time: '-0.1n'}
+    58 {-peaking 25n -extra 2n -margin -1e-21}     {-margin must lie between 0 and the peaking time: '-1e-21'}
+    59 {-peaking 25n -extra 2n -margin 25.01n}     {-margin must lie between 0 and the peaking time: '25.01n'}
+    60 {-peaking 25n -extra 2n -margin 0.1}        {-margin must lie between 0 and the peaking time: '0.1'}
+    61 {-peaking 25n -extra 2n -margin {}}         {-margin: not a number: ''}
+    62 {-peaking 25n -extra 2n -margin}            {option -margin needs a value}
+    63 {-peaking 25n -extra 2n -factors 1,1,1 -margin 0.1n} {-margin has no use with -factors, which fix the point}
+    64 {-peaking 25n -extra 2n -margin 0.1n -factors 1,1,1} {-margin has no use with -factors, which fix the point}
+    65 {-peaking 25n -extra 2n -margin 0.1n -factors 1,x,1} {-factors: each factor must be a positive number: 'x'}
 }
 foreach {number arguments message} $badCases {
     test fit-$number "bad input $arguments gives one line" -body {
