@@ -356,3 +356,86 @@ on the ngspice samples agrees with ngspice's crossings within 1e-5 ns.
 With the bench's step parameter set to 5 ps and to 2 ps, the largest ToT
 difference fell to -0.004 and -0.002 ns, so the remainder comes from
 the integration in ngspice and not from the closed form.
+
+8 Amplitude per CSA step
+========================
+
+The CSA output is the step Q / Cf decaying with Rf Cf, and Rf Cf is the
+real pole p0 of the shaper. The complex pair and every extra pole follow
+it at a DC gain of 1, so the output per unit of Q / Cf is the impulse
+response of::
+
+    A(s) = 1 / (s + p0)  x  w0^2 / (s^2 + s w0 / Q + w0^2)  x  prod 1 / (1 + s tau)
+
+Its peak is reported by ``./pecshaper fit`` as ``amplitude_per_step``, at
+the chosen factors and with every extra time constant at 0.8 and 1.25
+times its value. The figure is dimensionless and, at fixed factors, does
+not depend on the peaking time. Full scale at the shaper output is Q / Cf
+times it.
+
+The hand calculations below are held by ``tclsh tests/fit.test`` (cases
+fit-43 to fit-46). For the analytic poles, the appendix program of the
+note peaks at 0.4118 with a gain of alpha^3 p0 |p1|^2. Dividing by
+p0 alpha = 1.263 gives the response at unity pair gain, 0.3260. The tool
+gives 0.32625 (``closed_amplitude_per_step`` of
+``./pecshaper check-amplitude``), and the difference of 0.06 % comes from
+the note's rounded residues.
+
+.. list-table::
+   :header-rows: 1
+
+   * - poles
+     - closed form
+     - hand value
+     - tool
+   * - three equal poles, no pair
+     - 2 / e^2
+     - 0.27067
+     - within 1e-4
+   * - CSA at 13.2 ns, one extra pole at 3.65 ns, no pair
+     - (a / b)^(a / (b - a)), a = 1 / 13.2 ns, b = 1 / 3.65 ns
+     - 0.6118
+     - within 1e-6
+   * - the same with the two time constants swapped
+     - as above
+     - 0.1692
+     - within 1e-6
+   * - analytic poles, no extra pole
+     - 0.4118 / 1.263
+     - 0.3260
+     - 0.32625
+
+``./pecshaper check-amplitude`` runs the same transfer function in
+ngspice as XSPICE s_xfer sections: s / (s + p0), the pair, and one
+section for each extra pole. A 1 V step with a 1 ps edge drives the
+first section, so its output is the unit step decaying with 1 / p0. The
+step is at most 10 ps and reltol is 1e-5, as in section 7. The peak of
+the output (``meas max``) must lie within 0.5 % of the closed form. The
+three runs below were made at 25 ns, the last two at the factors of the
+shaper as built (3.3795, 0.8239, 0.9174).
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - closed form
+     - ngspice
+     - difference
+   * - ``./pecshaper check-amplitude``
+     - 0.326250
+     - 0.326293
+     - +0.0133 %
+   * - ``./pecshaper check-amplitude -extra 2.98n,1n -factors 3.3795,0.8239,0.9174``
+     - 0.098836
+     - 0.098852
+     - +0.0160 %
+   * - ``./pecshaper check-amplitude -extra 3.65n,1n -factors 3.3795,0.8239,0.9174``
+     - 0.097736
+     - 0.097752
+     - +0.0163 %
+
+With the bench's step parameter set to 5 ps and to 2 ps, the first
+difference fell to +0.007 % and +0.003 %, so the remainder comes from
+the integration in ngspice. The figure of 0.0988 for the CSA at 2.98 ns
+and A2 at 1 ns is the one of the Channel design review, finding 20. With
+the CSA pole at 3.65 ns (Cf = 0.5 pF) the same factors give 0.0977.

@@ -44,7 +44,7 @@ namespace eval ::pecshaper::fit {
     variable heldSteps     {0.05 0.01 0.002}
     variable heldCount     120
     variable heldShrink    0.9
-    variable heldBrackets  6
+    variable heldBrackets  16
     variable heldNarrows   6
     variable heldTolerance 0.001
 }
@@ -551,8 +551,9 @@ proc ::pecshaper::fit::held_objective {context real logs} {
     return [objective $context [list $real {*}[lmap log $logs {expr {exp($log)}}]]]
 }
 
-# Points of the amplitude search from the least-error point, and the one
-# chosen among them
+# Points of the amplitude search from the least-error point, the least
+# error among them and the point chosen. A refit may find a smaller error
+# than the search did, and the bound then follows it down.
 proc ::pecshaper::fit::widen {context least margin} {
     variable heldShrink
     variable heldBrackets
@@ -562,19 +563,18 @@ proc ::pecshaper::fit::widen {context least margin} {
     if {$leastPoint eq ""} {
         error "the least-error point cannot be measured"
     }
-    set bound [expr {[dict get $leastPoint error] + $margin}]
     set limit [dict get $context limit]
     set points [list $leastPoint]
     set used 0
 
     # bracket: inside is the lowest real factor that kept the bound
     set inside [lindex $least 0]
-    set insideValue [expr {[dict get $leastPoint error] - $bound}]
+    set insideValue [expr {-$margin}]
     set start $least
     set outside ""
     for {set index 0} {$index < $heldBrackets && $outside eq ""} {incr index} {
         set real [expr {$inside * $heldShrink}]
-        lassign [Refit $context $real $start $bound $limit points used] kept value
+        lassign [Refit $context $real $start $margin $limit points used] kept value
         if {$kept} {
             set inside $real
             set insideValue $value
@@ -591,7 +591,7 @@ proc ::pecshaper::fit::widen {context least margin} {
     set gap [expr {-$insideValue}]
     for {set index 0} {$index < $heldNarrows && $outside ne "" && $gap > $heldTolerance} {incr index} {
         set real [expr {($inside * $outsideValue - $outside * $insideValue) / ($outsideValue - $insideValue)}]
-        lassign [Refit $context $real $start $bound $limit points used] kept value
+        lassign [Refit $context $real $start $margin $limit points used] kept value
         if {$kept} {
             set inside $real
             set insideValue $value
@@ -610,15 +610,31 @@ proc ::pecshaper::fit::widen {context least margin} {
             set side -1
         }
     }
+    set leastPoint [Least $points $limit]
     set chosen [choose $points [dict get $leastPoint error] $margin $limit]
     return [dict create point $chosen least $leastPoint points $points evaluations $used]
 }
 
-# One refit of the search: whether it kept the bound and the peak limit,
-# and its error less the bound. A peak past the limit adds its penalty to
-# a value of at least zero, and a point that cannot be measured counts as
-# far outside, so that only a kept point has a value of zero or less.
-proc ::pecshaper::fit::Refit {context real start bound limit pointsName usedName} {
+# The point of least error among those with the peak at most the limit
+proc ::pecshaper::fit::Least {points limit} {
+    set best ""
+    foreach point $points {
+        if {[dict get $point peak] <= $limit && ($best eq "" || [dict get $point error] < [dict get $best error])} {
+            set best $point
+        }
+    }
+    if {$best eq ""} {
+        error [format "no point with the peak at most %g ns" [expr {$limit * 1e9}]]
+    }
+    return $best
+}
+
+# One refit of the search: whether it kept the least error so far plus
+# the margin and the peak limit, and its error less that bound. A peak
+# past the limit adds its penalty to a value of at least zero, and a
+# point that cannot be measured counts as far outside, so that only a
+# kept point has a value of zero or less.
+proc ::pecshaper::fit::Refit {context real start margin limit pointsName usedName} {
     variable invalid
     variable penalty
     upvar 1 $pointsName points $usedName used
@@ -628,6 +644,7 @@ proc ::pecshaper::fit::Refit {context real start bound limit pointsName usedName
         return [list 0 $invalid]
     }
     lappend points $found
+    set bound [expr {[dict get [Least $points $limit] error] + $margin}]
     set value [expr {[dict get $found error] - $bound}]
     set excess [expr {[dict get $found peak] - $limit}]
     if {$excess > 0} {
@@ -657,8 +674,7 @@ proc ::pecshaper::fit::run {peaking constants {margin ""}} {
     if {$margin ne ""} {
         set mode amplitude
         set widened [widen $context $factors $margin]
-        set least [final $peaking $factors $constants $reference]
-        dict set least search_error [dict get $widened least error]
+        set least [final $peaking [dict get $widened least factors] $constants $reference]
         set factors [dict get $widened point factors]
         dict set search factors $factors
         dict set search value [dict get $widened point error]

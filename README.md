@@ -21,7 +21,7 @@ The tool's commands are listed below.
 |---|---|
 | `./pecshaper analytic [-peaking T] [-threshold F] [-extra LIST] [-scale F] [-amplitudes LIST]` | poles, residues and peak of the closed-form shaper, the ToT reference curve against the fit of the VMM1 note, and with `-extra` (time constants such as `2n,1n`) and `-scale` (alpha multiplied by F) the ToT error of the response with extra poles |
 | `./pecshaper check-analytic [-peaking T] [-threshold F] [-run DIR]` | runs the same transfer function in ngspice (XSPICE s_xfer) and holds its ToT curve to the closed form within 0.1 ns |
-| `./pecshaper fit -peaking T -extra LIST [-factors LIST \| -margin T]` | refits the real pole, f0 and Q of the shaper around extra amplifier poles (time constants such as `2n,1n`) for the smallest ToT error against the reference with the peak at most 1.06 times T, and reports the error, the peak and the output peak per unit CSA step Q / Cf (`amplitude_per_step`) with every extra time constant also at 0.8 and 1.25 times its value; with `-margin` (a time such as `0.1n`) it takes instead the point of largest amplitude whose error is at most the least error plus the margin, and reports the least-error point beside it; with `-factors` (three factors such as `2,0.8,1`) it reports the same figures at those factors without a search |
+| `./pecshaper fit -peaking T -extra LIST [-factors LIST \| -margin T]` | refits the real pole, f0 and Q of the shaper around extra amplifier poles (time constants such as `2n,1n`) for the smallest ToT error against the reference with the peak at most 1.06 times T, and reports the error, the peak and the output peak per unit CSA step Q / Cf (`amplitude_per_step`) with every extra time constant also at 0.8 and 1.25 times its value; with `-margin` (a time such as `0.1n`) it takes instead the point of largest amplitude whose error is at most the least error plus the margin, and reports the point of least error found by either search beside it; with `-factors` (three factors such as `2,0.8,1`) it reports the same figures at those factors without a search |
 | `./pecshaper check-amplitude [-peaking T] [-extra LIST] [-factors LIST] [-run DIR]` | runs the step response of the same poles in ngspice (XSPICE s_xfer, factors 1,1,1 and no extra pole unless given) and holds its peak to `amplitude_per_step` within 0.5 % |
 | `./pecshaper chain -candidate N [-buffer yes\|no] [-bias reference\|trimmed] [-amp I] [-peak T] [-impedance R] [-rest V] [-corners LIST] [-count N] [-factors LIST] [-run DIR]` | runs one shaper candidate of the chain study (1 to 4) around the sized csa and amp cells in ngspice, fits its real pole, f0 and Q at tt with N runs (with the small-signal peak at most T, 26.5 ns unless given; `-impedance` sets the Sallen-Key resistors and `-rest` the CSA rest level of candidate 3), and prints peak, ToT error, loop gain, swing margins, reference droop, power and ENC at tt, ss and ff; `make chain-study` makes the study's runs on the rebuilt cells in `doc/chain/` (outside CI) |
 | `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
