@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* supplybench-open.spice   output that nothing drives
+* ---------------------------------------------------------------------------
+
+.subckt csa in out ibias hold vcasn vcasp vdd vss
+rin    in    vss   1g
+ecsa   out   vss   in    vss  1
+rib    ibias vss   1k
+.ends
+
+.subckt shaper in out vref iamp iblh hold vdd vss
+rm     in    m     1k
+rap    m     ap    1k
+cap    ap    vss   1p
+rh     hold  vss   1k
+ria    iamp  vss   1k
+rbl    iblh  vss   1k
+.ends
