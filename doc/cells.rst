@@ -466,6 +466,253 @@ twice its value) is applied by tests/fault.test to a copy of the tool, whose
 sizing then writes the netlists that chain-bench runs. Its 1 pC peak must lie
 above 28 ns at tt, ss and ff, and it passes in ``tclsh tests/all.tcl``.
 
+5.3 Supply rejection and aggressor
+----------------------------------
+
+Two benches measure the csa and the shaper together on VDD:
+bench/chain_psrr.sp and bench/chain_aggressor.sp. Both hold the channel as
+the chain bench does, with the 10 pF detector, the 1 pF load, the bench
+bias sources scaled by the Vgs over R reference, the filtered
+ground-referenced vcasn and vref, vcasp referred to VDD, and the pole
+resistors trimmed by bench resistors. That part is shared by the two decks
+in bench/chain_supply.inc, which repeats the bias, reference and trim of the
+chain bench, so a change of the sizing must be made in both. The bias
+sources are ideal and the reference runs on its own supply, so the ripple
+reaches the channel only through the cells' vdd pins and through vcasp,
+which follows VDD as the bias cell's output must. The decks use the ports of
+the cells and the nodes m and ap of the shaper, so a new A2 inside the
+shaper runs in them unchanged.
+
+The figures that the decks print are listed below. Each deck also prints
+trim_scale, cap_ratio, bias_ratio, trim_rc, rest_v and rest_offset_mv as the
+chain bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - definition
+   * - psrr_db
+     - chain_psrr
+     - 20 log10 of the VDD ripple over the output ripple, AC at 1 MHz
+   * - psrr_10k_db, psrr_100k_db, psrr_10meg_db, psrr_40meg_db
+     - chain_psrr
+     - the same at 10 kHz, 100 kHz, 10 MHz and 40 MHz
+   * - full_scale_v
+     - chain_aggressor
+     - largest deviation of the output from the quiet run, in either sense,
+       within 400 ns of a 1 pC charge
+   * - deviation_mv
+     - chain_aggressor
+     - largest deviation of the output from the quiet run, in either sense,
+       within 2 us of the start of the square
+   * - disturbance_pct
+     - chain_aggressor
+     - deviation_mv over full_scale_v, in percent
+   * - quiet_drift_mv
+     - chain_aggressor
+     - largest departure of the quiet run from the operating point
+
+The square is added to VDD 50 ns after the operating point. It rises first,
+from VDD to VDD + 100 mV, with 0.5 ns edges and a 25 ns period, so its mean
+steps by 50 mV at the start as well. The 1 pC charge starts at the same time
+in a run of its own. The baseline of both is a third run with neither,
+compared sample by sample on a common 20 ps grid, and not the level just
+before the start. A channel that still drifts would otherwise count its own
+drift as disturbance (supplybench-13). On today's cells the quiet run moves
+by less than 1 uV, and the deviation from the level before the start
+differs by 0.02 mV.
+
+A deck prints a line beginning with "Error:" and no figures when the
+trimmed test pair lies more than 1e-4 from its tt product, the output rests
+more than 20 mV from vref, a transient stops before its end, the output
+carries no ripple, or the 1 pC pulse moves the output by less than 1 mV.
+signoff voids a run on such a line (``signoff sim signoff/channel.toml
+chain_psrr --corner tt --at rest_limit_mv=1`` reported the error and no
+figure). ``tests/supplybench.test`` runs each deck on stand-in cells of
+known answer: a divider of 1/1001 from VDD to the output must give 60.009 dB
+at 1 MHz and 60.274 dB at 40 MHz, where its 1 pF pole adds 0.265 dB, a
+coupling of 0.1 must give 10 mV and 10 % of a 0.1 V full scale, the larger
+deviation must be taken whether it comes first or last and in either sense,
+a common drift must not count, and rests of 20.1 mV, a missing ripple, a
+pulse of 0.99 mV, an open output, a missing shaper and a transient that
+stops short must fail.
+
+The supply rejection at 1 MHz is listed below at 3.3 V, on the extracted
+netlists and on the schematic. Between 3.0 and 3.6 V it moves by at most
+0.35 dB. It was made by ``signoff sim signoff/channel.toml chain_psrr`` and
+the same with ``--schematic``, which run the 27 points of the row
+chain_supply_rejection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt, extracted / schematic
+     - 38.8 / 41.0 dB
+     - 36.2 / 37.8 dB
+     - 34.3 / 35.6 dB
+   * - ss, extracted / schematic
+     - 38.5 / 40.5 dB
+     - 35.8 / 37.2 dB
+     - 33.7 / 35.0 dB
+   * - ff, extracted / schematic
+     - 38.7 / 41.2 dB
+     - 36.5 / 38.4 dB
+     - 34.8 / 36.3 dB
+
+Over all 27 points the extracted chain gives 33.7 dB (ss, 3.6 V, 85 C) to
+38.9 dB (tt, 3.0 V, -40 C), and the schematic 34.9 to 41.3 dB. At tt, 3.3 V
+and 27 C the extracted chain gives 46.6, 43.6, 36.2, 15.0 and 8.5 dB at
+10 kHz, 100 kHz, 1 MHz, 10 MHz and 40 MHz. The rejection falls with
+temperature, by 4.5 dB from -40 to 85 C at tt, as the bias currents fall
+(bias_ratio 1.09 to 0.92).
+
+The aggressor figures are listed below for the 12 points of the row
+chain_disturbance (``signoff sim signoff/channel.toml chain_aggressor`` and
+the same with ``--schematic``), and for tt at 3.3 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, supply, temperature
+     - full scale, extracted
+     - deviation, extracted
+     - disturbance, extracted
+     - disturbance, schematic
+   * - tt, 3.3 V, 27 C
+     - 0.0917 V
+     - 71.4 mV
+     - 77.9 %
+     - 73.1 %
+   * - tt, 3.0 V, -40 C
+     - 0.0937 V
+     - 69.1 mV
+     - 73.7 %
+     - 68.9 %
+   * - tt, 3.6 V, -40 C
+     - 0.0939 V
+     - 69.5 mV
+     - 74.1 %
+     - 69.3 %
+   * - tt, 3.0 V, 85 C
+     - 0.0894 V
+     - 71.8 mV
+     - 80.3 %
+     - 75.5 %
+   * - tt, 3.6 V, 85 C
+     - 0.0896 V
+     - 72.2 mV
+     - 80.5 %
+     - 75.8 %
+   * - ss, 3.0 V, -40 C
+     - 0.0822 V
+     - 69.6 mV
+     - 84.6 %
+     - 80.1 %
+   * - ss, 3.6 V, -40 C
+     - 0.0823 V
+     - 70.0 mV
+     - 85.1 %
+     - 80.6 %
+   * - ss, 3.0 V, 85 C
+     - 0.0773 V
+     - 71.7 mV
+     - 92.7 %
+     - 88.3 %
+   * - ss, 3.6 V, 85 C
+     - 0.0776 V
+     - 72.0 mV
+     - 92.8 %
+     - 88.5 %
+   * - ff, 3.0 V, -40 C
+     - 0.1069 V
+     - 68.4 mV
+     - 64.0 %
+     - 59.0 %
+   * - ff, 3.6 V, -40 C
+     - 0.1071 V
+     - 68.8 mV
+     - 64.3 %
+     - 59.3 %
+   * - ff, 3.0 V, 85 C
+     - 0.1031 V
+     - 71.9 mV
+     - 69.7 %
+     - 64.6 %
+   * - ff, 3.6 V, 85 C
+     - 0.1033 V
+     - 72.3 mV
+     - 70.0 %
+     - 64.8 %
+
+The output follows about 70 % of the 100 mV step at every point, and the
+spread of the percentage comes from the full scale. The full scale of the
+1 pC pulse agrees with the chain bench's (0.091717 V at tt, 0.077349 V at
+ss and 0.10705 V at ff on the extracted cells).
+
+Today's cells fail both targets of the rebuilt chain at every point: the
+supply rejection is 7.1 to 12.3 dB short of 46 dB and the disturbance is 26
+to 37 times the 2.5 % allowed. They also fail the specification's own rows
+(40 dB and 5 %) at every point on the extracted cells, and the rejection
+fails 40 dB at 18 of the 27 points on the schematic. The cause is A2's PMOS common-source
+output (Channel design review, finding 33).
+
+Each kind of figure was compared once with a second method at tt, 3.3 V
+and 27 C on the extracted cells. The decks are in doc/supply_checks and
+run through ``tclsh doc/supply_checks/run.tcl DECK -corner tt``, which
+wraps them as signoff does. The comparisons are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - second method
+     - result
+   * - psrr_db at tt / ss / ff
+     - 36.235 / 33.739 / 38.595 dB
+     - 50 mV ripple at 1 MHz in a 10 us transient, the 1 MHz part of the
+       last four cycles by correlation (psrr_transient.sp)
+     - 36.229 / 33.734 / 38.585 dB, and 36.220 / 33.728 / 38.562 dB from
+       half the swing
+   * - deviation_mv, disturbance_pct, full_scale_v
+     - 71.416 mV, 77.866 %, 0.091716 V
+     - the same deck at a 10 ps step and reltol 1e-6 (aggressor_fine.sp)
+     - 71.429 mV, 77.882 %, 0.091714 V
+   * - steady ripple of the aggressor, peak to peak
+     - 120.87 mV over the last period of the transient
+     - sum of the AC transfer at the 25 odd harmonics below 2 GHz, each
+       weighted by the square's edge term (aggressor_harmonics.sp)
+     - 120.49 mV, with a transfer of 0.377 at 40 MHz
+   * - deviation from the level before the start
+     - 71.416 mV from the quiet run
+     - the same transient read against the level 1 ns before the start
+       (aggressor_harmonics.sp)
+     - 71.434 mV
+
+The bench's step was also checked alone with ``signoff sim
+signoff/channel.toml chain_aggressor --corner tt --at max_step=10p`` and
+``--at max_step=100p``, which gave 71.430 and 71.415 mV, so the default of
+50 ps is not the limit of the figure on today's cells. These runs and the
+tt, 3.3 V and 27 C run on the extracted cells were made before the rows
+existed, when signoff sim ran a bench without a row at each corner's own
+supply and temperature.
+
+signoff runs a bench under ``signoff run`` only for a [[spec]] row that
+names one of its figures. A [[goal]] on a figure of a bench that no row
+uses fails with "this run measured no figure". The two benches are therefore
+held by rows of the project in signoff/channel.toml, chain_supply_rejection
+(at least 46 dB, at 3.0, 3.3 and 3.6 V and at -40, 27 and 85 C at each
+corner) and chain_disturbance (below 2.5 %, at 3.0 and 3.6 V and at -40 and
+85 C at each corner). Both are listed in signoff/pending with the figures
+above until A2 is rebuilt. The locked rows supply_rejection and aggressor
+keep their benches psrr and aggressor, which need the channel cell.
+
 6 Layout
 ========
 
