@@ -1,17 +1,26 @@
 * baseline holder of the shaper
 * ---------------------------------------------------------------------------
-* holder.sp   rest, crossing and undershoot of the baseline holder
+* holder.sp   rest, loop gain and undershoot of the baseline holder
 * ---------------------------------------------------------------------------
 
-* The bias sources hold the tt values of sizing/default.params at every
-* corner; the chain bench scales them with the reference.
+* The corner's models, .temp and the parameter vdd come from the wrapper
+* deck, and so do the cells csa and shaper. A wrapper that sets vref does so
+* after including this deck. The bias sources hold the tt values of
+* sizing/default.params at every corner; the chain bench scales them with
+* the reference.
 
+.param vref   = 1.95
 .param charge = 1p
 .param delay  = 5n
 
 * devices under test
-xcsa   in cout ibias hold vcasn vcasp vdd vss csa
+xcsa   in cout ibias holdc vcasn vcasp vdd vss csa
 xsh    cout out vref iamp iblh hold vdd vss shaper
+
+* Loop break for the return ratio, 0 V except in the loop run. The csa's
+* gate is a few ten fF against the 7.3 pF of the hold plates, so the series
+* source reads the loop within about 1 %.
+vloop  holdc  hold  dc 0 ac 0
 
 * supplies and bias
 vvdd   vdd    0     {vdd}
@@ -21,7 +30,7 @@ iamp   vdd    iamp  5u
 iblh   iblh   0     10n
 vcasn  vcasn  0     1.428
 vcasp  vcasp  vdd   -1.674
-vvref  vref_s 0     dc 1.4 ac 0
+vvref  vref_s 0     dc {vref} ac 0
 rvref  vref_s vref  100k
 cvref  vref   0     10p
 
@@ -32,7 +41,8 @@ cload  out 0  1p
 * charge into in, and a unit current for the transfer
 iq     0  in  dc 0 ac 1 pulse(0 {charge / 1n} {delay} 0.5n 0.5n 0.5n 1)
 
-.nodeset v(in)=0.85 v(cout)=1.4 v(out)=1.4 v(hold)=1.1
+.nodeset v(in)=0.85 v(cout)={vref} v(out)={vref} v(xsh.m)={vref} v(xsh.ap)={vref}
+.nodeset v(hold)=1.3 v(holdc)=1.3
 
 * The holder runs at about 1 nA, so the current tolerance must lie far
 * below it: at the default abstol the operating point leaves the output
@@ -44,6 +54,7 @@ op
 let rest_out_v   = v(out)
 let rest_hold_v  = v(hold)
 let offset_mv    = 1000 * (v(out) - v(vref))
+let supply_na    = -1e9 * i(vvdd)
 print rest_out_v rest_hold_v offset_mv
 
 * transimpedance to the output, high-pass corner against 1 MHz
@@ -52,6 +63,22 @@ let gain = mag(v(out))
 meas ac band find gain at=1meg
 let relative = gain / band
 meas ac crossing_hz when relative=0.7071 rise=1
+
+* Return ratio through the break: the test source drives the csa's gate
+* and the holder answers on hold.
+alter iq acmag = 0
+alter vloop acmag = 1
+ac dec 50 1 1meg
+let loop = -v(hold) / v(holdc)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac loop_hz when loop_mag=1 fall=1
+meas ac loop_phase find loop_deg at=loop_hz
+let margin_deg = 180 + loop_phase
+meas ac loop_low find loop_mag at=10
+print margin_deg
+alter vloop acmag = 0
+alter iq acmag = 1
 
 * the 1 pC pulse and the undershoot that follows it
 tran 10n 400u 0

@@ -48,12 +48,23 @@ namespace eval ::pecshaper::schematic {
             R2d   {shaper.r2 {L l}}
             Cc1   {shaper.c1 {W w L l}}
             Cc2   {shaper.c2 {W w L l}}
-            Mbp1  {shaper.bp {W w L l nf nf}}
-            Mbp2  {shaper.bp {W w L l nf nf}}
+            Mbd   {shaper.bd {W w L l nf nf}}
+            Mbr   {shaper.br {W w L l nf nf}}
+            Mbn   {shaper.bt {W w L l nf nf}}
+            Mbt   {shaper.bt {W w L l nf nf}}
+            Mbs   {shaper.bt {W w L l nf nf}}
+            Mbv1  {shaper.bk {W w L l nf nf}}
+            Mbv2  {shaper.bk {W w L l nf nf}}
+            Mbi1  {shaper.bi {W w L l nf nf}}
+            Mbi2  {shaper.bi {W w L l nf nf}}
+            Mbu1  {shaper.bu {W w L l nf nf}}
+            Mbu2  {shaper.bu {W w L l nf nf}}
+            Mbk1  {shaper.bk {W w L l nf nf}}
+            Mbw1  {shaper.bu {W w L l nf nf}}
+            Mbw2  {shaper.bu {W w L l nf nf}}
+            Mbk2  {shaper.bk {W w L l nf nf}}
             Mbl1  {shaper.bl {W w L l nf nf}}
             Mbl2  {shaper.bl {W w L l nf nf}}
-            Mbt   {shaper.bt {W w L l nf nf}}
-            Mbd   {shaper.bd {W w L l nf nf}}
             Ch1   {shaper.ch {W w L l}}
             Ch2   {shaper.ch {W w L l}}
             Ch3   {shaper.ch {W w L l}}

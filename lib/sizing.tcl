@@ -43,6 +43,13 @@ namespace eval ::pecshaper::sizing {
         blh_ratio        10       \
         blh_hold_units   4        \
         blh_hold_side    30       \
+        blh_bias_mirror  {5 4}    \
+        blh_sink         {4 8}    \
+        blh_pair         {8 8}    \
+        blh_mirror       {4 20}   \
+        blh_cascode      {4 8}    \
+        blh_return       {4 12}   \
+        blh_offset_limit 4e-3     \
     ]
 
     # Kit constants of the passives, from the combined sky130 models
@@ -53,6 +60,9 @@ namespace eval ::pecshaper::sizing {
     variable poly_shrink   0.056
     variable poly_lshrink  0.0592
     variable poly_head     188.2
+
+    # Threshold mismatch of one device in V um, sigma times sqrt(W L)
+    variable vth_match {nfet 8.2e-3 pfet 12e-3}
 }
 
 # ---------------------------------------------------------------------------
@@ -437,6 +447,47 @@ proc ::pecshaper::sizing::amp {peaking cload} {
 # Shaper
 # ---------------------------------------------------------------------------
 
+# Holder devices as {width length fingers}. The kit shifts the threshold
+# with the total width of a device, so the 10:1 mirror and its diode have
+# equal fingers.
+proc ::pecshaper::sizing::holder_sizes {} {
+    variable target
+    set ratio [dict get $target blh_ratio]
+    lassign [dict get $target blh_bias_mirror] finger length
+    set sizes [list \
+        bd [list [expr {$finger * $ratio}] $length $ratio] \
+        br [list $finger $length 1]]
+    foreach {name key} {bt blh_sink bi blh_pair bu blh_mirror bk blh_cascode bl blh_return} {
+        lassign [dict get $target $key] width length
+        lappend sizes $name [list $width $length 1]
+    }
+    return $sizes
+}
+
+# Random offset of the holder at its input, sigma in V, from the threshold
+# mismatch of the pair, the two PMOS mirrors and the NMOS mirror. Every
+# device runs in weak inversion at about the same gm/Id, so each pair of
+# devices counts at its own threshold spread.
+proc ::pecshaper::sizing::holder_offset {} {
+    variable target
+    variable vth_match
+    set sum 0.0
+    foreach {key type count} {blh_pair nfet 1 blh_mirror pfet 2 blh_return nfet 1} {
+        lassign [dict get $target $key] width length
+        if {![string is double -strict $width] || ![string is double -strict $length] \
+                || $width <= 0 || $length <= 0} {
+            error "holder size $key is not a positive width and length: [dict get $target $key]"
+        }
+        set sum [expr {$sum + $count * 2.0 * [dict get $vth_match $type] ** 2 / ($width * $length)}]
+    }
+    set sigma [expr {sqrt($sum)}]
+    set limit [dict get $target blh_offset_limit]
+    if {$sigma > $limit} {
+        error "holder offset sigma of [format %.3g $sigma] V is over the limit of $limit V"
+    }
+    return $sigma
+}
+
 # Unity-gain Sallen-Key with A2 as its follower, R1 and R2 as series
 # segments. R1 takes 0.7 of R1 + R2, because the CSA's edge reaches the
 # output through R1 and C1 ahead of the pulse, as a lobe that falls as R1
@@ -463,13 +514,11 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     set c1Drawn [expr {[mim_value $c1Side $c1Side] + [dict get $target shaper_c1_wiring]}]
     set c2Drawn [expr {[mim_value $c2Side $c2Side] + [dict get $target shaper_c2_wiring]}]
 
-    # Baseline holder: a PMOS-input transconductor at about 1 nA that
-    # integrates on the hold plates at the offset sink's gate. The kit
-    # shifts the threshold with the total width of a device, so the tail
-    # and its diode have equal 5 um fingers.
+    # Baseline holder, an NMOS-input transconductor at 1 nA. Its PMOS
+    # outputs are cascoded from a stack of two diodes, so that both sides
+    # see the same drain voltage whatever level hold takes.
     set holdSide [dict get $target blh_hold_side]
     set units [dict get $target blh_hold_units]
-    set ratio [dict get $target blh_ratio]
     dict set values shaper.r1.l       [number $segment1]
     dict set values shaper.r2.l       [number $segment2]
     dict set values shaper.r.segments $segments
@@ -480,13 +529,10 @@ proc ::pecshaper::sizing::shaper {f0 q} {
     dict set values shaper.vref       [number [dict get $target csa_rest]]
     dict set values shaper.iblh       [number [dict get $target blh_current]]
     dict set values shaper.hold       [number [expr {$units * [mim_value $holdSide $holdSide]}]]
-    foreach {name size} [list \
-        bp [list 2 4 1] \
-        bl [list 2 4 1] \
-        bt [list 5 4 1] \
-        bd [list [expr {5 * $ratio}] 4 $ratio]] {
+    foreach {name size} [holder_sizes] {
         store values shaper.$name $size
     }
+    dict set values shaper.offset   [number [holder_offset]]
     dict set values shaper.ch.w     [number $holdSide]
     dict set values shaper.ch.l     [number $holdSide]
     dict set values shaper.ch.count $units
