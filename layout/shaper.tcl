@@ -79,8 +79,8 @@ proc ::pecshaper::shaper::build {} {
     variable strapWidth
 
     load_params sizing/default.params
-    foreach device {bp bl bt bd} {
-        set size($device) [mos_size shaper.$device]
+    foreach key {bd br bt bi bu bk bl} {
+        set size($key) [mos_size shaper.$key]
     }
     foreach key {r1.l r2.l c1.w c1.l c2.w c2.l ch.w ch.l} {
         set value($key) [positive shaper.$key]
@@ -158,35 +158,64 @@ proc ::pecshaper::shaper::build {} {
         }
     }
 
-    # holder: the PMOS pair, tail and holder diode under Ch3 and Ch4,
-    # the NMOS mirror above them
-    lassign [mos_extent p {*}$size(bp)] bpWidth bpHeight
-    lassign [mos_extent n {*}$size(bl)] blWidth blHeight
-    lassign [mos_extent p {*}$size(bt)] btWidth btHeight
-    lassign [mos_extent p {*}$size(bd)] bdWidth bdHeight
+    # holder: three rows from A2's vdd rail up to the band's rail. The
+    # PMOS mirrors are the bottom row, the cascodes, bias stack and port
+    # diode the second, every NMOS the third.
+    foreach name {bu bk bi bt bl bd br} {
+        lassign [mos_extent [expr {$name in {bi bt bl} ? "n" : "p"}] {*}$size($name)] \
+            wide($name) tall($name)
+    }
+    set x0 [expr {$holdX + 1.5}]
     set rowBottom [expr {$bandBottom + 0.5}]
-    set bp2X [expr {$holdX + 1.5 + $bpWidth / 2.0}]
-    set bp1X [expr {$bp2X + $bpWidth + $deviceGap}]
-    set btLeft [expr {$bp1X + $bpWidth / 2.0 + $deviceGap}]
-    set btX [expr {$btLeft + $btWidth / 2.0}]
-    set rowTop [expr {$rowBottom + max($bpHeight, $btHeight)}]
-    set vddBarY [expr {$rowTop + 1.0}]
-    set bdX [expr {$btLeft + $bdWidth / 2.0}]
-    set bdY [expr {$vddBarY + 1.0 + $bdHeight / 2.0}]
-    set vrefY [expr {$bdY + $bdHeight / 2.0 + 0.8}]
-    set blY [expr {$vrefY + 1.2 + $blHeight / 2.0}]
-    set bl1X $bp1X
-    set bl2X [expr {$bl1X - $blWidth - $deviceGap}]
-    set railBottom [expr {max($blY + $blHeight / 2.0 + 0.9, $resTop + 0.75)}]
+    set row1Y [expr {$rowBottom + $tall(bu) / 2.0}]
+    set row2Bottom [expr {$rowBottom + $tall(bu) + 0.5}]
+    set row2Top [expr {$row2Bottom + max($tall(bk), $tall(bd))}]
+    set trackPitch 0.6
+    set trackBase [expr {$row2Top + 0.5}]
+    set row3Bottom [expr {$trackBase + 6 * $trackPitch + 0.6}]
+    set row3Top [expr {$row3Bottom + max($tall(bi), $tall(bl), $tall(bt))}]
+    set vrefY [expr {$row3Top + 0.55}]
+
+    # mirrors in one row, translated copies; each cascode source sits
+    # over the drain of its mirror output
+    set pitch(bu) [expr {$wide(bu) + $deviceGap}]
+    foreach name {Mbu1 Mbu2 Mbw1 Mbw2} index {0 1 2 3} {
+        set centre($name) [expr {$x0 + $wide(bu) / 2.0 + $index * $pitch(bu)}]
+    }
+    set half(bu) [expr {[lindex $size(bu) 1] / 2.0 + 0.145}]
+    set half(bk) [expr {[lindex $size(bk) 1] / 2.0 + 0.145}]
+    set half(br) [expr {[lindex $size(br) 1] / 2.0 + 0.145}]
+    set half(bi) [expr {[lindex $size(bi) 1] / 2.0 + 0.145}]
+    set centre(Mbk1) [expr {$centre(Mbu2) - $half(bu) - $half(bk)}]
+    set centre(Mbk2) [expr {$centre(Mbw2) - $half(bu) - $half(bk)}]
+    set centre(Mbr) [expr {$centre(Mbk1) - $wide(bk) / 2.0 - $deviceGap - $wide(br) / 2.0}]
+    set centre(Mbv2) [expr {$centre(Mbk1) + $wide(bk) + $deviceGap}]
+    set centre(Mbv1) [expr {$centre(Mbv2) + $wide(bk) + $deviceGap}]
+    set centre(Mbd) [expr {$centre(Mbk2) + $wide(bk) / 2.0 + $deviceGap + $wide(bd) / 2.0}]
+
+    # risers of bu and bw leave their gate bars beside the diode drains
+    set buX [on_grid [expr {$centre(Mbu1) - $half(bu) + 2.5}]]
+    set bwX [on_grid [expr {$centre(Mbw1) - $half(bu) + 2.5}]]
+    if {$centre(Mbv1) + $wide(bk) / 2.0 > $bwX - 0.8 || $centre(Mbr) - $wide(br) / 2.0 < $buX + 0.8} {
+        error "the second holder row blocks the bu or bw riser"
+    }
+
+    # NMOS row from the input pair on, Mbi1 drain over the bu riser
+    set centre(Mbi1) [expr {$buX + $half(bi)}]
+    set position [expr {$centre(Mbi1) - $wide(bi) / 2.0}]
+    foreach name {Mbi1 Mbi2 Mbt Mbn Mbs Mbl2 Mbl1} key {bi bi bt bt bt bl bl} {
+        set centre($name) [expr {$position + $wide($key) / 2.0}]
+        set position [expr {$position + $wide($key) + $deviceGap}]
+    }
+
+    set holderRight [expr {$centre(Mbd) + $wide(bd) / 2.0}]
+    set railBottom [expr {max($vrefY + 0.9, $resTop + 0.75)}]
     set railTop [expr {$railBottom + $railHeight}]
 
     lassign [plateEdges $ch4X $value(ch.w)] - ch4Right
-    set right [expr {$ch4Right + 0.25}]
+    set right [expr {max($ch4Right + 0.25, $holderRight + 1.0)}]
     set left [expr {$ampLeft - 0.6 - $strapWidth}]
-    set top [expr {$capBottom + $value(ch.l) + 0.2}]
-    if {$railTop > $top - 0.5 || $bdX + $bdWidth / 2.0 > $right - 1.0} {
-        error "the holder does not fit under Ch3 and Ch4"
-    }
+    set top [expr {max($capBottom + $value(ch.l) + 0.2, $railTop + 0.5)}]
 
     # -----------------------------------------------------------------------
     # Devices
@@ -202,17 +231,20 @@ proc ::pecshaper::shaper::build {} {
     set ch3 [mim Ch3 $ch3X $bandY $value(ch.w) $value(ch.l)]
     set ch4 [mim Ch4 $ch4X $bandY $value(ch.w) $value(ch.l)]
 
-    set bp2 [mos Mbp2 p $bp2X [expr {$rowBottom + $bpHeight / 2.0}] {*}$size(bp)]
-    set bp1 [mos Mbp1 p $bp1X [expr {$rowBottom + $bpHeight / 2.0}] {*}$size(bp)]
-    set bt  [mos Mbt p $btX [expr {$rowBottom + $btHeight / 2.0}] {*}$size(bt)]
-    set bd  [mos Mbd p $bdX $bdY {*}$size(bd)]
-    set bl2 [mos Mbl2 n $bl2X $blY {*}$size(bl)]
-    set bl1 [mos Mbl1 n $bl1X $blY {*}$size(bl)]
+    foreach name {Mbu1 Mbu2 Mbw1 Mbw2} {
+        set device($name) [mos $name p $centre($name) $row1Y {*}$size(bu)]
+    }
+    foreach name {Mbr Mbk1 Mbv2 Mbv1 Mbk2 Mbd} key {br bk bk bk bk bd} {
+        set device($name) [mos $name p $centre($name) [expr {$row2Bottom + $tall($key) / 2.0}] {*}$size($key)]
+    }
+    foreach name {Mbi1 Mbi2 Mbt Mbn Mbs Mbl2 Mbl1} key {bi bi bt bt bt bl bl} {
+        set device($name) [mos $name n $centre($name) [expr {$row3Bottom + $tall($key) / 2.0}] {*}$size($key)]
+    }
 
-    # one n-well over every PMOS
-    lassign [dict get $bp2 outline] wellLeft wellBottom
-    lassign [dict get $bd outline] - - wellRight wellTop
-    rect nwell $wellLeft $wellBottom $wellRight $wellTop
+    # one n-well over both PMOS rows
+    lassign [dict get $device(Mbu1) outline] wellLeft wellBottom
+    lassign [dict get $device(Mbd) outline] - - wellRight wellTop
+    rect nwell [expr {min($wellLeft, [lindex [dict get $device(Mbr) outline] 0])}] $wellBottom $wellRight $wellTop
 
     # -----------------------------------------------------------------------
     # Supplies
@@ -229,30 +261,63 @@ proc ::pecshaper::shaper::build {} {
     }
     rail $left $right $railBottom $railTop
 
-    foreach item [list $r1 $r2 $bl2 $bl1] {
+    foreach item [list $r1 $r2] {
         lassign [ring_tie $item top] xa ya xb yb
         rect m1 $xa $ya $xb [expr {$railBottom + 0.1}]
     }
 
-    # PMOS rings and Mbt to A2's vdd rail; Mbd and its ring through a bar
-    foreach item [list $bp2 $bp1 $bt] {
-        lassign [ring_tie $item bottom] xa ya xb yb
+    # A2's vdd rail runs on under the right end of the mirror row
+    rect m1 120.0 [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
+    rect m2 120.0 [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
+
+    # mirror rings down to the vdd rail, both PMOS rows onto one bar
+    foreach name {Mbu1 Mbu2 Mbw1 Mbw2} {
+        lassign [ring_tie $device($name) bottom] xa ya xb yb
         rect m1 $xa [expr {$vddTop - 0.1}] $xb $yb
+        ring_tie $device($name) top
     }
-    lassign [dict get $bd ring] bdRingLeft - bdRingRight
-    rect m2 $bdRingLeft [expr {$vddBarY - 0.5}] $bdRingRight [expr {$vddBarY + 0.5}]
-    set riserX [expr {$bdX + 0.25 * ($bdRingRight - $bdRingLeft)}]
-    rect m2 [expr {$riserX - 1.0}] [expr {$vddTop - 0.3}] [expr {$riserX + 1.0}] $vddBarY
-    set sources [mos_columns $bd 1]
-    set sourceLeft [expr {[lindex $sources 0] - 0.2}]
-    set sourceRight [expr {[lindex $sources end] + 0.2}]
-    mos_strap $bd 1 [expr {$vddBarY - 0.5}] [expr {$bdY - 0.1}]
-    lassign [ring_tie $bd bottom] xa ya xb yb
-    cut m1 m2 [expr {max($xa, $sourceLeft) + 0.1}] $ya [expr {min($xb, $sourceRight) - 0.1}] $yb
-    lassign [dict get $bt diff] btLow
-    set btSource [lindex [mos_columns $bt 1] 0]
-    via1 $btSource [expr {$btLow + 0.35}]
-    rect m2 [expr {$btSource - 0.2}] [expr {$vddTop - 0.3}] [expr {$btSource + 0.2}] [expr {$btLow + 0.55}]
+    foreach name {Mbr Mbk1 Mbv2 Mbv1 Mbk2 Mbd} {
+        ring_tie $device($name) bottom
+    }
+    set barLow [expr {[lindex [dict get $device(Mbu1) ring] 3] - 0.145}]
+    set barHigh [expr {[lindex [dict get $device(Mbk1) ring] 1] + 0.145}]
+    set barY [expr {($barLow + $barHigh) / 2.0}]
+    rect m1 [lindex [dict get $device(Mbu1) ring] 0] $barLow [lindex [dict get $device(Mbd) ring] 2] $barHigh
+    foreach name {Mbu1 Mbu2 Mbw1 Mbw2} {
+        set source [lindex [dict get $device($name) columns] 1]
+        set sourceY [expr {[lindex [dict get $device($name) diff] 1] - 0.35}]
+        via1 $source $sourceY
+        via1 $source $barY
+        rect m2 [expr {$source - 0.2}] [expr {$sourceY - 0.2}] [expr {$source + 0.2}] [expr {$barY + 0.2}]
+    }
+    foreach name {Mbr Mbv1} {
+        set source [lindex [dict get $device($name) columns] 1]
+        set sourceY [expr {[lindex [dict get $device($name) diff] 0] + 0.35}]
+        via1 $source $sourceY
+        via1 $source $barY
+        rect m2 [expr {$source - 0.2}] [expr {$barY - 0.2}] [expr {$source + 0.2}] [expr {$sourceY + 0.2}]
+    }
+    set bdY [dict get $device(Mbd) y]
+    mos_strap $device(Mbd) 1 [expr {$barY - 0.2}] [expr {$bdY - 0.1}]
+    set sources [mos_columns $device(Mbd) 1]
+    cut m1 m2 [expr {[lindex $sources 0] - 0.1}] [expr {$barY - 0.1}] [expr {[lindex $sources end] + 0.1}] [expr {$barY + 0.1}]
+
+    # NMOS rings and sources up to the band's rail on metal2, clear of
+    # the vref track; Mbi1 ties from its left side because vref leaves
+    # its top
+    foreach name {Mbi2 Mbt Mbn Mbs Mbl2 Mbl1} {
+        lassign [ring_tie $device($name) top 0.5] xa ya xb yb
+        cut m1 m2 $xa $ya $xb $yb
+        rect m2 $xa $ya $xb [expr {$railBottom + 0.6}]
+    }
+    lassign [ring_tie $device(Mbi1) left] xa ya xb yb
+    rect m1 $xa $ya $xb [expr {$railBottom + 0.1}]
+    foreach name {Mbt Mbn Mbs Mbl2 Mbl1} {
+        set source [lindex [dict get $device($name) columns] 1]
+        set sourceY [expr {[lindex [dict get $device($name) diff] 1] - 0.35}]
+        via1 $source $sourceY
+        rect m2 [expr {$source - 0.2}] [expr {$sourceY - 0.2}] [expr {$source + 0.2}] [expr {$railBottom + 0.6}]
+    }
 
     # -----------------------------------------------------------------------
     # Sallen-Key
@@ -317,74 +382,132 @@ proc ::pecshaper::shaper::build {} {
     path m2 $trackWidth [list [expr {$innX1 - 0.2}] $innY $outX $innY]
     cut m2 m3 [expr {$outX - 0.14}] [expr {$innY - 0.14}] [expr {$outX + 0.14}] [expr {$innY + 0.14}]
 
-    # Mbp2 gate from below
-    set gateY [mos_gate_bar $bp2 bottom]
-    cut m2 m3 [expr {$bp2X - 0.14}] [expr {$outY - 0.14}] [expr {$bp2X + 0.14}] [expr {$outY + 0.14}]
-    path m2 $trackWidth [list $bp2X $outY $bp2X $gateY]
-    via1 $bp2X $gateY
-
     # -----------------------------------------------------------------------
     # Baseline holder
     # -----------------------------------------------------------------------
 
-    # Columns in the generator's order: even ones are drains
-    lassign [dict get $bp2 columns] bp2Hold bp2Source
-    lassign [dict get $bp1 columns] bp1Source bp1Drain
-    lassign [dict get $bt columns] btDrain
-    lassign [dict get $bl2 columns] bl2Hold bl2Source
-    lassign [dict get $bl1 columns] bl1Source bl1Drain
-    lassign [dict get $bp2 diff] bpLow bpHigh
-    lassign [dict get $bl1 diff] blLow blHigh
+    # Channel tracks between the second row and the NMOS row, on metal1
+    foreach net {iblh bw hold bv bl bn} index {0 1 2 3 4 5} {
+        set track($net) [expr {$trackBase + 0.3 + $index * $trackPitch}]
+    }
+    foreach name [array names device] {
+        set d $device($name)
+        lassign [dict get $d columns] drainX($name) sourceX($name)
+        set gateX($name) [lindex [dict get $d gates] 0]
+        lassign [dict get $d diff] diffLow($name) diffHigh($name)
+    }
 
-    # bs: the pair's sources and the tail drain on one metal2 bar
-    set bsY [expr {$bpLow + 0.3}]
-    foreach x [list $bp2Source $bp1Source $btDrain] {
+    # bu and bw: diode bars under the mirror row
+    foreach pair {{Mbu1 Mbu2 buX} {Mbw1 Mbw2 bwX}} {
+        lassign $pair diode output riser
+        mos_diode $device($diode) 0 bottom
+        set barY [mos_gate_bar $device($diode) bottom [expr {$drainX($diode) - 0.115}] \
+            [expr {$gateX($output) + [lindex $size(bu) 1] / 2.0 - 0.02}]]
+        via1 [set $riser] $barY
+        set riserY($riser) $barY
+    }
+    set inputY [expr {$diffLow(Mbi1) + 0.4}]
+    via1 $buX $inputY
+    path m2 $trackWidth [list $buX $riserY(buX) $buX $inputY]
+    path m2 $trackWidth [list $bwX $riserY(bwX) $bwX $track(bw)]
+    via1 $bwX $track(bw)
+    path m1 0.3 [list $bwX $track(bw) $drainX(Mbi2) $track(bw)]
+    via1 $drainX(Mbi2) $track(bw)
+    via1 $drainX(Mbi2) $inputY
+    path m2 $trackWidth [list $drainX(Mbi2) $track(bw) $drainX(Mbi2) $inputY]
+
+    # ku and kw: mirror drains straight up to the cascode sources
+    foreach {output cascode} {Mbu2 Mbk1 Mbw2 Mbk2} {
+        set x $drainX($output)
+        if {abs($x - $sourceX($cascode)) > 0.01} {
+            error "$output drain at $x um, $cascode source at $sourceX($cascode) um"
+        }
+        set lower [expr {$diffHigh($output) - 0.35}]
+        set upper [expr {$diffLow($cascode) + 0.35}]
+        via1 $x $lower
+        via1 $x $upper
+        path m2 $trackWidth [list $x $lower $x $upper]
+    }
+
+    # bx: Mbv1 diode, its drain to the Mbv2 source
+    mos_diode $device(Mbv1) 0 top
+    mos_gate_bar $device(Mbv1) top [expr {$drainX(Mbv1) - 0.115}]
+    set bxY [dict get $device(Mbv1) y]
+    via1 $sourceX(Mbv2) $bxY
+    via1 $drainX(Mbv1) $bxY
+    path m2 $trackWidth [list $sourceX(Mbv2) $bxY $drainX(Mbv1) $bxY]
+
+    # bv: cascode gates, Mbv2 diode and the Mbs drain
+    mos_diode $device(Mbv2) 0 top
+    set cascodeY [mos_gate_bar $device(Mbk1) top "" [expr {$gateX(Mbv2) + [lindex $size(bk) 1] / 2.0 - 0.02}]]
+    mos_gate_bar $device(Mbk2) top
+    foreach x [list $gateX(Mbv2) $gateX(Mbk2)] {
+        via1 $x $cascodeY
+        via1 $x $track(bv)
+        path m2 $trackWidth [list $x $cascodeY $x $track(bv)]
+    }
+    path m1 0.3 [list $gateX(Mbv2) $track(bv) $gateX(Mbk2) $track(bv)]
+    set nmosY [expr {$diffLow(Mbs) + 0.4}]
+    via1 $drainX(Mbs) $track(bv)
+    via1 $drainX(Mbs) $nmosY
+    path m2 $trackWidth [list $drainX(Mbs) $track(bv) $drainX(Mbs) $nmosY]
+
+    # bl: Mbk2 drain to the Mbl1 diode and the Mbl2 gate
+    mos_diode $device(Mbl1) 0 bottom
+    mos_gate_bar $device(Mbl2) bottom "" [expr {$drainX(Mbl1) + 0.115}]
+    set cascodeTop [expr {$diffHigh(Mbk2) - 0.35}]
+    via1 $drainX(Mbk2) $cascodeTop
+    via1 $drainX(Mbk2) $track(bl)
+    path m2 $trackWidth [list $drainX(Mbk2) $cascodeTop $drainX(Mbk2) $track(bl)]
+    path m1 0.3 [list $drainX(Mbk2) $track(bl) $drainX(Mbl1) $track(bl)]
+    via1 $drainX(Mbl1) $track(bl)
+    via1 $drainX(Mbl1) $nmosY
+    path m2 $trackWidth [list $drainX(Mbl1) $track(bl) $drainX(Mbl1) $nmosY]
+
+    # bn: Mbr drain to the Mbn diode and the sink gates
+    mos_diode $device(Mbn) 0 bottom
+    set sinkY [mos_gate_bar $device(Mbt) bottom "" [expr {$gateX(Mbs) + [lindex $size(bt) 1] / 2.0 - 0.02}]]
+    set mirrorTop [expr {$diffHigh(Mbr) - 0.35}]
+    via1 $drainX(Mbr) $mirrorTop
+    via1 $drainX(Mbr) $track(bn)
+    path m2 $trackWidth [list $drainX(Mbr) $mirrorTop $drainX(Mbr) $track(bn)]
+    path m1 0.3 [list $drainX(Mbr) $track(bn) $gateX(Mbt) $track(bn) $gateX(Mbt) $sinkY]
+
+    # bs: pair sources and the tail drain
+    set bsY [expr {$diffHigh(Mbt) - 0.4}]
+    foreach x [list $sourceX(Mbi1) $sourceX(Mbi2) $drainX(Mbt)] {
         via1 $x $bsY
     }
-    path m2 $trackWidth [list [expr {$bp2Source - 0.2}] $bsY [expr {$btDrain + 0.2}] $bsY]
+    path m2 $trackWidth [list [expr {$sourceX(Mbi1) - 0.2}] $bsY [expr {$drainX(Mbt) + 0.2}] $bsY]
 
-    # bd: Mbp1 drain straight up to the mirror diode
-    set lowerY [expr {$blLow + 0.4}]
-    via1 $bp1Drain [expr {$bpHigh - 0.4}]
-    via1 $bl1Drain $lowerY
-    if {abs($bp1Drain - $bl1Drain) > 0.01} {
-        error "Mbp1 drain at $bp1Drain um, Mbl1 drain at $bl1Drain um"
-    }
-    path m2 $trackWidth [list $bp1Drain [expr {$bpHigh - 0.5}] $bp1Drain [expr {$lowerY + 0.1}]]
-    mos_diode $bl1 1 bottom
-    lassign [dict get $bl2 gates] bl2Gate
-    mos_gate_bar $bl1 bottom [expr {$bl2Gate - [dict get $bl2 l] / 2.0 + 0.02}] [expr {$bl1Drain + 0.115}]
+    # iblh: Mbd diode, the Mbr gate and out to the right edge
+    mos_diode $device(Mbd) 0 top
+    set iblhY [mos_gate_bar $device(Mbd) top [expr {$drainX(Mbd) - 0.115}] $right]
+    set mirrorGateY [mos_gate_bar $device(Mbr) top]
+    path m1 0.3 [list $gateX(Mbr) $mirrorGateY $gateX(Mbr) $track(iblh) $drainX(Mbd) $track(iblh) $drainX(Mbd) $iblhY]
 
-    # vss: the mirror sources up to the rail
-    set upperY [expr {$blHigh - 0.35}]
-    via1 $bl2Source $upperY
-    via1 $bl1Source $upperY
-    rect m2 [expr {$bl2Source - 0.2}] [expr {$upperY - 0.2}] [expr {$bl1Source + 0.2}] [expr {$railBottom + 0.6}]
+    # vref on Mbi1 from above, out on Mbi2 from below
+    set vrefGateY [mos_gate_bar $device(Mbi1) top]
+    path m1 0.3 [list $gateX(Mbi1) $vrefGateY $gateX(Mbi1) $vrefY $right $vrefY]
+    set outGateY [mos_gate_bar $device(Mbi2) bottom]
+    via1 $gateX(Mbi2) $outGateY
+    cut m2 m3 [expr {$gateX(Mbi2) - 0.14}] [expr {$outY - 0.14}] [expr {$gateX(Mbi2) + 0.14}] [expr {$outY + 0.14}]
+    path m2 $trackWidth [list $gateX(Mbi2) $outY $gateX(Mbi2) $outGateY]
 
-    # iblh: Mbd diode, Mbt gate, out to the right edge on the Mbd top bar
-    mos_diode $bd 0 top
-    set iblhY [mos_gate_bar $bd top [expr {[lindex [dict get $bd columns] 0] - 0.115}] $right]
-    set btGate [lindex [dict get $bt gates] 0]
-    set btGateY [mos_gate_bar $bt top]
-    set bdGateY [mos_gate_bar $bd bottom [expr {$btGate - 0.2}]]
-    path m1 0.3 [list $btGate $btGateY $btGate $bdGateY]
-
-    # vref: Mbp1 gate up beside Mbd and over it to the right edge
-    set vrefGate [lindex [dict get $bp1 gates] 0]
-    set bp1GateY [mos_gate_bar $bp1 top]
-    path m1 $trackWidth [list $vrefGate $bp1GateY $vrefGate $vrefY $right $vrefY]
-
-    # hold: Mbp2 and Mbl2 drains on a metal2 riser left of the holder,
-    # up to metal4 between C2 and Ch3
-    set bp2HoldY [dict get $bp2 y]
-    via1 $bp2Hold $bp2HoldY
-    via1 $bl2Hold $lowerY
-    path m2 $trackWidth [list [expr {$bp2Hold + 0.2}] $bp2HoldY $holdX $bp2HoldY \
-        $holdX $lowerY [expr {$bl2Hold + 0.2}] $lowerY]
-    stack_at m2 m4 $holdX $lowerY 0.4
+    # hold: Mbk1 and Mbl2 drains on one track, left to a metal4 riser
+    # between C2 and Ch3
+    set cascodeTop [expr {$diffHigh(Mbk1) - 0.35}]
+    via1 $drainX(Mbk1) $cascodeTop
+    via1 $drainX(Mbk1) $track(hold)
+    path m2 $trackWidth [list $drainX(Mbk1) $cascodeTop $drainX(Mbk1) $track(hold)]
+    via1 $drainX(Mbl2) $track(hold)
+    via1 $drainX(Mbl2) $nmosY
+    path m2 $trackWidth [list $drainX(Mbl2) $track(hold) $drainX(Mbl2) $nmosY]
+    path m1 0.3 [list $holdX $track(hold) $drainX(Mbl2) $track(hold)]
+    stack_at m1 m4 $holdX $track(hold) 0.4
     lassign [dict get $ch3 cap] ch3Left ch3Bottom ch3Right
-    rect m4 [expr {$holdX - 0.25}] [expr {$lowerY - 0.3}] [expr {$ch3Left + 1.2}] [expr {$lowerY + 0.3}]
-    rect m4 [expr {$holdX - 0.25}] $lowerY [expr {$holdX + 0.25}] $top
+    rect m4 [expr {$holdX - 0.25}] [expr {$track(hold) - 0.3}] [expr {$ch3Left + 1.2}] [expr {$track(hold) + 0.3}]
+    rect m4 [expr {$holdX - 0.25}] $track(hold) [expr {$holdX + 0.25}] $top
 
     # -----------------------------------------------------------------------
     # Hold capacitors
@@ -399,6 +522,8 @@ proc ::pecshaper::shaper::build {} {
     }
     foreach item [list $ch3 $ch4] {
         lassign [dict get $item cap] - - xa
+        lassign [dict get $item bottom] - - - plateTop
+        rect m3 [expr {$xa + 0.35}] [expr {$plateTop - 0.1}] [expr {$xa + 1.05}] [expr {$railTop - 0.1}]
         cut m2 m3 [expr {$xa + 0.45}] [expr {$railBottom + 0.2}] [expr {$xa + 0.95}] [expr {$railTop - 0.2}]
     }
 
