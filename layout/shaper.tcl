@@ -454,7 +454,7 @@ proc ::pecshaper::shaper::build {} {
 
     # bl: Mbk2 drain to the Mbl1 diode and the Mbl2 gate
     mos_diode $device(Mbl1) 0 bottom
-    mos_gate_bar $device(Mbl2) bottom "" [expr {$drainX(Mbl1) + 0.115}]
+    mos_gate_bar $device(Mbl2) bottom "" [expr {$gateX(Mbl1) + [lindex $size(bl) 1] / 2.0 - 0.02}]
     set cascodeTop [expr {$diffHigh(Mbk2) - 0.35}]
     via1 $drainX(Mbk2) $cascodeTop
     via1 $drainX(Mbk2) $track(bl)
