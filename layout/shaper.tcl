@@ -387,7 +387,7 @@ proc ::pecshaper::shaper::build {} {
     # -----------------------------------------------------------------------
 
     # Channel tracks between the second row and the NMOS row, on metal1
-    foreach net {iblh bw hold bv bl bn} index {0 1 2 3 4 5} {
+    foreach net {iblh bw bv hold bl bn} index {0 1 2 3 4 5} {
         set track($net) [expr {$trackBase + 0.3 + $index * $trackPitch}]
     }
     foreach name [array names device] {
