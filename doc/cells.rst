@@ -476,7 +476,12 @@ shaper draws A2 as a subcell from the amp's script. Every port is labelled
 on metal in the top cell. The Sallen-Key's resistors are two straight
 chains of four segments with their joints reachable, and Rf is four
 parallel branches joined by a bar at each end, so that the trim arrays can
-take their place. The figures of ``signoff run signoff/channel.toml --only
+take their place. The baseline holder is placed in three rows beside C2, partly under Ch3
+and Ch4. The PMOS mirrors (Mbu1, Mbu2, Mbw1, Mbw2) form the bottom row as
+translated copies, the cascodes, the bias stack and Mbd the second row,
+and every NMOS the third, with the pairs Mbi1, Mbi2 and Mbl2, Mbl1 side by
+side in the same orientation. The rows are wider than the two plates, so
+the cell reaches beyond Ch4. The figures of ``signoff run signoff/channel.toml --only
 drc,lvs,pex`` are listed below.
 
 .. list-table::
@@ -488,13 +493,13 @@ drc,lvs,pex`` are listed below.
      - drc, lvs, pex
    * - csa
      - 5473 um2
-     - 759 fF
+     - 762 fF
      - pass
    * - amp
      - 5773 um2
      - 511 fF
      - pass
    * - shaper
-     - 10242 um2
-     - 1216 fF
+     - 15288 um2
+     - 1478 fF
      - pass

@@ -99,7 +99,7 @@ proc ::pecshaper::shaper::build {} {
     load shaper
     instance xa2 shaper_a2 0 0
 
-    lassign [dict get $amp vdd] ampLeft - - vddTop
+    lassign [dict get $amp vdd] ampLeft - ampRight vddTop
     lassign [dict get $amp vss] - vssBottom - vssTop
     lassign [dict get $amp inp] inpY inpX0 inpX1
     lassign [dict get $amp inn] innY innX0 innX1
@@ -158,14 +158,14 @@ proc ::pecshaper::shaper::build {} {
         }
     }
 
-    # holder: three rows from A2's vdd rail up to the band's rail. The
+    # Holder: three rows from A2's vdd rail up to the band's rail. The
     # PMOS mirrors are the bottom row, the cascodes, bias stack and port
     # diode the second, every NMOS the third.
     foreach name {bu bk bi bt bl bd br} {
         lassign [mos_extent [expr {$name in {bi bt bl} ? "n" : "p"}] {*}$size($name)] \
             wide($name) tall($name)
     }
-    set x0 [expr {$holdX + 1.5}]
+    set holderLeft [expr {$holdX + 1.5}]
     set rowBottom [expr {$bandBottom + 0.5}]
     set row1Y [expr {$rowBottom + $tall(bu) / 2.0}]
     set row2Bottom [expr {$rowBottom + $tall(bu) + 0.5}]
@@ -176,16 +176,16 @@ proc ::pecshaper::shaper::build {} {
     set row3Top [expr {$row3Bottom + max($tall(bi), $tall(bl), $tall(bt))}]
     set vrefY [expr {$row3Top + 0.55}]
 
-    # mirrors in one row, translated copies; each cascode source sits
-    # over the drain of its mirror output
+    # Mirrors in one row as translated copies. Each cascode source sits
+    # over the drain of its mirror output, half a finger pitch (half) off
+    # the gate.
     set pitch(bu) [expr {$wide(bu) + $deviceGap}]
     foreach name {Mbu1 Mbu2 Mbw1 Mbw2} index {0 1 2 3} {
-        set centre($name) [expr {$x0 + $wide(bu) / 2.0 + $index * $pitch(bu)}]
+        set centre($name) [expr {$holderLeft + $wide(bu) / 2.0 + $index * $pitch(bu)}]
     }
-    set half(bu) [expr {[lindex $size(bu) 1] / 2.0 + 0.145}]
-    set half(bk) [expr {[lindex $size(bk) 1] / 2.0 + 0.145}]
-    set half(br) [expr {[lindex $size(br) 1] / 2.0 + 0.145}]
-    set half(bi) [expr {[lindex $size(bi) 1] / 2.0 + 0.145}]
+    foreach key {bu bk bi} {
+        set half($key) [expr {[lindex $size($key) 1] / 2.0 + 0.145}]
+    }
     set centre(Mbk1) [expr {$centre(Mbu2) - $half(bu) - $half(bk)}]
     set centre(Mbk2) [expr {$centre(Mbw2) - $half(bu) - $half(bk)}]
     set centre(Mbr) [expr {$centre(Mbk1) - $wide(bk) / 2.0 - $deviceGap - $wide(br) / 2.0}]
@@ -267,8 +267,8 @@ proc ::pecshaper::shaper::build {} {
     }
 
     # A2's vdd rail runs on under the right end of the mirror row
-    rect m1 120.0 [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
-    rect m2 120.0 [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
+    rect m1 [expr {$ampRight - 0.05}] [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
+    rect m2 [expr {$ampRight - 0.05}] [expr {$vddTop - 1.2}] [expr {$right - 0.5}] $vddTop
 
     # mirror rings down to the vdd rail, both PMOS rows onto one bar
     foreach name {Mbu1 Mbu2 Mbw1 Mbw2} {
@@ -302,9 +302,9 @@ proc ::pecshaper::shaper::build {} {
     set sources [mos_columns $device(Mbd) 1]
     cut m1 m2 [expr {[lindex $sources 0] - 0.1}] [expr {$barY - 0.1}] [expr {[lindex $sources end] + 0.1}] [expr {$barY + 0.1}]
 
-    # NMOS rings and sources up to the band's rail on metal2, clear of
-    # the vref track; Mbi1 ties from its left side because vref leaves
-    # its top
+    # NMOS rings and sources reach the band's rail on metal2, clear of
+    # the vref track. Mbi1 ties from its left side, because vref leaves
+    # its top.
     foreach name {Mbi2 Mbt Mbn Mbs Mbl2 Mbl1} {
         lassign [ring_tie $device($name) top 0.5] xa ya xb yb
         cut m1 m2 $xa $ya $xb $yb
@@ -391,10 +391,10 @@ proc ::pecshaper::shaper::build {} {
         set track($net) [expr {$trackBase + 0.3 + $index * $trackPitch}]
     }
     foreach name [array names device] {
-        set d $device($name)
-        lassign [dict get $d columns] drainX($name) sourceX($name)
-        set gateX($name) [lindex [dict get $d gates] 0]
-        lassign [dict get $d diff] diffLow($name) diffHigh($name)
+        set item $device($name)
+        lassign [dict get $item columns] drainX($name) sourceX($name)
+        set gateX($name) [lindex [dict get $item gates] 0]
+        lassign [dict get $item diff] diffLow($name) diffHigh($name)
     }
 
     # bu and bw: diode bars under the mirror row
