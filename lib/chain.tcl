@@ -61,7 +61,10 @@ namespace eval ::pecshaper::chain {
 
     # Largest offset current against the CSA current in the fit
     variable offsetShare 0.5
-    variable csaRest   1.4
+    variable csaRest   1.95
+
+    # Cf held by -cf; empty takes the sizing's rule from the CSA excursion
+    variable feedback  {}
 }
 
 # ---------------------------------------------------------------------------
@@ -439,7 +442,8 @@ proc ::pecshaper::chain::header {folder root corner} {
 
 # CSA and A2 sized by the tool's rules at the study currents, with the A2
 # load and Cf of the candidate. In candidate 3 the CSA's Rf Cf is the real
-# pole; the others keep the 2 us Rf Cf of a PZC and rest at 1.9 V.
+# pole, with Cf from the sizing's excursion rule unless -cf holds it; the
+# others keep a fixed Cf, the 2 us Rf Cf of a PZC and a rest of 1.9 V.
 proc ::pecshaper::chain::cells {folder candidate load factors} {
     variable study
     variable outputLoad
@@ -448,16 +452,18 @@ proc ::pecshaper::chain::cells {folder candidate load factors} {
     dict for {key value} $study {
         dict set ::pecshaper::sizing::target $key $value
     }
+    variable feedback
     dict set ::pecshaper::sizing::target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
-    if {$candidate == 2} {
-        dict set ::pecshaper::sizing::target csa_step 0.5
+    if {$candidate != 3} {
+        dict set ::pecshaper::sizing::target csa_cf [expr {$candidate == 2 ? 2e-12 : 1e-12}]
+    } elseif {$feedback ne ""} {
+        dict set ::pecshaper::sizing::target csa_cf $feedback
     }
     set status [catch {
-        set step [dict get $::pecshaper::sizing::target csa_step]
         if {$candidate == 3} {
             set real [lindex [shaper $factors] 0]
         } else {
-            set real [expr {1.0 / (2.0 * acos(-1) * 2e-6 * 1e-12 / $step)}]
+            set real [expr {1.0 / (2.0 * acos(-1) * 2e-6)}]
         }
         lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] csaValues
         lassign [::pecshaper::sizing::amp 25e-9 [expr {$outputLoad + $load}]] ampValues
@@ -1110,7 +1116,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest -cf}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1127,7 +1133,8 @@ proc ::pecshaper::chain::main {arguments} {
     }
     variable sallenKey
     variable csaRest
-    foreach {option low high unit} {-impedance 5e3 200e3 kOhm -rest 1.1 2.0 V} {
+    variable feedback
+    foreach {option low high unit} {-impedance 5e3 200e3 kOhm -rest 1.1 2.25 V -cf 0.1e-12 2e-12 pF} {
         if {![dict exists $options $option]} {
             continue
         }
@@ -1136,13 +1143,13 @@ proc ::pecshaper::chain::main {arguments} {
         }
         set value [::pecshaper::size::quantity $option [dict get $options $option]]
         if {$value < $low || $value > $high} {
-            set scale [expr {$unit eq "kOhm" ? 1e3 : 1.0}]
+            set scale [dict get {kOhm 1e3 V 1.0 pF 1e-12} $unit]
             error "$option outside [expr {$low / $scale}] $unit to [expr {$high / $scale}] $unit: [dict get $options $option]"
         }
-        if {$option eq "-impedance"} {
-            set sallenKey $value
-        } else {
-            set csaRest $value
+        switch -- $option {
+            -impedance { set sallenKey $value }
+            -rest      { set csaRest $value }
+            -cf        { set feedback $value }
         }
     }
     variable latest
@@ -1226,6 +1233,7 @@ proc ::pecshaper::chain::main {arguments} {
     if {$candidate == 3} {
         puts "sallen_key_ohm = [number $sallenKey]"
         puts "csa_rest_v = [number $csaRest]"
+        puts "csa_cf_rule = [expr {$feedback eq "" ? "excursion" : "fixed"}]"
     }
     puts "bias_law = $law"
     puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
@@ -1239,6 +1247,9 @@ proc ::pecshaper::chain::main {arguments} {
     }
     puts "csa.current = [dict get $design values csa.current]"
     puts "csa.tau = [dict get $design values csa.tau]"
+    puts "csa.cf = [number [dict get $design csa cf]]"
+    puts "csa.ioff = [dict get $design values csa.ioff]"
+    puts "csa.excursion = [dict get $design values csa.excursion]"
     puts "amp.current = [dict get $design values amp.current]"
     puts "amp.unity = [dict get $design values amp.unity]"
     foreach name $names {

@@ -8,9 +8,14 @@ namespace eval ::pecshaper::sizing {
     # A2's input are those of the first extracted cells and of
     # bench/amp_input.sp.
     variable target [dict create \
-        csa_step         1.0      \
+        csa_cf           {}       \
+        csa_overdrive    1.12     \
+        csa_floor        0.6      \
+        csa_floor_margin 0.05     \
+        csa_large_signal 1.53     \
+        csa_supply_low   3.0      \
         csa_current      300e-6   \
-        csa_rest         1.4      \
+        csa_rest         1.95     \
         csa_drain_floor  0.4      \
         csa_load_drop    0.5      \
         body_allowance   0.07     \
@@ -185,34 +190,74 @@ proc ::pecshaper::sizing::csa_tau {gm ct cl cf} {
     return [expr {($ct * $cl + $ct * $cf + $cl * $cf) / ($gm * $cf)}]
 }
 
+# Peak of a unit step that decays with tauf, seen through the CSA's own
+# pole tauc: the small-signal CSA excursion per unit Q / Cf
+proc ::pecshaper::sizing::excursion {tauf tauc} {
+    if {$tauf <= 0 || $tauc <= 0} {
+        error "time constants must be positive: $tauf $tauc"
+    }
+    if {abs($tauf - $tauc) < 1e-6 * $tauf} {
+        return [expr {exp(-1.0)}]
+    }
+    set time [expr {log($tauf / $tauc) * $tauf * $tauc / ($tauf - $tauc)}]
+    return [expr {$tauf / ($tauf - $tauc) * (exp(-$time / $tauf) - exp(-$time / $tauc))}]
+}
+
+# Input devices of 4 to 60 fingers of 20 um at L = 0.5 um, each with its
+# time constant at the full current and a given Cf. Its drain current
+# divides between its own gds and the cascode's source.
+proc ::pecshaper::sizing::input_choices {current cascode cdet cl cf} {
+    set choices {}
+    for {set fingers 4} {$fingers <= 60} {incr fingers} {
+        set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
+        if {[catch {fet_point nfet $size $current} point]} {
+            continue
+        }
+        set gm [effective_gm $point $cascode]
+        set ct [expr {$cdet + [dict get $point cgg]}]
+        lappend choices [list [csa_tau $gm $ct $cl $cf] $size]
+    }
+    if {[llength $choices] == 0} {
+        error "no input device width found in the nfet table"
+    }
+    return $choices
+}
+
+# Cf from the CSA's large-signal excursion at the overdriven charge. The
+# output must stay floor_margin above the cascode floor at the low supply.
+# The excursion is the two-pole small-signal one times csa_large_signal,
+# the ratio that the chain model gives at the worst of ff, 3.0 V and ss,
+# 3.0 V, -40 C, where the MIM is low or the CSA edge fast. The CSA pole
+# grows as Cf falls, so Cf and the input device are solved together.
+proc ::pecshaper::sizing::feedback_cap {charge real current cascode cdet cl} {
+    variable target
+    set rest [dict get $target csa_rest]
+    set room [expr {$rest - [dict get $target csa_floor] - [dict get $target csa_floor_margin]}]
+    if {$room <= 0} {
+        error "CSA rest of $rest V leaves no room above the cascode floor"
+    }
+    set tauf [expr {1.0 / (2.0 * acos(-1) * $real)}]
+    set scale [expr {[dict get $target csa_overdrive] * [dict get $target csa_large_signal] * $charge / $room}]
+    set cf [expr {$scale * 0.4}]
+    for {set step 0} {$step < 50} {incr step} {
+        set size [narrowest [input_choices $current $cascode $cdet $cl $cf] 0.02]
+        set point [fet_point nfet $size $current]
+        set tauc [csa_tau [effective_gm $point $cascode] [expr {$cdet + [dict get $point cgg]}] $cl $cf]
+        set next [expr {$scale * [excursion $tauf $tauc]}]
+        if {abs($next - $cf) <= 1e-9 * $cf} {
+            break
+        }
+        set cf $next
+    }
+    return $next
+}
+
 # The CSA's Rf Cf is the shaper's real pole, so Rf comes from the fitted
 # pole. Rf is drawn as parallel segments, the shape of a trim array.
 proc ::pecshaper::sizing::csa {charge cdet real} {
     variable target
     set current [dict get $target csa_current]
     set values [dict create]
-
-    # feedback network
-    set cf [expr {$charge / [dict get $target csa_step]}]
-    if {$cf > [dict get $target cf_max]} {
-        error "charge $charge C gives a CSA step over [dict get $target csa_step] V with the largest Cf of [dict get $target cf_max] F"
-    }
-    if {$cf < [dict get $target cf_min]} {
-        error "charge $charge C needs a Cf below [dict get $target cf_min] F"
-    }
-
-    # Round Cf up, so that the full-scale step stays within its limit. The
-    # extracted cell puts the wiring between in and out beside the plate.
-    set wiring [dict get $target csa_cf_wiring]
-    set side [mim_side [expr {$cf - $wiring}]]
-    while {[mim_value $side $side] + $wiring < $cf * (1.0 - 1e-9)} {
-        set side [format %.2f [expr {$side + 0.01}]]
-    }
-    set cfDrawn [expr {[mim_value $side $side] + $wiring}]
-    set rf [expr {1.0 / (2.0 * acos(-1) * $real * $cfDrawn)}]
-    set segments [dict get $target rf_segments]
-    set segment [poly_length [expr {$rf * $segments}]]
-    set rfDrawn [expr {[poly_value $segment] / $segments}]
 
     # Cascodes and load. The load is split into repeated instances, each
     # inside the kit's widest model bin of 1.01 mm.
@@ -241,39 +286,60 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     set load [dict get $target csa_cload]
     set cl [expr {$load + [dict get $nPoint cdd] + [dict get $pPoint cdd]}]
 
+    # The PMOS cascode must stay in saturation at the rest and the low supply
+    set rest [dict get $target csa_rest]
+    set drop [dict get $target csa_load_drop]
+    set saturation [expr {2.0 / [dict get $pPoint gm_id]}]
+    set highest [expr {[dict get $target csa_supply_low] - $drop - $saturation - [dict get $target csa_floor_margin]}]
+    if {$rest > $highest} {
+        error [format "CSA rest of %g V leaves the PMOS load out of saturation at %g V (highest rest %.3f V)" \
+            $rest [dict get $target csa_supply_low] $highest]
+    }
+
+    # feedback network
+    if {[dict get $target csa_cf] ne ""} {
+        set cf [dict get $target csa_cf]
+    } else {
+        set cf [feedback_cap $charge $real $current $nPoint $cdet $cl]
+    }
+    if {$cf > [dict get $target cf_max]} {
+        error [format "-charge %g C: the CSA excursion at %g times it needs a Cf of %.3g F, above the largest of %g F" \
+            $charge [dict get $target csa_overdrive] $cf [dict get $target cf_max]]
+    }
+    if {$cf < [dict get $target cf_min]} {
+        error [format "-charge %g C: the CSA excursion at %g times it needs a Cf of %.3g F, below the smallest of %g F" \
+            $charge [dict get $target csa_overdrive] $cf [dict get $target cf_min]]
+    }
+
+    # Round Cf up, so that the excursion stays within its room. The
+    # extracted cell puts the wiring between in and out beside the plate.
+    set wiring [dict get $target csa_cf_wiring]
+    set side [mim_side [expr {$cf - $wiring}]]
+    while {[mim_value $side $side] + $wiring < $cf * (1.0 - 1e-9)} {
+        set side [format %.2f [expr {$side + 0.01}]]
+    }
+    set cfDrawn [expr {[mim_value $side $side] + $wiring}]
+    set rf [expr {1.0 / (2.0 * acos(-1) * $real * $cfDrawn)}]
+    set segments [dict get $target rf_segments]
+    set segment [poly_length [expr {$rf * $segments}]]
+    set rfDrawn [expr {[poly_value $segment] / $segments}]
+
     # The load runs at a lower |Vds| than its diode, both read from tables
     # at 1 V, so the reference is raised by the ratio of their output
     # conductance terms.
-    set drop [dict get $target csa_load_drop]
     set shortfall [expr {(1.0 + [dict get $loadPoint gds_id] * ($drop - 1.0)) \
         / (1.0 + [dict get $diodePoint gds_id] * ([dict get $diodePoint vgs] - 1.0))}]
     set ibias [expr {$current / $mirror / $shortfall}]
 
     # The input width is the one of least time constant at the full
     # current, taking the narrowest one within 2 % of that least value.
-    # Its drain current divides between its own gds and the cascode's
-    # source.
-    set best {}
-    for {set fingers 4} {$fingers <= 60} {incr fingers} {
-        set size [list [expr {20.0 * $fingers}] 0.5 $fingers]
-        if {[catch {fet_point nfet $size $current} point]} {
-            continue
-        }
-        set gm [effective_gm $point $nPoint]
-        set ct [expr {$cdet + [dict get $point cgg]}]
-        lappend best [list [csa_tau $gm $ct $cl $cfDrawn] $size]
-    }
-    if {[llength $best] == 0} {
-        error "no input device width found in the nfet table"
-    }
-    set inputSize [narrowest $best 0.02]
+    set inputSize [narrowest [input_choices $current $nPoint $cdet $cl $cfDrawn] 0.02]
     set input [fet_point nfet $inputSize $current]
 
     # The offset current through Rf lifts the output to its rest. A replica
     # of the offset sink on the same gate feeds a PMOS mirror that returns
     # the same current into the load's node, so the input device keeps the
     # load's current whatever the holder sets.
-    set rest [dict get $target csa_rest]
     set ioff [expr {($rest - [dict get $input vgs]) / $rfDrawn}]
     if {$ioff <= 0 || $ioff > 0.8 * $current} {
         error "CSA rest of $rest V needs an offset current of [format %.3g $ioff] A, outside 0 to 0.8 of the input current of $current A"
@@ -301,6 +367,11 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     set gm [effective_gm $input $nPoint]
     set tau [csa_tau $gm $ct $cl $cfDrawn]
 
+    # planned excursion at the overdriven charge, as Cf was chosen
+    set tauf [expr {$rfDrawn * $cfDrawn}]
+    set swing [expr {[dict get $target csa_overdrive] * [dict get $target csa_large_signal] \
+        * [excursion $tauf $tau] * $charge / $cfDrawn}]
+
     dict set values csa.current    [number $current]
     dict set values csa.device     [number $device]
     dict set values csa.ibias      [number $ibias]
@@ -313,6 +384,7 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
     dict set values csa.ct         [number $ct]
     dict set values csa.cl         [number $cl]
     dict set values csa.tau        [number $tau]
+    dict set values csa.excursion  [number $swing]
     store values csa.in $inputSize
     store values csa.cn $cascodeN
     store values csa.cp $cascodeP

@@ -328,8 +328,13 @@ test chain-32 {the fit score holds the peak at the given target} -body {
 
 test chain-33 {a Sallen-Key impedance or rest level just past either end stops the command} -body {
     list [runTool chain -candidate 3 -impedance 4.99k -count 0] [runTool chain -candidate 3 -impedance 200.1k -count 0] \
-        [runTool chain -candidate 3 -rest 1.09 -count 0] [runTool chain -candidate 3 -rest 2.01 -count 0]
-} -result {{1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 4.99k}} {1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 200.1k}} {1 {pecshaper: -rest outside 1.1 V to 2.0 V: 1.09}} {1 {pecshaper: -rest outside 1.1 V to 2.0 V: 2.01}}}
+        [runTool chain -candidate 3 -rest 1.09 -count 0] [runTool chain -candidate 3 -rest 2.26 -count 0]
+} -result {{1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 4.99k}} {1 {pecshaper: -impedance outside 5.0 kOhm to 200.0 kOhm: 200.1k}} {1 {pecshaper: -rest outside 1.1 V to 2.25 V: 1.09}} {1 {pecshaper: -rest outside 1.1 V to 2.25 V: 2.26}}}
+
+test chain-33b {a held Cf just past either end, on another candidate or garbled stops the command} -body {
+    list [runTool chain -candidate 3 -cf 0.099p -count 0] [runTool chain -candidate 3 -cf 2.01p -count 0] \
+        [runTool chain -candidate 2 -cf 1p -count 0] [runTool chain -candidate 3 -cf 1q -count 0]
+} -result {{1 {pecshaper: -cf outside 0.1 pF to 2.0 pF: 0.099p}} {1 {pecshaper: -cf outside 0.1 pF to 2.0 pF: 2.01p}} {1 {pecshaper: -cf applies to candidate 3 only}} {1 {pecshaper: -cf: not a number: '1q'}}}
 
 test chain-34 {a Sallen-Key impedance on another candidate or garbled stops the command} -body {
     list [runTool chain -candidate 4 -impedance 15k -count 0] [runTool chain -candidate 3 -rest 1.3x -count 0]

@@ -51,8 +51,8 @@ set badCases {
     5  {-peaking 25x -charge 1p}             {-peaking: not a number: '25x'}
     6  {-peaking 25n -charge 1p -speed 2}    {unknown option '-speed'}
     7  {-peaking 25n -charge 1p -kit nokit}  {kit not installed: nokit*}
-    8  {-peaking 25n -charge 2.001p}         {*CSA step over 1.0 V*}
-    9  {-peaking 25n -charge 0.0999p}        {*needs a Cf below*}
+    8  {-peaking 25n -charge 3.44p}          {-charge 3.44e-12 C: the CSA excursion at 1.12 times it needs a Cf of * F, above the largest of 2e-12 F}
+    9  {-peaking 25n -charge 0.331p}         {-charge 3.31e-13 C: the CSA excursion at 1.12 times it needs a Cf of * F, below the smallest of 1e-13 F}
     10 {-peaking 9.99n -charge 1p}           {-peaking outside 10 ns to 500 ns: 9.99n}
     11 {-peaking 501n -charge 1p}            {-peaking outside 10 ns to 500 ns: 501n}
     12 {-peaking 25n -charge 0}              {-charge must be positive: 0}
@@ -74,18 +74,53 @@ foreach {number arguments message} $badCases {
 # do not move with the fitted factors
 set real 3.6e7
 
-test size-15 {largest charge still sizes, Cf rounded up to 2 pF} -body {
+# Sizing with some targets changed, restored afterwards
+proc sizeWith {changes body} {
+    set saved $::pecshaper::sizing::target
+    dict for {key value} $changes {
+        dict set ::pecshaper::sizing::target $key $value
+    }
+    set status [catch {uplevel 1 $body} result]
+    set ::pecshaper::sizing::target $saved
+    return -code $status $result
+}
+
+# Cf of the excursion rule for a charge at the real pole above
+proc cfFor {charge} {
+    set current [dict get $::pecshaper::sizing::target csa_current]
+    set cascodeN [::pecshaper::sizing::fet_for nfet 0.5 $current 10.0 20.0]
+    set cascodeP [::pecshaper::sizing::fet_for pfet 0.5 $current 10.0 20.0]
+    set nPoint [::pecshaper::sizing::fet_point nfet $cascodeN $current]
+    set pPoint [::pecshaper::sizing::fet_point pfet $cascodeP $current]
+    set cl [expr {[dict get $::pecshaper::sizing::target csa_cload] + [dict get $nPoint cdd] + [dict get $pPoint cdd]}]
+    return [::pecshaper::sizing::feedback_cap $charge $::real $current $nPoint 10e-12 $cl]
+}
+
+test size-15 {largest fixed Cf still sizes, rounded up to 2 pF} -body {
     # 31.12 um gives 1.9996 pF with the 44 fF of wiring, so the side is
     # rounded up. The real pole is halved with Cf doubled, so that Rf and
-    # the offset current stay as in the default design.
-    lassign [::pecshaper::sizing::csa 2e-12 10e-12 [expr {$real / 2.0}]] values
-    dict get $values csa.cf.w
+    # the offset current stay as in a 1 pF design at a 1.4 V rest.
+    sizeWith {csa_cf 2e-12 csa_rest 1.4} {
+        lassign [::pecshaper::sizing::csa 2e-12 10e-12 [expr {$real / 2.0}]] values
+        dict get $values csa.cf.w
+    }
 } -result 31.13
 
 test size-16 {smallest charge still sizes} -body {
-    lassign [::pecshaper::sizing::csa 0.1e-12 10e-12 $real] values
+    lassign [::pecshaper::sizing::csa 0.332e-12 10e-12 $real] values
     expr {[dict get $values csa.cf.w] > 0}
 } -result 1
+
+# At the real pole above, the excursion rule reaches the 2 pF Cf between
+# 3.260 and 3.262 pC
+test size-19 {largest charge of the excursion rule stays below 2 pF} -body {
+    set cf [cfFor 3.260e-12]
+    list [expr {$cf < 2e-12}] [expr {$cf > 1.99e-12}]
+} -result {1 1}
+
+test size-20 {charge just past the largest Cf fails naming -charge} -body {
+    ::pecshaper::sizing::csa 3.262e-12 10e-12 $real
+} -returnCodes error -match glob -result {-charge 3.262e-12 C: the CSA excursion at 1.12 times it needs a Cf of 2* F, above the largest of 2e-12 F}
 
 test size-18 {both ends of the peaking range are read as inside it} -body {
     list [::pecshaper::size::peaking 10n] [::pecshaper::size::peaking 500n] \
@@ -229,17 +264,6 @@ test size-52 {a heavier load gives a lower output pole, a larger Cc and a longer
 # CSA load, offset current and Rf
 # ---------------------------------------------------------------------------
 
-# Sizing with some targets changed, restored afterwards
-proc sizeWith {changes body} {
-    set saved $::pecshaper::sizing::target
-    dict for {key value} $changes {
-        dict set ::pecshaper::sizing::target $key $value
-    }
-    set status [catch {uplevel 1 $body} result]
-    set ::pecshaper::sizing::target $saved
-    return -code $status $result
-}
-
 # One load instance of 51 or 52 fingers of 19.5 um gives 994.5 um or 1014 um
 test size-60 {load instance of 990 um sizes} -body {
     sizeWith {csa_current 690e-6 csa_load_split 1} {
@@ -260,23 +284,23 @@ test size-62 {the default load is two equal instances on the 30:1 mirror} -body 
          [expr {2 * [dict get $values csa.ld.w] / [dict get $values csa.mr.w]}]
 } -result {2 30 30}
 
-# The offset current reaches 0.8 x 300 uA = 240 uA between a rest of
-# 1.882 V and 1.884 V
+# With Cf held at 1 pF, the offset current reaches 0.8 x 300 uA = 240 uA
+# between a rest of 1.882 V and 1.884 V
 test size-63 {offset current just inside 0.8 of the input current sizes} -body {
-    sizeWith {csa_rest 1.882} {
+    sizeWith {csa_cf 1e-12 csa_rest 1.882} {
         lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
         expr {[dict get $values csa.ioff] < 240e-6}
     }
 } -result 1
 
 test size-64 {offset current just past 0.8 of the input current fails} -body {
-    sizeWith {csa_rest 1.884} {
+    sizeWith {csa_cf 1e-12 csa_rest 1.884} {
         ::pecshaper::sizing::csa 1e-12 10e-12 $real
     }
 } -returnCodes error -result {CSA rest of 1.884 V needs an offset current of 0.00024 A, outside 0 to 0.8 of the input current of 300e-6 A}
 
 test size-65 {rest below the input gate needs a negative offset current and fails} -body {
-    sizeWith {csa_rest 0.8} {
+    sizeWith {csa_cf 1e-12 csa_rest 0.8} {
         ::pecshaper::sizing::csa 1e-12 10e-12 $real
     }
 } -returnCodes error -match glob -result {CSA rest of 0.8 V needs an offset current of -* A*}
@@ -285,13 +309,15 @@ test size-66 {input device carries the load's current, and the return branch a t
     lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
     list [expr {[dict get $values csa.device] == [dict get $values csa.current]}] \
          [expr {[dict get $values csa.os.w] / [dict get $values csa.or.w]}] \
-         [expr {[dict get $values csa.op.w] / [dict get $values csa.pr.w]}] \
+         [format %.1f [expr {[dict get $values csa.op.w] / [dict get $values csa.pr.w]}]] \
          [dict get $values csa.or.nf] [dict get $values csa.pr.nf]
 } -result {1 10.0 10.0 1 1}
 
 test size-67 {drawn Rf is one segment's value over the number of segments} -body {
     # four segments of 5.60 um: (2 x 188.2 / 2.044 + 2000 x 5.5408 / 0.634) / 4 = 4415.8 Ohm
-    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values report
+    sizeWith {csa_cf 1e-12 csa_rest 1.4} {
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values report
+    }
     set drawn [lindex [lsearch -inline -index 0 $report csa.rf] 3]
     list [dict get $values csa.rf.l] [dict get $values csa.rf.segments] [format %.1f $drawn] \
          [expr {$drawn == [::pecshaper::sizing::poly_value [dict get $values csa.rf.l]] / 4}]
@@ -303,6 +329,57 @@ test size-68 {Rf Cf of the drawn parts is the real pole within 0.5 %} -body {
     set cf [lindex [lsearch -inline -index 0 $report csa.cf] 3]
     expr {abs(2 * acos(-1) * $real * $rf * $cf - 1) < 0.005}
 } -result 1
+
+# ---------------------------------------------------------------------------
+# Cf from the CSA excursion
+# ---------------------------------------------------------------------------
+
+test size-80 {two-pole excursion against the hand figure} -body {
+    # t = ln(3.9 / 3.65) x 3.9 x 3.65 / 0.25 = 3.7720 ns,
+    # 15.6 x (exp(-0.96719) - exp(-1.03343)) = 0.38013, and with the two
+    # swapped the step's height scales by 3.65 / 3.9 to 0.35576
+    list [format %.5f [::pecshaper::sizing::excursion 3.9e-9 3.65e-9]] \
+         [format %.5f [::pecshaper::sizing::excursion 3.65e-9 3.9e-9]] \
+         [format %.5f [::pecshaper::sizing::excursion 3e-9 3e-9]]
+} -result {0.38013 0.35576 0.36788}
+
+test size-81 {excursion of a non-positive time constant fails} -body {
+    ::pecshaper::sizing::excursion 0 3e-9
+} -returnCodes error -result {time constants must be positive: 0 3e-9}
+
+test size-82 {planned excursion fills the room above the floor, Cf rounded up} -body {
+    lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+    set room [expr {1.95 - 0.6 - 0.05}]
+    set swing [dict get $values csa.excursion]
+    list [expr {$swing <= $room}] [expr {$swing > 0.995 * $room}]
+} -result {1 1}
+
+test size-83 {a smaller Cf slows the CSA, so the excursion per Q / Cf falls} -body {
+    set small [cfFor 0.5e-12]
+    set large [cfFor 2e-12]
+    expr {$large / $small > 4.0}
+} -result 1
+
+# 3.0 V - 0.5 V of load drop - 2 / (gm/Id) of the PMOS cascode - 50 mV
+test size-84 {rest just below the PMOS load's limit sizes} -body {
+    sizeWith {csa_rest 2.25} {
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values
+        dict get $values csa.rest
+    }
+} -result 2.25
+
+test size-85 {rest just past the PMOS load's limit fails} -body {
+    sizeWith {csa_rest 2.252} {
+        ::pecshaper::sizing::csa 1e-12 10e-12 $real
+    }
+} -returnCodes error -result {CSA rest of 2.252 V leaves the PMOS load out of saturation at 3 V (highest rest 2.251 V)}
+
+test size-86 {a fixed Cf bypasses the excursion rule} -body {
+    sizeWith {csa_cf 1e-12 csa_rest 1.4} {
+        lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] values report
+    }
+    format %.4g [lindex [lsearch -inline -index 0 $report csa.cf] 2]
+} -result 1e-12
 
 # ---------------------------------------------------------------------------
 # Shaper
