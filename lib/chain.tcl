@@ -6,20 +6,28 @@ namespace eval ::pecshaper::chain {
 
     # Corners of the specification. The passives' factors are those of the
     # kit's corner files (xhigh_po sheet 2000 +-300 Ohm, MIM +11.5 and -11 %).
+    # shift is the CSA input's level against the tt tables, for the
+    # operating point's start (runs 3b and Cf from the excursion)
     variable corners {
-        tt {process tt vdd 3.3 temp 27  res typical cap typical rscale 1.0  cscale 1.0}
-        ss {process ss vdd 3.0 temp 85  res high    cap high    rscale 1.15 cscale 1.115}
-        ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89}
+        tt {process tt vdd 3.3 temp 27  res typical cap typical rscale 1.0  cscale 1.0   shift 0.0}
+        ss {process ss vdd 3.0 temp 85  res high    cap high    rscale 1.15 cscale 1.115 shift -0.03}
+        ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89  shift 0.04}
+        sc {process ss vdd 3.0 temp -40 res high    cap high    rscale 1.15 cscale 1.115 shift 0.13}
+        fh {process ff vdd 3.0 temp 85  res low     cap low     rscale 0.85 cscale 0.89  shift -0.07}
     }
 
     # Bias currents against tt, as the Vgs over R reference gives them in
-    # ngspice (bench/reference_corners.sp), and as a Vgs over a resistor
-    # trimmed to hold R C would give them (hand figure from the same runs)
+    # ngspice (bench/reference_corners.sp, and the chain bench at the
+    # crossings sc, ss at 3.0 V and -40 C, and fh, ff at 3.0 V and 85 C),
+    # and as a Vgs over a resistor trimmed to hold R C would give them
+    # (hand figure from the same runs, the crossings at 3.6 V from the
+    # reference bench with the resistor at R_nom / C)
     variable biasLaws {
-        reference {tt 1.0 ss 0.816 ff 1.258}
-        trimmed   {tt 1.0 ss 1.046 ff 0.952}
+        reference {tt 1.0 ss 0.816 ff 1.258 sc 0.967 fh 1.060}
+        trimmed   {tt 1.0 ss 1.046 ff 0.952 sc 1.259 fh 0.778}
     }
-    variable bias {tt 1.0 ss 0.816 ff 1.258}
+    # the laws of the CSA and of A2 in use
+    variable bias {csa reference amp reference}
 
     # Currents of the study and the A2 load besides the network
     variable study {
@@ -376,7 +384,7 @@ proc ::pecshaper::chain::network {candidate poles csa} {
 proc ::pecshaper::chain::cornerOf {name} {
     variable corners
     if {![dict exists $corners $name]} {
-        error "-corners: unknown corner '$name' (tt, ss, ff)"
+        error "-corners: unknown corner '$name' (tt, ss, ff, sc, fh)"
     }
     return [dict get $corners $name]
 }
@@ -523,7 +531,6 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     variable start
     set values [dict get $design values]
     set net [dict get $design net]
-    set ratio [dict get $corner ratio]
     set vdd [dict get $corner vdd]
     if {$analysis eq "swing"} {
         set vdd [dict get $::pecshaper::chain::swing vdd]
@@ -552,7 +559,8 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     # starting levels of the operating point
     set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
     set output [expr {[dict get $net follower] && [dict exists $net rf] ? $rest : 1.55}]
-    lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
+    set input [expr {[dict get $design csa vgs] + [dict get $corner shift]}]
+    lappend lines ".nodeset v(in)=[si $input] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
     # the extracted csa puts this beside Cf, and the sizing counts it
     lappend lines "Cfw in cout [si [dict get $design csa wiring]]"
     lappend lines "Cdet in 0 10p"
@@ -561,8 +569,8 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     lappend lines "Iq 0 in dc 0 ac $acInput pulse(0 [si [expr {$charge / 1e-9}]] [si $start] 0.5n 0.5n 0.5n 1)"
 
     # bias currents as the reference gives them at this corner
-    lappend lines "Icib cib 0 [si [expr {$ratio * [dict get $values csa.ibias]}]]"
-    lappend lines "Iaib vddb aib [si [expr {$ratio * [dict get $values amp.ibias]}]]"
+    lappend lines "Icib cib 0 [si [expr {[dict get $corner csaRatio] * [dict get $values csa.ibias]}]]"
+    lappend lines "Iaib vddb aib [si [expr {[dict get $corner ampRatio] * [dict get $values amp.ibias]}]]"
 
     # baseline holder on the offset sink's gate
     set held [expr {[dict exists $net rf] ? "aout" : "cout"}]
@@ -893,9 +901,11 @@ proc ::pecshaper::chain::redesign {design factors} {
 
 proc ::pecshaper::chain::corner {name} {
     variable bias
+    variable biasLaws
     set corner [cornerOf $name]
     dict set corner name $name
-    dict set corner ratio [dict get $bias $name]
+    dict set corner csaRatio [dict get $biasLaws [dict get $bias csa] $name]
+    dict set corner ampRatio [dict get $biasLaws [dict get $bias amp] $name]
     return $corner
 }
 
@@ -1017,9 +1027,9 @@ proc ::pecshaper::chain::evaluate {root design name} {
     # power with the planned bias core of 35 uA following the reference
     set op [figures [run $folder $design $corner op] {supply_csa supply_amp supply_bias rest_cout rest_aout rest_in}]
     set vdd [dict get $corner vdd]
-    set core [expr {35e-6 * [dict get $corner ratio]}]
+    set core [expr {35e-6 * [dict get $corner csaRatio]}]
     if {[dict get $design buffered]} {
-        set core [expr {$core + [dict get $::pecshaper::chain::reference bufferCurrent] * [dict get $corner ratio]}]
+        set core [expr {$core + [dict get $::pecshaper::chain::reference bufferCurrent] * [dict get $corner csaRatio]}]
     }
     set current [expr {[dict get $op supply_csa] + [dict get $op supply_amp] + [dict get $op supply_bias] + $core}]
     dict set result power_mw [expr {1e3 * $vdd * $current}]
@@ -1172,11 +1182,15 @@ proc ::pecshaper::chain::main {arguments} {
     set law reference
     if {[dict exists $options -bias]} {
         set law [dict get $options -bias]
-        if {![dict exists $biasLaws $law]} {
-            error "-bias must be reference or trimmed: $law"
-        }
     }
-    set bias [dict get $biasLaws $law]
+    set laws [split $law ,]
+    if {[llength $laws] == 1} {
+        lappend laws [lindex $laws 0]
+    }
+    if {[llength $laws] != 2 || [lindex $laws 0] ni [dict keys $biasLaws] || [lindex $laws 1] ni [dict keys $biasLaws]} {
+        error "-bias must be one law or two, the CSA's and A2's, of [join [dict keys $biasLaws] {, }]: $law"
+    }
+    set bias [dict create csa [lindex $laws 0] amp [lindex $laws 1]]
     variable study
     if {[dict exists $options -amp]} {
         set current [::pecshaper::size::quantity -amp [dict get $options -amp]]
@@ -1235,8 +1249,10 @@ proc ::pecshaper::chain::main {arguments} {
         puts "csa_rest_v = [number $csaRest]"
         puts "csa_cf_rule = [expr {$feedback eq "" ? "excursion" : "fixed"}]"
     }
-    puts "bias_law = $law"
-    puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
+    puts "bias_law = [dict get $bias csa],[dict get $bias amp]"
+    foreach cell {csa amp} {
+        puts "bias_ratio_$cell = [join [lmap {name value} [dict get $biasLaws [dict get $bias $cell]] {string cat $name: $value}] { }]"
+    }
     puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"
     puts "real_pole_hz = [number $real]"
     puts "f0_hz = [number $f0]"

@@ -303,7 +303,7 @@ test chain-24 {an unknown candidate stops the command} -body {
 
 test chain-25 {an unknown corner stops the command} -body {
     runTool chain -candidate 3 -corners tt,nokit
-} -result {1 {pecshaper: -corners: unknown corner 'nokit' (tt, ss, ff)}}
+} -result {1 {pecshaper: -corners: unknown corner 'nokit' (tt, ss, ff, sc, fh)}}
 
 test chain-26 {a garbled count stops the command} -body {
     list [runTool chain -candidate 3 -count 2.5] [runTool chain -candidate 3 -count x]
@@ -335,6 +335,20 @@ test chain-33b {a held Cf just past either end, on another candidate or garbled 
     list [runTool chain -candidate 3 -cf 0.099p -count 0] [runTool chain -candidate 3 -cf 2.01p -count 0] \
         [runTool chain -candidate 2 -cf 1p -count 0] [runTool chain -candidate 3 -cf 1q -count 0]
 } -result {{1 {pecshaper: -cf outside 0.1 pF to 2.0 pF: 0.099p}} {1 {pecshaper: -cf outside 0.1 pF to 2.0 pF: 2.01p}} {1 {pecshaper: -cf applies to candidate 3 only}} {1 {pecshaper: -cf: not a number: '1q'}}}
+
+test chain-33c {a bias law that is unknown, or more than two, stops the command} -body {
+    list [runTool chain -candidate 3 -bias nokit -count 0] [runTool chain -candidate 3 -bias reference,trimmed,reference -count 0]
+} -result {{1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed: nokit}} {1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed: reference,trimmed,reference}}}
+
+test chain-33d {each bias source takes its own law's ratio at the corner} -body {
+    set saved $::pecshaper::chain::bias
+    set ::pecshaper::chain::bias {csa reference amp trimmed}
+    set ss [::pecshaper::chain::corner ss]
+    set ::pecshaper::chain::bias {csa trimmed amp reference}
+    set swapped [::pecshaper::chain::corner ss]
+    set ::pecshaper::chain::bias $saved
+    list [dict get $ss csaRatio] [dict get $ss ampRatio] [dict get $swapped csaRatio] [dict get $swapped ampRatio]
+} -result {0.816 1.046 1.046 0.816}
 
 test chain-34 {a Sallen-Key impedance on another candidate or garbled stops the command} -body {
     list [runTool chain -candidate 4 -impedance 15k -count 0] [runTool chain -candidate 3 -rest 1.3x -count 0]
