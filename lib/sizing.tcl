@@ -12,7 +12,7 @@ namespace eval ::pecshaper::sizing {
         csa_overdrive    1.12     \
         csa_floor        0.6      \
         csa_floor_margin 0.05     \
-        csa_large_signal 1.53     \
+        csa_large_signal 1.57     \
         csa_supply_low   3.0      \
         csa_current      300e-6   \
         csa_rest         1.95     \
@@ -227,8 +227,9 @@ proc ::pecshaper::sizing::input_choices {current cascode cdet cl cf} {
 # output must stay floor_margin above the cascode floor at the low supply.
 # The excursion is the two-pole small-signal one times csa_large_signal,
 # the ratio that the chain model gives at the worst of ff, 3.0 V and ss,
-# 3.0 V, -40 C, where the MIM is low or the CSA edge fast. The CSA pole
-# grows as Cf falls, so Cf and the input device are solved together.
+# 3.0 V, -40 C, where the MIM is low or the CSA edge fast: 1.5636 at ff,
+# 3.0 V with Cf = 0.5024 pF and run 3b's factors, rounded up. The CSA
+# pole grows as Cf falls, so Cf and the input device are solved together.
 proc ::pecshaper::sizing::feedback_cap {charge real current cascode cdet cl} {
     variable target
     set rest [dict get $target csa_rest]

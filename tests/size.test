@@ -51,8 +51,8 @@ set badCases {
     5  {-peaking 25x -charge 1p}             {-peaking: not a number: '25x'}
     6  {-peaking 25n -charge 1p -speed 2}    {unknown option '-speed'}
     7  {-peaking 25n -charge 1p -kit nokit}  {kit not installed: nokit*}
-    8  {-peaking 25n -charge 3.44p}          {-charge 3.44e-12 C: the CSA excursion at 1.12 times it needs a Cf of * F, above the largest of 2e-12 F}
-    9  {-peaking 25n -charge 0.331p}         {-charge 3.31e-13 C: the CSA excursion at 1.12 times it needs a Cf of * F, below the smallest of 1e-13 F}
+    8  {-peaking 25n -charge 3.36p}          {-charge 3.36e-12 C: the CSA excursion at 1.12 times it needs a Cf of * F, above the largest of 2e-12 F}
+    9  {-peaking 25n -charge 0.322p}         {-charge 3.22e-13 C: the CSA excursion at 1.12 times it needs a Cf of * F, below the smallest of 1e-13 F}
     10 {-peaking 9.99n -charge 1p}           {-peaking outside 10 ns to 500 ns: 9.99n}
     11 {-peaking 501n -charge 1p}            {-peaking outside 10 ns to 500 ns: 501n}
     12 {-peaking 25n -charge 0}              {-charge must be positive: 0}
@@ -112,15 +112,15 @@ test size-16 {smallest charge still sizes} -body {
 } -result 1
 
 # At the real pole above, the excursion rule reaches the 2 pF Cf between
-# 3.260 and 3.262 pC
+# 3.177 and 3.179 pC
 test size-19 {largest charge of the excursion rule stays below 2 pF} -body {
-    set cf [cfFor 3.260e-12]
+    set cf [cfFor 3.177e-12]
     list [expr {$cf < 2e-12}] [expr {$cf > 1.99e-12}]
 } -result {1 1}
 
 test size-20 {charge just past the largest Cf fails naming -charge} -body {
-    ::pecshaper::sizing::csa 3.262e-12 10e-12 $real
-} -returnCodes error -match glob -result {-charge 3.262e-12 C: the CSA excursion at 1.12 times it needs a Cf of 2* F, above the largest of 2e-12 F}
+    ::pecshaper::sizing::csa 3.179e-12 10e-12 $real
+} -returnCodes error -match glob -result {-charge 3.179e-12 C: the CSA excursion at 1.12 times it needs a Cf of 2* F, above the largest of 2e-12 F}
 
 test size-18 {both ends of the peaking range are read as inside it} -body {
     list [::pecshaper::size::peaking 10n] [::pecshaper::size::peaking 500n] \
