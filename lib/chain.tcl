@@ -21,10 +21,14 @@ namespace eval ::pecshaper::chain {
     # crossings sc, ss at 3.0 V and -40 C, and fh, ff at 3.0 V and 85 C),
     # and as a Vgs over a resistor trimmed to hold R C would give them
     # (hand figure from the same runs, the crossings at 3.6 V from the
-    # reference bench with the resistor at R_nom / C)
+    # reference bench with the resistor at R_nom / C). trimmed_vgs and
+    # constant_gm are the CSA's and A2's laws of the rebuilt chain, from
+    # make bias-laws (doc/bias/laws.txt).
     variable biasLaws {
-        reference {tt 1.0 ss 0.816 ff 1.258 sc 0.967 fh 1.060}
-        trimmed   {tt 1.0 ss 1.046 ff 0.952 sc 1.259 fh 0.778}
+        reference   {tt 1.0 ss 0.816  ff 1.258  sc 0.967  fh 1.060}
+        trimmed     {tt 1.0 ss 1.046  ff 0.952  sc 1.259  fh 0.778}
+        trimmed_vgs {tt 1.0 ss 1.0916 ff 0.9191 sc 1.2800 fh 0.7630}
+        constant_gm {tt 1.0 ss 1.3581 ff 0.6816 sc 0.8886 fh 1.0369}
     }
     # the laws of the CSA and of A2 in use
     variable bias {csa reference amp reference}

@@ -338,7 +338,7 @@ test chain-33b {a held Cf just past either end, on another candidate or garbled 
 
 test chain-33c {a bias law that is unknown, or more than two, stops the command} -body {
     list [runTool chain -candidate 3 -bias nokit -count 0] [runTool chain -candidate 3 -bias reference,trimmed,reference -count 0]
-} -result {{1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed: nokit}} {1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed: reference,trimmed,reference}}}
+} -result {{1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed, trimmed_vgs, constant_gm: nokit}} {1 {pecshaper: -bias must be one law or two, the CSA's and A2's, of reference, trimmed, trimmed_vgs, constant_gm: reference,trimmed,reference}}}
 
 test chain-33d {each bias source takes its own law's ratio at the corner} -body {
     set saved $::pecshaper::chain::bias
