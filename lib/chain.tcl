@@ -77,6 +77,10 @@ namespace eval ::pecshaper::chain {
 
     # Cf held by -cf; empty takes the sizing's rule from the CSA excursion
     variable feedback  {}
+
+    # With -margin, the fit takes the largest full scale among points within
+    # this many ns of the least ToT error
+    variable margin    {}
 }
 
 # ---------------------------------------------------------------------------
@@ -456,21 +460,41 @@ proc ::pecshaper::chain::header {folder root corner} {
 # load and Cf of the candidate. In candidate 3 the CSA's Rf Cf is the real
 # pole, with Cf from the sizing's excursion rule unless -cf holds it; the
 # others keep a fixed Cf, the 2 us Rf Cf of a PZC and a rest of 1.9 V.
-proc ::pecshaper::chain::cells {folder candidate load factors} {
+proc ::pecshaper::chain::targets {candidate} {
     variable study
-    variable outputLoad
     variable csaRest
-    set saved $::pecshaper::sizing::target
-    dict for {key value} $study {
-        dict set ::pecshaper::sizing::target $key $value
-    }
     variable feedback
-    dict set ::pecshaper::sizing::target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
-    if {$candidate != 3} {
-        dict set ::pecshaper::sizing::target csa_cf [expr {$candidate == 2 ? 2e-12 : 1e-12}]
-    } elseif {$feedback ne ""} {
-        dict set ::pecshaper::sizing::target csa_cf $feedback
+    set target $::pecshaper::sizing::target
+    dict for {key value} $study {
+        dict set target $key $value
     }
+    dict set target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
+    if {$candidate != 3} {
+        dict set target csa_cf [expr {$candidate == 2 ? 2e-12 : 1e-12}]
+    } elseif {$feedback ne ""} {
+        dict set target csa_cf $feedback
+    }
+    return $target
+}
+
+# Cf that the sizing would draw at these factors, wiring included
+proc ::pecshaper::chain::feedbackOf {factors} {
+    set saved $::pecshaper::sizing::target
+    set ::pecshaper::sizing::target [targets 3]
+    set status [catch {
+        ::pecshaper::sizing::csa 1e-12 10e-12 [lindex [shaper $factors] 0]
+    } result]
+    set ::pecshaper::sizing::target $saved
+    if {$status} {
+        error $result
+    }
+    return [lindex [lsearch -inline -index 0 [lindex $result 1] csa.cf] 3]
+}
+
+proc ::pecshaper::chain::cells {folder candidate load factors} {
+    variable outputLoad
+    set saved $::pecshaper::sizing::target
+    set ::pecshaper::sizing::target [targets $candidate]
     set status [catch {
         if {$candidate == 3} {
             set real [lindex [shaper $factors] 0]
@@ -936,8 +960,61 @@ proc ::pecshaper::chain::objective {root design factors} {
     }
     set error [expr {abs([lindex [dict get $small worst] 1])}]
     set peak [dict get $small peak_ns]
-    lappend trail [list $factors $peak $error]
+    lappend trail [list $factors $peak $error [fullScale $changed $factors [dict get $small height]]]
     return [score $peak $error]
+}
+
+# Full scale at 1 pC that the chain would have once its cells are sized
+# at these factors: the small pulse's height scaled to 1 pC, and Cf moved
+# from the design's to the one that the excursion rule gives here
+proc ::pecshaper::chain::fullScale {design factors height} {
+    variable small
+    set cf [dict get $design csa cf]
+    if {[dict get $design candidate] == 3} {
+        set cf [feedbackOf $factors]
+    }
+    return [expr {$height / $small * [dict get $design csa cf] / $cf}]
+}
+
+# Among the points of the trail within margin of the least error and
+# inside the peak limit, the one of largest full scale
+proc ::pecshaper::chain::largest {trail least margin} {
+    variable latest
+    set chosen ""
+    foreach entry $trail {
+        lassign $entry factors peak error scale
+        if {$peak eq "failed" || $error > $least + $margin || $peak > $latest} {
+            continue
+        }
+        if {$chosen eq "" || $scale > [lindex $chosen 3]} {
+            set chosen $entry
+        }
+    }
+    if {$chosen eq ""} {
+        error "no point of the fit lies within $margin ns of the least error and inside the peak limit"
+    }
+    return $chosen
+}
+
+# Second search: the largest full scale, with every ns of error past the
+# margin and every ns of peak past the limit costing as much as the whole
+# full scale
+proc ::pecshaper::chain::amplitudeObjective {root design least margin reference logs} {
+    variable trail
+    variable latest
+    set factors [lmap value $logs {expr {exp($value)}}]
+    if {[objective $root $design $factors] >= 1e3} {
+        return 1e3
+    }
+    lassign [lindex $trail end] - peak error scale
+    set value [expr {-$scale / $reference}]
+    if {$error > $least + $margin} {
+        set value [expr {$value + 1.0 + ($error - $least - $margin)}]
+    }
+    if {$peak > $latest} {
+        set value [expr {$value + 1.0 + ($peak - $latest)}]
+    }
+    return $value
 }
 
 # Where Rf is the real pole, a fast real pole means a small Rf and a large
@@ -1012,8 +1089,28 @@ proc ::pecshaper::chain::fit {root design count} {
         }
     }
     set factors [lmap value [dict get $best point] {expr {exp($value)}}]
-    return [dict create start [dict get $best start] extra $extra factors $factors \
-        value [dict get $best value] evaluations [llength $trail] trail $trail]
+    set result [dict create start [dict get $best start] extra $extra factors $factors \
+        value [dict get $best value] least [dict get $best value] evaluations [llength $trail] trail $trail]
+
+    # the largest full scale within the margin, from the least-error point
+    variable margin
+    if {$margin ne ""} {
+        set least [dict get $best value]
+        set reference 0.0
+        foreach entry $trail {
+            if {[lindex $entry 1] ne "failed"} {
+                set reference [expr {max($reference, [lindex $entry 3])}]
+            }
+        }
+        ::pecshaper::fit::simplex [list [namespace current]::amplitudeObjective $root $design $least $margin $reference] \
+            [dict get $best point] {0.15 0.15 0.1} [expr {max(4, $count / 2)}]
+        lassign [largest $trail $least $margin] factors peak error
+        dict set result factors $factors
+        dict set result value $error
+        dict set result evaluations [llength $trail]
+        dict set result trail $trail
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------------------
@@ -1130,7 +1227,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest -cf}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest -cf -margin}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1165,6 +1262,18 @@ proc ::pecshaper::chain::main {arguments} {
             -rest      { set csaRest $value }
             -cf        { set feedback $value }
         }
+    }
+    variable margin
+    if {[dict exists $options -margin]} {
+        set text [dict get $options -margin]
+        if {![string is double -strict $text]} {
+            error "-margin: not a number of ns: '$text'"
+        }
+        set value [expr {double($text)}]
+        if {$value < 0 || $value > 1.0} {
+            error "-margin outside 0 to 1 ns: $text"
+        }
+        set margin $value
     }
     variable latest
     if {[dict exists $options -peak]} {
@@ -1244,6 +1353,10 @@ proc ::pecshaper::chain::main {arguments} {
         puts "fit_extra_ns = [join [lmap value [dict get $search extra] {format %.3f [expr {$value * 1e9}]}] ,]"
         puts "fit_evaluations = [dict get $search evaluations]"
         puts "fit_value_ns = [number [dict get $search value]]"
+        if {$margin ne ""} {
+            puts "fit_least_ns = [number [dict get $search least]]"
+            puts "fit_margin_ns = [number $margin]"
+        }
     }
     lassign [shaper $factors] real f0 q
     puts "candidate = $candidate"

@@ -350,6 +350,47 @@ test chain-33d {each bias source takes its own law's ratio at the corner} -body 
     list [dict get $ss csaRatio] [dict get $ss ampRatio] [dict get $swapped csaRatio] [dict get $swapped ampRatio]
 } -result {0.816 1.046 1.046 0.816}
 
+test chain-33e {a margin just past either end or garbled stops the command} -body {
+    list [runTool chain -candidate 3 -margin -0.01 -count 0] [runTool chain -candidate 3 -margin 1.01 -count 0] \
+        [runTool chain -candidate 3 -margin 0.1n -count 0]
+} -result {{1 {pecshaper: -margin outside 0 to 1 ns: -0.01}} {1 {pecshaper: -margin outside 0 to 1 ns: 1.01}} {1 {pecshaper: -margin: not a number of ns: '0.1n'}}}
+
+# trail entries: factors, peak in ns, largest ToT error in ns, full scale
+set amplitudeTrail {
+    {{3.0 0.8 0.9} 25.0 0.50 0.180}
+    {{2.8 0.8 0.9} 25.2 0.58 0.195}
+    {{2.6 0.8 0.9} 25.3 0.61 0.210}
+    {{2.4 0.8 0.9} 26.0 0.55 0.230}
+    {{2.2 0.8 0.9} failed {no crossing}}
+}
+
+test chain-33f {the largest full scale within the margin and the peak limit is chosen} -body {
+    set saved $::pecshaper::chain::latest
+    set ::pecshaper::chain::latest 25.8
+    set result [list [lindex [::pecshaper::chain::largest $amplitudeTrail 0.50 0.10] 3] \
+        [lindex [::pecshaper::chain::largest $amplitudeTrail 0.50 0.11] 3] \
+        [lindex [::pecshaper::chain::largest $amplitudeTrail 0.50 0.0] 3] \
+        [lindex [::pecshaper::chain::largest [lreverse $amplitudeTrail] 0.50 0.11] 3]]
+    set ::pecshaper::chain::latest $saved
+    set result
+} -result {0.195 0.210 0.180 0.210}
+
+test chain-33g {a trail with no point inside the margin and the peak limit fails} -body {
+    set saved $::pecshaper::chain::latest
+    set ::pecshaper::chain::latest 24.0
+    set status [catch {::pecshaper::chain::largest $amplitudeTrail 0.50 0.10} message]
+    set ::pecshaper::chain::latest $saved
+    list $status $message
+} -result {1 {no point of the fit lies within 0.10 ns of the least error and inside the peak limit}}
+
+test chain-33h {the full scale of a held Cf is the small pulse scaled to 1 pC} -body {
+    format %.4f [::pecshaper::chain::fullScale {candidate 4 csa {cf 1e-12}} {3.0 0.8 0.9} 0.00123]
+} -result 0.1230
+
+test chain-33i {a slower real pole takes a larger Cf from the excursion rule} -body {
+    expr {[::pecshaper::chain::feedbackOf {2.0 0.8 0.9}] > [::pecshaper::chain::feedbackOf {4.0 0.8 0.9}]}
+} -result 1
+
 test chain-34 {a Sallen-Key impedance on another candidate or garbled stops the command} -body {
     list [runTool chain -candidate 4 -impedance 15k -count 0] [runTool chain -candidate 3 -rest 1.3x -count 0]
 } -result {{1 {pecshaper: -impedance applies to candidate 3 only}} {1 {pecshaper: -rest: not a number: '1.3x'}}}
