@@ -1266,14 +1266,11 @@ proc ::pecshaper::chain::main {arguments} {
     variable margin
     if {[dict exists $options -margin]} {
         set text [dict get $options -margin]
-        if {![string is double -strict $text]} {
-            error "-margin: not a number of ns: '$text'"
-        }
-        set value [expr {double($text)}]
-        if {$value < 0 || $value > 1.0} {
+        set value [::pecshaper::size::quantity -margin $text]
+        if {$value < 0 || $value > 1e-9 * (1.0 + 1e-9)} {
             error "-margin outside 0 to 1 ns: $text"
         }
-        set margin $value
+        set margin [expr {$value * 1e9}]
     }
     variable latest
     if {[dict exists $options -peak]} {

@@ -351,9 +351,9 @@ test chain-33d {each bias source takes its own law's ratio at the corner} -body 
 } -result {0.816 1.046 1.046 0.816}
 
 test chain-33e {a margin just past either end or garbled stops the command} -body {
-    list [runTool chain -candidate 3 -margin -0.01 -count 0] [runTool chain -candidate 3 -margin 1.01 -count 0] \
-        [runTool chain -candidate 3 -margin 0.1n -count 0]
-} -result {{1 {pecshaper: -margin outside 0 to 1 ns: -0.01}} {1 {pecshaper: -margin outside 0 to 1 ns: 1.01}} {1 {pecshaper: -margin: not a number of ns: '0.1n'}}}
+    list [runTool chain -candidate 3 -margin -0.01n -count 0] [runTool chain -candidate 3 -margin 1.01n -count 0] \
+        [runTool chain -candidate 3 -margin 0.1 -count 0] [runTool chain -candidate 3 -margin 0.1x -count 0]
+} -result {{1 {pecshaper: -margin outside 0 to 1 ns: -0.01n}} {1 {pecshaper: -margin outside 0 to 1 ns: 1.01n}} {1 {pecshaper: -margin outside 0 to 1 ns: 0.1}} {1 {pecshaper: -margin: not a number: '0.1x'}}}
 
 # trail entries: factors, peak in ns, largest ToT error in ns, full scale
 set amplitudeTrail {
