@@ -10,11 +10,13 @@ namespace eval ::pecshaper::fit {
     # Search on the logarithms of the factors. From the analytic poles
     # alone the simplex can settle in a local minimum where the errors at
     # 0.1 and 1.0 balance at the peak limit (about 2 ns for 3n,1.8n), so
-    # it starts from three fixed points and the best of them is polished.
+    # it starts from four fixed points and the best of them is polished.
+    # Without the start at 2.5, 2.98n,1n ends in a flat valley at a real
+    # factor of 8 (0.194 ns, amplitude 0.041) instead of 2.5 (0.181 ns).
     # The polish restarts a fresh simplex, because the simplex stalls on
     # the kinks of a largest-error objective, and it stops once a round
     # gains less than polishGain or the budget of evaluations is spent.
-    variable starts       {{1.0 1.0 1.0} {2.0 0.8 1.0} {4.0 0.75 1.0}}
+    variable starts       {{1.0 1.0 1.0} {2.0 0.8 1.0} {2.5 0.8 1.0} {4.0 0.75 1.0}}
     variable searchStep   0.2
     variable searchCount  150
     variable polishStep   0.1
