@@ -1021,3 +1021,83 @@ became of them.
      - The 44 fF is in the model since this review. The CSA output's wiring
        is left to the extracted netlists of the chain bench.
      - the chain bench on the extracted netlists
+
+11 Fourth round on the plan
+===========================
+
+The shaper cell as built had a full scale of 0.092 V at tt on its extracted
+cells, and the plan's section on the gain of the chain was written to raise
+it and to rebuild A2 for the supply rows. One fresh review, given the
+requirements, the locked table, the plan and the project's chain study,
+cells document and last review, hunted faults in that section with the chain
+model, the reference bench and an ideal model. Its five findings are listed
+below under their numbers in the plan's own review, with the test or run that
+covers each in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - With Cf = 0.5 pF at run 3b's factors and a CSA rest of 1.65 V, the
+       CSA output at 1.12 pC and 3.0 V falls to 0.599 V at tt and 0.352 V
+       at ff, below the 0.6 V cascode floor. The excursion is 0.47 of
+       Q / Cf at tt and 0.58 at ff.
+     - high
+     - Cf is chosen from the large-signal excursion at 1.12 times the
+       charge, with the CSA rest at 1.95 V and 50 mV above the floor. The
+       sizing takes the two-pole excursion times 1.57, the ratio that the
+       chain model gave at ff, 3.0 V (Chain model and shaper topology
+       study, the excursion probe), and refuses a charge whose Cf leaves
+       its range.
+     - tests/size.test (size-8, -9, -19, -20, -80 to -86), the CSA margin
+       of the chain model at ff and sc (ss, 3.0 V, -40 C), and the chain
+       bench's CSA margin at 1.12 pC at the same points
+   * - 20
+     - The built chain's factors keep 0.099 of Q / Cf, and the best point
+       of the 3.65 and 1 ns fit 0.110, so the fit's valley gives about
+       times 1.1, not times 1.5.
+     - high
+     - The target is twice today's full scale (0.18 V at tt, 0.15 V at
+       every corner). ``pecshaper fit`` reports amplitude_per_step and,
+       with -margin, takes the largest amplitude within the margin of the
+       least error. ``pecshaper chain -margin`` does the same on the chain
+       model, with Cf following the real pole through the excursion rule.
+     - tests/fit.test (fit-43 to fit-65), tests/amplitudecheck.test
+       (the closed form against s_xfer in ngspice), tests/chain.test
+       (chain-33e to -33i), and the full scale of the chain bench at every
+       corner and crossing
+   * - 21
+     - A Sallen-Key gain of 2 puts the output rest at twice the CSA rest,
+       and a gain resistor returned to a reference makes that node carry
+       32 mV of droop a pulse.
+     - high
+     - No DC gain after the CSA. The lever is not taken.
+     - The droop of every reference node in the chain model, and the
+       output's swing margin in the chain model
+   * - 22
+     - A2's return ratio is about 0.5 f_u / f0, so a loop gain of 10 needs
+       f_u of 450 to 570 MHz, 490 to 620 uA in this A2.
+     - high
+     - A2 stays at unity gain and at most 170 uA, on a constant-gm core
+       under the calibration code so that its f_u follows the poles. The
+       ToT error over the corners is the criterion, and the loop gain is
+       reported.
+     - check-amp's loop gain (listed misses ampcheck-24 and ampcheck-25),
+       and the ToT error of the chain bench at every corner and crossing
+   * - 23
+     - The Vgs over R reference on the trimmed resistor gives 1.259 of tt at
+       ss, -40 C and 3.6 V, so 725 uA at tt become 3.29 mW there.
+     - high
+     - The CSA takes the Vgs over the trimmed resistor and A2 and the
+       holder a weak-inversion constant-gm core on the same resistor,
+       chosen from runs of both at all six corner and temperature points
+       at 3.6 V. The total at tt is held against 2.9 mW at every point.
+     - ``make bias-laws`` (bench/bias_laws.sp, tests/biaslaws.test, the
+       bias laws document), the power of the chain model at every corner,
+       and ``channel:spec:power``
