@@ -1377,7 +1377,7 @@ proc ::pecshaper::chain::main {arguments} {
     }
     puts "csa.current = [dict get $design values csa.current]"
     puts "csa.tau = [dict get $design values csa.tau]"
-    puts "csa.cf = [number [dict get $design csa cf]]"
+    puts "csa.cf = [format %.4g [dict get $design csa cf]]"
     puts "csa.ioff = [dict get $design values csa.ioff]"
     puts "csa.excursion = [dict get $design values csa.excursion]"
     puts "amp.current = [dict get $design values amp.current]"

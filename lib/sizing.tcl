@@ -38,7 +38,7 @@ namespace eval ::pecshaper::sizing {
         amp_wiring       0.06e-12 \
         amp_node_wiring  0.063e-12 \
         amp_input_cap    11e-15   \
-        shaper_factors   {3.3795 0.8239 0.9174} \
+        shaper_factors   {3.0983 0.8421 0.8971} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
         shaper_input_share 0.7    \

@@ -51,8 +51,8 @@ set badCases {
     5  {-peaking 25x -charge 1p}             {-peaking: not a number: '25x'}
     6  {-peaking 25n -charge 1p -speed 2}    {unknown option '-speed'}
     7  {-peaking 25n -charge 1p -kit nokit}  {kit not installed: nokit*}
-    8  {-peaking 25n -charge 3.36p}          {-charge 3.36e-12 C: the CSA excursion at 1.12 times it needs a Cf of * F, above the largest of 2e-12 F}
-    9  {-peaking 25n -charge 0.322p}         {-charge 3.22e-13 C: the CSA excursion at 1.12 times it needs a Cf of * F, below the smallest of 1e-13 F}
+    8  {-peaking 25n -charge 3.23p}          {-charge 3.23e-12 C: the CSA excursion at 1.12 times it needs a Cf of * F, above the largest of 2e-12 F}
+    9  {-peaking 25n -charge 0.305p}         {-charge 3.05e-13 C: the CSA excursion at 1.12 times it needs a Cf of * F, below the smallest of 1e-13 F}
     10 {-peaking 9.99n -charge 1p}           {-peaking outside 10 ns to 500 ns: 9.99n}
     11 {-peaking 501n -charge 1p}            {-peaking outside 10 ns to 500 ns: 501n}
     12 {-peaking 25n -charge 0}              {-charge must be positive: 0}

@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 400 -70 0 1 {name=lMbiasS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=lMbiasB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=Ccc
 model=cap_mim_m3_1
-W=12.92
-L=12.92
+W=12.85
+L=12.85
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -130 0 0 {name=lCccc0 sig_type=std_logic lab=z}

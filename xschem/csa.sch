@@ -91,14 +91,14 @@ C {devices/lab_pin.sym} 1300 -270 0 1 {name=lMosS sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -300 0 1 {name=lMosB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Ccf
 model=cap_mim_m3_1
-W=15.25
-L=15.25
+W=15.67
+L=15.67
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=lCcfc0 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=lCcfc1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 380 -100 0 0 {name=Rf1
-L=9.55
+L=9.92
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 380 -130 0 0 {name=lRf1P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lRf1M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=lRf1B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 -100 0 0 {name=Rf2
-L=9.55
+L=9.92
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 560 -130 0 0 {name=lRf2P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=lRf2M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=lRf2B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 740 -100 0 0 {name=Rf3
-L=9.55
+L=9.92
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=lRf3P sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=lRf3M sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=lRf3B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 -100 0 0 {name=Rf4
-L=9.55
+L=9.92
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}

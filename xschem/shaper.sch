@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 1460 -70 0 0 {name=lR2dM sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1440 -100 0 0 {name=lR2dB sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=Cc1
 model=cap_mim_m3_1
-W=12.25
-L=12.25
+W=11.96
+L=11.96
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=lCc1c0 sig_type=std_logic lab=m}
