@@ -61,12 +61,15 @@ plots:
 # ---------------------------------------------------------------------------
 
 # The first study's outputs in doc/chain (runs 1 to 4bta) were made at
-# commit 85e0e16 on the cells of that time; they stay as its record and
-# are not made again here. The runs below use the rebuilt cells.
-STUDY     := 3b 3c 3bt
-STUDY_3b  := -candidate 3 -peak 25.8n
-STUDY_3c  := -candidate 3 -peak 26.0n
-STUDY_3bt := -candidate 3 -peak 25.8n -bias trimmed
+# commit 85e0e16, and runs 3b, 3c and 3bt, with Cf at 1 pF and a 1.4 V
+# rest, at commit 38c3d41; they stay as their record and are not made
+# again here. Runs 3t, 3e and 3el were made at commit 65199b9 with the csa
+# and amp cells of that commit; their csa.cf line printed 0.0000 then.
+STUDY      := 3t 3e 3el
+CROSSINGS  := -corners tt,ss,ff,sc,fh
+STUDY_3t   := -candidate 3 -peak 25.8n -rest 1.4 -cf 1p $(CROSSINGS)
+STUDY_3e   := -candidate 3 -peak 25.8n $(CROSSINGS)
+STUDY_3el  := -candidate 3 -peak 25.8n $(CROSSINGS) -bias trimmed_vgs,constant_gm -margin 0.1n
 
 chain-study: $(STUDY:%=doc/chain/candidate%.txt)
 
