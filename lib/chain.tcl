@@ -6,20 +6,32 @@ namespace eval ::pecshaper::chain {
 
     # Corners of the specification. The passives' factors are those of the
     # kit's corner files (xhigh_po sheet 2000 +-300 Ohm, MIM +11.5 and -11 %).
+    # shift is the CSA input's level against the tt tables, for the
+    # operating point's start (runs 3b and Cf from the excursion)
     variable corners {
-        tt {process tt vdd 3.3 temp 27  res typical cap typical rscale 1.0  cscale 1.0}
-        ss {process ss vdd 3.0 temp 85  res high    cap high    rscale 1.15 cscale 1.115}
-        ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89}
+        tt {process tt vdd 3.3 temp 27  res typical cap typical rscale 1.0  cscale 1.0   shift 0.0}
+        ss {process ss vdd 3.0 temp 85  res high    cap high    rscale 1.15 cscale 1.115 shift -0.03}
+        ff {process ff vdd 3.6 temp -40 res low     cap low     rscale 0.85 cscale 0.89  shift 0.04}
+        sc {process ss vdd 3.0 temp -40 res high    cap high    rscale 1.15 cscale 1.115 shift 0.13}
+        fh {process ff vdd 3.0 temp 85  res low     cap low     rscale 0.85 cscale 0.89  shift -0.07}
     }
 
     # Bias currents against tt, as the Vgs over R reference gives them in
-    # ngspice (bench/reference_corners.sp), and as a Vgs over a resistor
-    # trimmed to hold R C would give them (hand figure from the same runs)
+    # ngspice (bench/reference_corners.sp, and the chain bench at the
+    # crossings sc, ss at 3.0 V and -40 C, and fh, ff at 3.0 V and 85 C),
+    # and as a Vgs over a resistor trimmed to hold R C would give them
+    # (hand figure from the same runs, the crossings at 3.6 V from the
+    # reference bench with the resistor at R_nom / C). trimmed_vgs and
+    # constant_gm are the CSA's and A2's laws of the rebuilt chain, from
+    # make bias-laws (doc/bias/laws.txt).
     variable biasLaws {
-        reference {tt 1.0 ss 0.816 ff 1.258}
-        trimmed   {tt 1.0 ss 1.046 ff 0.952}
+        reference   {tt 1.0 ss 0.816  ff 1.258  sc 0.967  fh 1.060}
+        trimmed     {tt 1.0 ss 1.046  ff 0.952  sc 1.259  fh 0.778}
+        trimmed_vgs {tt 1.0 ss 1.0916 ff 0.9191 sc 1.2800 fh 0.7630}
+        constant_gm {tt 1.0 ss 1.3581 ff 0.6816 sc 0.8886 fh 1.0369}
     }
-    variable bias {tt 1.0 ss 0.816 ff 1.258}
+    # the laws of the CSA and of A2 in use
+    variable bias {csa reference amp reference}
 
     # Currents of the study and the A2 load besides the network
     variable study {
@@ -61,7 +73,14 @@ namespace eval ::pecshaper::chain {
 
     # Largest offset current against the CSA current in the fit
     variable offsetShare 0.5
-    variable csaRest   1.4
+    variable csaRest   1.95
+
+    # Cf held by -cf; empty takes the sizing's rule from the CSA excursion
+    variable feedback  {}
+
+    # With -margin, the fit takes the largest full scale among points within
+    # this many ns of the least ToT error
+    variable margin    {}
 }
 
 # ---------------------------------------------------------------------------
@@ -373,7 +392,7 @@ proc ::pecshaper::chain::network {candidate poles csa} {
 proc ::pecshaper::chain::cornerOf {name} {
     variable corners
     if {![dict exists $corners $name]} {
-        error "-corners: unknown corner '$name' (tt, ss, ff)"
+        error "-corners: unknown corner '$name' (tt, ss, ff, sc, fh)"
     }
     return [dict get $corners $name]
 }
@@ -439,25 +458,48 @@ proc ::pecshaper::chain::header {folder root corner} {
 
 # CSA and A2 sized by the tool's rules at the study currents, with the A2
 # load and Cf of the candidate. In candidate 3 the CSA's Rf Cf is the real
-# pole; the others keep the 2 us Rf Cf of a PZC and rest at 1.9 V.
-proc ::pecshaper::chain::cells {folder candidate load factors} {
+# pole, with Cf from the sizing's excursion rule unless -cf holds it; the
+# others keep a fixed Cf, the 2 us Rf Cf of a PZC and a rest of 1.9 V.
+proc ::pecshaper::chain::targets {candidate} {
     variable study
-    variable outputLoad
     variable csaRest
-    set saved $::pecshaper::sizing::target
+    variable feedback
+    set target $::pecshaper::sizing::target
     dict for {key value} $study {
-        dict set ::pecshaper::sizing::target $key $value
+        dict set target $key $value
     }
-    dict set ::pecshaper::sizing::target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
-    if {$candidate == 2} {
-        dict set ::pecshaper::sizing::target csa_step 0.5
+    dict set target csa_rest [expr {$candidate == 3 ? $csaRest : 1.9}]
+    if {$candidate != 3} {
+        dict set target csa_cf [expr {$candidate == 2 ? 2e-12 : 1e-12}]
+    } elseif {$feedback ne ""} {
+        dict set target csa_cf $feedback
     }
+    return $target
+}
+
+# Cf that the sizing would draw at these factors, wiring included
+proc ::pecshaper::chain::feedbackOf {factors} {
+    set saved $::pecshaper::sizing::target
+    set ::pecshaper::sizing::target [targets 3]
     set status [catch {
-        set step [dict get $::pecshaper::sizing::target csa_step]
+        ::pecshaper::sizing::csa 1e-12 10e-12 [lindex [shaper $factors] 0]
+    } result]
+    set ::pecshaper::sizing::target $saved
+    if {$status} {
+        error $result
+    }
+    return [lindex [lsearch -inline -index 0 [lindex $result 1] csa.cf] 3]
+}
+
+proc ::pecshaper::chain::cells {folder candidate load factors} {
+    variable outputLoad
+    set saved $::pecshaper::sizing::target
+    set ::pecshaper::sizing::target [targets $candidate]
+    set status [catch {
         if {$candidate == 3} {
             set real [lindex [shaper $factors] 0]
         } else {
-            set real [expr {1.0 / (2.0 * acos(-1) * 2e-6 * 1e-12 / $step)}]
+            set real [expr {1.0 / (2.0 * acos(-1) * 2e-6)}]
         }
         lassign [::pecshaper::sizing::csa 1e-12 10e-12 $real] csaValues
         lassign [::pecshaper::sizing::amp 25e-9 [expr {$outputLoad + $load}]] ampValues
@@ -517,7 +559,6 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     variable start
     set values [dict get $design values]
     set net [dict get $design net]
-    set ratio [dict get $corner ratio]
     set vdd [dict get $corner vdd]
     if {$analysis eq "swing"} {
         set vdd [dict get $::pecshaper::chain::swing vdd]
@@ -546,7 +587,8 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     # starting levels of the operating point
     set rest [expr {[dict exists $net rf] ? [dict get $design rest] : 1.9}]
     set output [expr {[dict get $net follower] && [dict exists $net rf] ? $rest : 1.55}]
-    lappend lines ".nodeset v(in)=[si [dict get $design csa vgs]] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
+    set input [expr {[dict get $design csa vgs] + [dict get $corner shift]}]
+    lappend lines ".nodeset v(in)=[si $input] v(cout)=[si $rest] v(aout)=[si $output] v(hold)=1.1"
     # the extracted csa puts this beside Cf, and the sizing counts it
     lappend lines "Cfw in cout [si [dict get $design csa wiring]]"
     lappend lines "Cdet in 0 10p"
@@ -555,8 +597,8 @@ proc ::pecshaper::chain::netlist {design corner analysis charge} {
     lappend lines "Iq 0 in dc 0 ac $acInput pulse(0 [si [expr {$charge / 1e-9}]] [si $start] 0.5n 0.5n 0.5n 1)"
 
     # bias currents as the reference gives them at this corner
-    lappend lines "Icib cib 0 [si [expr {$ratio * [dict get $values csa.ibias]}]]"
-    lappend lines "Iaib vddb aib [si [expr {$ratio * [dict get $values amp.ibias]}]]"
+    lappend lines "Icib cib 0 [si [expr {[dict get $corner csaRatio] * [dict get $values csa.ibias]}]]"
+    lappend lines "Iaib vddb aib [si [expr {[dict get $corner ampRatio] * [dict get $values amp.ibias]}]]"
 
     # baseline holder on the offset sink's gate
     set held [expr {[dict exists $net rf] ? "aout" : "cout"}]
@@ -887,9 +929,11 @@ proc ::pecshaper::chain::redesign {design factors} {
 
 proc ::pecshaper::chain::corner {name} {
     variable bias
+    variable biasLaws
     set corner [cornerOf $name]
     dict set corner name $name
-    dict set corner ratio [dict get $bias $name]
+    dict set corner csaRatio [dict get $biasLaws [dict get $bias csa] $name]
+    dict set corner ampRatio [dict get $biasLaws [dict get $bias amp] $name]
     return $corner
 }
 
@@ -916,8 +960,61 @@ proc ::pecshaper::chain::objective {root design factors} {
     }
     set error [expr {abs([lindex [dict get $small worst] 1])}]
     set peak [dict get $small peak_ns]
-    lappend trail [list $factors $peak $error]
+    lappend trail [list $factors $peak $error [fullScale $changed $factors [dict get $small height]]]
     return [score $peak $error]
+}
+
+# Full scale at 1 pC that the chain would have once its cells are sized
+# at these factors: the small pulse's height scaled to 1 pC, and Cf moved
+# from the design's to the one that the excursion rule gives here
+proc ::pecshaper::chain::fullScale {design factors height} {
+    variable small
+    set cf [dict get $design csa cf]
+    if {[dict get $design candidate] == 3} {
+        set cf [feedbackOf $factors]
+    }
+    return [expr {$height / $small * [dict get $design csa cf] / $cf}]
+}
+
+# Among the points of the trail within margin of the least error and
+# inside the peak limit, the one of largest full scale
+proc ::pecshaper::chain::largest {trail least margin} {
+    variable latest
+    set chosen ""
+    foreach entry $trail {
+        lassign $entry factors peak error scale
+        if {$peak eq "failed" || $error > $least + $margin || $peak > $latest} {
+            continue
+        }
+        if {$chosen eq "" || $scale > [lindex $chosen 3]} {
+            set chosen $entry
+        }
+    }
+    if {$chosen eq ""} {
+        error "no point of the fit lies within $margin ns of the least error and inside the peak limit"
+    }
+    return $chosen
+}
+
+# Second search: the largest full scale, with every ns of error past the
+# margin and every ns of peak past the limit costing as much as the whole
+# full scale
+proc ::pecshaper::chain::amplitudeObjective {root design least margin reference logs} {
+    variable trail
+    variable latest
+    set factors [lmap value $logs {expr {exp($value)}}]
+    if {[objective $root $design $factors] >= 1e3} {
+        return 1e3
+    }
+    lassign [lindex $trail end] - peak error scale
+    set value [expr {-$scale / $reference}]
+    if {$error > $least + $margin} {
+        set value [expr {$value + 1.0 + ($error - $least - $margin)}]
+    }
+    if {$peak > $latest} {
+        set value [expr {$value + 1.0 + ($peak - $latest)}]
+    }
+    return $value
 }
 
 # Where Rf is the real pole, a fast real pole means a small Rf and a large
@@ -992,8 +1089,28 @@ proc ::pecshaper::chain::fit {root design count} {
         }
     }
     set factors [lmap value [dict get $best point] {expr {exp($value)}}]
-    return [dict create start [dict get $best start] extra $extra factors $factors \
-        value [dict get $best value] evaluations [llength $trail] trail $trail]
+    set result [dict create start [dict get $best start] extra $extra factors $factors \
+        value [dict get $best value] least [dict get $best value] evaluations [llength $trail] trail $trail]
+
+    # the largest full scale within the margin, from the least-error point
+    variable margin
+    if {$margin ne ""} {
+        set least [dict get $best value]
+        set reference 0.0
+        foreach entry $trail {
+            if {[lindex $entry 1] ne "failed"} {
+                set reference [expr {max($reference, [lindex $entry 3])}]
+            }
+        }
+        ::pecshaper::fit::simplex [list [namespace current]::amplitudeObjective $root $design $least $margin $reference] \
+            [dict get $best point] {0.15 0.15 0.1} [expr {max(4, $count / 2)}]
+        lassign [largest $trail $least $margin] factors peak error
+        dict set result factors $factors
+        dict set result value $error
+        dict set result evaluations [llength $trail]
+        dict set result trail $trail
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------------------
@@ -1011,9 +1128,9 @@ proc ::pecshaper::chain::evaluate {root design name} {
     # power with the planned bias core of 35 uA following the reference
     set op [figures [run $folder $design $corner op] {supply_csa supply_amp supply_bias rest_cout rest_aout rest_in}]
     set vdd [dict get $corner vdd]
-    set core [expr {35e-6 * [dict get $corner ratio]}]
+    set core [expr {35e-6 * [dict get $corner csaRatio]}]
     if {[dict get $design buffered]} {
-        set core [expr {$core + [dict get $::pecshaper::chain::reference bufferCurrent] * [dict get $corner ratio]}]
+        set core [expr {$core + [dict get $::pecshaper::chain::reference bufferCurrent] * [dict get $corner csaRatio]}]
     }
     set current [expr {[dict get $op supply_csa] + [dict get $op supply_amp] + [dict get $op supply_bias] + $core}]
     dict set result power_mw [expr {1e3 * $vdd * $current}]
@@ -1110,7 +1227,7 @@ proc ::pecshaper::chain::number {value} {
 
 proc ::pecshaper::chain::main {arguments} {
     variable candidates
-    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest}]
+    set options [::pecshaper::size::options $arguments {-candidate -corners -count -run -factors -buffer -bias -amp -peak -impedance -rest -cf -margin}]
     if {![dict exists $options -candidate]} {
         error "missing -candidate"
     }
@@ -1127,7 +1244,8 @@ proc ::pecshaper::chain::main {arguments} {
     }
     variable sallenKey
     variable csaRest
-    foreach {option low high unit} {-impedance 5e3 200e3 kOhm -rest 1.1 2.0 V} {
+    variable feedback
+    foreach {option low high unit} {-impedance 5e3 200e3 kOhm -rest 1.1 2.25 V -cf 0.1e-12 2e-12 pF} {
         if {![dict exists $options $option]} {
             continue
         }
@@ -1136,14 +1254,23 @@ proc ::pecshaper::chain::main {arguments} {
         }
         set value [::pecshaper::size::quantity $option [dict get $options $option]]
         if {$value < $low || $value > $high} {
-            set scale [expr {$unit eq "kOhm" ? 1e3 : 1.0}]
+            set scale [dict get {kOhm 1e3 V 1.0 pF 1e-12} $unit]
             error "$option outside [expr {$low / $scale}] $unit to [expr {$high / $scale}] $unit: [dict get $options $option]"
         }
-        if {$option eq "-impedance"} {
-            set sallenKey $value
-        } else {
-            set csaRest $value
+        switch -- $option {
+            -impedance { set sallenKey $value }
+            -rest      { set csaRest $value }
+            -cf        { set feedback $value }
         }
+    }
+    variable margin
+    if {[dict exists $options -margin]} {
+        set text [dict get $options -margin]
+        set value [::pecshaper::size::quantity -margin $text]
+        if {$value < 0 || $value > 1e-9 * (1.0 + 1e-9)} {
+            error "-margin outside 0 to 1 ns: $text"
+        }
+        set margin [expr {$value * 1e9}]
     }
     variable latest
     if {[dict exists $options -peak]} {
@@ -1165,11 +1292,15 @@ proc ::pecshaper::chain::main {arguments} {
     set law reference
     if {[dict exists $options -bias]} {
         set law [dict get $options -bias]
-        if {![dict exists $biasLaws $law]} {
-            error "-bias must be reference or trimmed: $law"
-        }
     }
-    set bias [dict get $biasLaws $law]
+    set laws [split $law ,]
+    if {[llength $laws] == 1} {
+        lappend laws [lindex $laws 0]
+    }
+    if {[llength $laws] != 2 || [lindex $laws 0] ni [dict keys $biasLaws] || [lindex $laws 1] ni [dict keys $biasLaws]} {
+        error "-bias must be one law or two, the CSA's and A2's, of [join [dict keys $biasLaws] {, }]: $law"
+    }
+    set bias [dict create csa [lindex $laws 0] amp [lindex $laws 1]]
     variable study
     if {[dict exists $options -amp]} {
         set current [::pecshaper::size::quantity -amp [dict get $options -amp]]
@@ -1219,6 +1350,10 @@ proc ::pecshaper::chain::main {arguments} {
         puts "fit_extra_ns = [join [lmap value [dict get $search extra] {format %.3f [expr {$value * 1e9}]}] ,]"
         puts "fit_evaluations = [dict get $search evaluations]"
         puts "fit_value_ns = [number [dict get $search value]]"
+        if {$margin ne ""} {
+            puts "fit_least_ns = [number [dict get $search least]]"
+            puts "fit_margin_ns = [number $margin]"
+        }
     }
     lassign [shaper $factors] real f0 q
     puts "candidate = $candidate"
@@ -1226,9 +1361,12 @@ proc ::pecshaper::chain::main {arguments} {
     if {$candidate == 3} {
         puts "sallen_key_ohm = [number $sallenKey]"
         puts "csa_rest_v = [number $csaRest]"
+        puts "csa_cf_rule = [expr {$feedback eq "" ? "excursion" : "fixed"}]"
     }
-    puts "bias_law = $law"
-    puts "bias_ratio = [join [lmap {name value} $bias {string cat $name: $value}] { }]"
+    puts "bias_law = [dict get $bias csa],[dict get $bias amp]"
+    foreach cell {csa amp} {
+        puts "bias_ratio_$cell = [join [lmap {name value} [dict get $biasLaws [dict get $bias $cell]] {string cat $name: $value}] { }]"
+    }
     puts "factors = [join [lmap value $factors {format %.4f $value}] ,]"
     puts "real_pole_hz = [number $real]"
     puts "f0_hz = [number $f0]"
@@ -1239,6 +1377,9 @@ proc ::pecshaper::chain::main {arguments} {
     }
     puts "csa.current = [dict get $design values csa.current]"
     puts "csa.tau = [dict get $design values csa.tau]"
+    puts "csa.cf = [format %.4g [dict get $design csa cf]]"
+    puts "csa.ioff = [dict get $design values csa.ioff]"
+    puts "csa.excursion = [dict get $design values csa.excursion]"
     puts "amp.current = [dict get $design values amp.current]"
     puts "amp.unity = [dict get $design values amp.unity]"
     foreach name $names {
