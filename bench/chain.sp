@@ -17,12 +17,12 @@
 .param blh_current = 10n
 .param vcasn       = 1.428
 .param vcasp_drop  = 1.674
-.param vref        = 1.4
+.param vref        = 1.95
 
 * test plate and test segment, and the segments of Rf, R1 and R2
 .param plate       = 11.45
 .param segment     = 4.76
-.param rf_segment  = 4.95
+.param rf_segment  = 9.92
 .param rf_count    = 4
 .param r1_segment  = 6.66
 .param r2_segment  = 2.85
@@ -249,7 +249,7 @@ Vcwprobe cw_out 0 1.0
 * Starting levels of the operating point, at the rest and at the bias
 * laws' working state. Without the laws' levels ngspice falls back to gmin
 * stepping, in which the xhigh_po body overflows at tt.
-.nodeset v(in)=0.82 v(cout)=1.4 v(out)=1.4 v(hold)=1.1 v(xshaper.m)=1.4 v(xshaper.ap)=1.4
+.nodeset v(in)=0.84 v(cout)=1.95 v(out)=1.95 v(hold)=1.16 v(xshaper.m)=1.95 v(xshaper.ap)=1.95
 .nodeset v(vt_vgs)=0.862 v(vt_a)=1.96 v(vt_pd)=2.056 v(vt_pc)=1.625 v(vt_st)=0.0147
 .nodeset v(vt_p1)=2.853 v(vt_p2)=2.853 v(vt_p3)=2.849 v(vt_u1)=2.94 v(vt_u2)=2.469
 .nodeset v(cw_a)=0.814 v(cw_n1)=0.226 v(cw_n2)=0.309 v(cw_rs)=0.0792 v(cw_ncas)=1.134

@@ -18,12 +18,12 @@
 .param blh_current = 10n
 .param vcasn       = 1.428
 .param vcasp_drop  = 1.674
-.param vref        = 1.4
+.param vref        = 1.95
 
 * test plate and test segment, and the segments of Rf, R1 and R2
 .param plate       = 11.45
 .param segment     = 4.76
-.param rf_segment  = 4.95
+.param rf_segment  = 9.92
 .param rf_count    = 4
 .param r1_segment  = 6.66
 .param r2_segment  = 2.85
@@ -148,7 +148,7 @@ vvddr   r_vdd  0 {vdd}
 vprobe  r_out  0 1.0
 
 * Starting levels of the operating point, as in the chain bench
-.nodeset v(in)=0.82 v(cout)=1.4 v(out)=1.4 v(hold)=1.1 v(xshaper.m)=1.4 v(xshaper.ap)=1.4
+.nodeset v(in)=0.84 v(cout)=1.95 v(out)=1.95 v(hold)=1.16 v(xshaper.m)=1.95 v(xshaper.ap)=1.95
 .nodeset v(r_vgs)=0.862 v(r_a)=1.96 v(r_pd)=2.056 v(r_pc)=1.625 v(r_st)=0.0147
 .nodeset v(r_p1)=2.848 v(r_p2)=2.847 v(r_p3)=2.843 v(r_u1)=2.94 v(r_u2)=2.469
 
