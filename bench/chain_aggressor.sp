@@ -20,9 +20,11 @@
 .param period           = 25n
 .param edge             = 0.5n
 
-* output sample and largest time step of the pulse and aggressor runs
+* Output sample and largest time step of the pulse and aggressor runs. A
+* 100 ps step gave the 50 ps step's deviation within 0.02 % on the
+* extracted cells at tt and runs each point in about two thirds the time.
 .param sample           = 20p
-.param max_step         = 50p
+.param max_step         = 100p
 
 * A pulse below this is no full scale: the charge did not reach the output.
 .param full_scale_floor = 1m

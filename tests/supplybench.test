@@ -107,14 +107,16 @@ test supplybench-2 {the divider's rejection at 1 MHz and 40 MHz, by hand} -body 
 } -result {60.009 60.274}
 
 test supplybench-3 {output resting 19.9 mV above vref stands} -body {
-    set offset [expr {19.9e-3 - 1.9 * $rb / ($ra + $rb)}]
+    set offset [expr {19.9e-3 - 1.35 * $rb / ($ra + $rb)}]
     set figures [benchFigures [benchRun rest-inside chain_psrr divider [list ra $ra rb $rb rest_offset $offset]] $psrrNames]
     within [dict get $figures psrr_db] [dividerDb 1e6] 0.005
 } -result 1
 
+# The divider's output sits (VDD - vref) rb / (ra + rb) above its return,
+# 1.35 V x rb / (ra + rb) at 3.3 V and a vref of 1.95 V
 test supplybench-4 {output resting 20.1 mV from vref fails, on either side} -body {
     lmap {side rest} {above 20.1e-3 below -20.1e-3} {
-        set offset [expr {$rest - 1.9 * $rb / ($ra + $rb)}]
+        set offset [expr {$rest - 1.35 * $rb / ($ra + $rb)}]
         catch {benchRun rest-$side chain_psrr divider [list ra $ra rb $rb rest_offset $offset]} message
         regsub {[-0-9.]+ mV} $message {N mV} message
         set message

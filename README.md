@@ -23,8 +23,8 @@ The tool's commands are listed below.
 | `./pecshaper check-analytic [-peaking T] [-threshold F] [-run DIR]` | runs the same transfer function in ngspice (XSPICE s_xfer) and holds its ToT curve to the closed form within 0.1 ns |
 | `./pecshaper fit -peaking T -extra LIST [-factors LIST \| -margin T]` | refits the real pole, f0 and Q of the shaper around extra amplifier poles (time constants such as `2n,1n`) for the smallest ToT error against the reference with the peak at most 1.06 times T, and reports the error, the peak and the output peak per unit CSA step Q / Cf (`amplitude_per_step`) with every extra time constant also at 0.8 and 1.25 times its value; with `-margin` (a time such as `0.1n`) it takes instead the point of largest amplitude whose error is at most the least error plus the margin, and reports the point of least error found by either search beside it; with `-factors` (three factors such as `2,0.8,1`) it reports the same figures at those factors without a search |
 | `./pecshaper check-amplitude [-peaking T] [-extra LIST] [-factors LIST] [-run DIR]` | runs the step response of the same poles in ngspice (XSPICE s_xfer, factors 1,1,1 and no extra pole unless given) and holds its peak to `amplitude_per_step` within 0.5 % |
-| `./pecshaper chain -candidate N [-buffer yes\|no] [-bias reference\|trimmed] [-amp I] [-peak T] [-impedance R] [-rest V] [-corners LIST] [-count N] [-factors LIST] [-run DIR]` | runs one shaper candidate of the chain study (1 to 4) around the sized csa and amp cells in ngspice, fits its real pole, f0 and Q at tt with N runs (with the small-signal peak at most T, 26.5 ns unless given; `-impedance` sets the Sallen-Key resistors and `-rest` the CSA rest level of candidate 3), and prints peak, ToT error, loop gain, swing margins, reference droop, power and ENC at tt, ss and ff; `make chain-study` makes the study's runs on the rebuilt cells in `doc/chain/` (outside CI) |
-| `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
+| `./pecshaper chain -candidate N [-buffer yes\|no] [-bias LAW[,LAW]] [-amp I] [-peak T] [-impedance R] [-rest V] [-cf C] [-margin T] [-corners LIST] [-count N] [-factors LIST] [-run DIR]` | runs one shaper candidate of the chain study (1 to 4) around the sized csa and amp cells in ngspice, fits its real pole, f0 and Q at tt with N runs (with the small-signal peak at most T, 26.5 ns unless given), and prints peak, full scale, ToT error, loop gain, swing margins, reference droop, power and ENC at tt, ss, ff and the crossings sc (ss, 3.0 V, -40 C) and fh (ff, 3.0 V, 85 C) where `-corners` names them. For candidate 3, `-impedance` sets the Sallen-Key resistors, `-rest` the CSA rest level and `-cf` holds Cf (otherwise the sizing's excursion rule sets it), and `-margin` takes the largest full scale among points within T of the least ToT error. `-bias` takes one law for both, or the CSA's and A2's (reference, trimmed, trimmed_vgs, constant_gm). `make chain-study` makes the study's runs in `doc/chain/` (outside CI) |
+| `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists; Cf is chosen so that the CSA's large-signal excursion at 1.12 times the charge stays 50 mV above its 0.6 V cascode floor from a 1.95 V rest, and a charge whose Cf leaves 0.1 to 2 pF is refused |
 | `./pecshaper devices [-kit NAME] [-out DIR]` | rebuilds the gm/Id tables of the two transistors from the kit's models |
 | `./pecshaper check-csa [-params FILE] [-netlist FILE] [-kit NAME]` | compares the CSA time constant of the sizing with an ngspice run, and checks that the 1 pC edge is not slew limited |
 | `./pecshaper check-amp [-params FILE] [-netlist FILE] [-kit NAME]` | compares the unity-gain frequency of the A2 sizing with an ngspice run, checks its phase margin and gain, and its loop gain at f0 inside the Sallen-Key of the shaper (at least 10), and measures its input capacitance as a follower |
@@ -48,6 +48,6 @@ The cells built so far are listed below with their ports.
 |---|---|---|
 | `csa` | charge-sensitive amplifier, one NMOS input device, cascoded PMOS load, Cf and Rf in feedback (Rf Cf is the shaper's real pole), and an offset sink on the holder's gate with its return branch | in, out, ibias, hold, vcasn, vcasp, vdd, vss |
 | `amp` | A2, the two-stage Miller amplifier of the shaper, with a class-AB output, the unity-gain follower of the Sallen-Key low-pass | inp, inn, out, ibias, vdd, vss |
-| `shaper` | A2 with the Sallen-Key's resistors and capacitors, and the baseline holder that drives the CSA's offset sink | in, out, vref, iamp, iblh, hold, vdd, vss |
+| `shaper` | A2 with the Sallen-Key's resistors and capacitors, and the NMOS-input baseline holder that drives the CSA's offset sink | in, out, vref, iamp, iblh, hold, vdd, vss |
 
 The bias currents and cascode voltages enter through ports until the bias cell exists. Their values are given in `doc/cells.rst`.
