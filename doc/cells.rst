@@ -16,10 +16,15 @@ the rest for positive charge.
 The values in this document are those that ``./pecshaper size -peaking 25n
 -charge 1p`` writes into ``sizing/default.params`` for the default design.
 The shaper's real pole, f0 and Q are the ideal third-order poles times the
-factors 3.3795, 0.8239 and 0.9174, which the chain model fitted with the
-small-signal peak at tt held at or below 25.8 ns (run 3b of the study,
-``./pecshaper chain -candidate 3 -count 120 -peak 25.8n``). They give a real
-pole of 40.76 MHz, f0 of 10.95 MHz and Q of 0.556.
+factors 3.0983, 0.8421 and 0.8971, which the chain model fitted with the
+CSA on the trimmed Vgs over R law, A2 on the constant-gm core, the
+small-signal peak at tt held at or below 25.8 ns and the largest full scale
+taken within 0.1 ns of the least ToT error (run 3el of the study,
+``./pecshaper chain -candidate 3 -peak 25.8n -corners tt,ss,ff,sc,fh -count
+120 -bias trimmed_vgs,constant_gm -margin 0.1n``). They give a real pole of
+37.37 MHz, f0 of 11.19 MHz and Q of 0.544. Cf is 0.545 pF and the CSA rests
+at 1.95 V, so the full scale is about twice that of the first shaper cell
+with Cf = 1 pF. A2 is still the PMOS common-source amplifier of section 3.
 
 2 Charge-sensitive amplifier (csa)
 ==================================
@@ -58,14 +63,14 @@ benches apply until the bias cell exists.
    * - out
      - output
      - the shaper's input and 0.2 pF of wiring
-     - rests at the shaper's reference (1.4 V), falls by up to Q / Cf
+     - rests at the shaper's reference (1.95 V), falls by up to 0.6 Q / Cf
    * - ibias
      - current, out of the cell
      - 10.4 uA (csa.ibias)
      - diode of the 30:1 load mirror
    * - hold
      - voltage
-     - about 1.09 V
+     - about 1.16 V
      - gate of the offset sink, driven by the baseline holder
    * - vcasn
      - voltage
@@ -82,17 +87,26 @@ benches apply until the bias cell exists.
 
 The sizing rules are listed below.
 
-* Cf = Q / 1.0 V, rounded up to the 10 nm grid of a square MIM, so the full
-  scale step never exceeds 1.0 V. Rf = 1 / (2 pi f Cf), with f the fitted
-  real pole, drawn as four equal xhigh_po segments in parallel, which is the
-  shape that the trim array of parallel branches will take.
+* Cf is chosen from the CSA's large-signal excursion at 1.12 times the
+  charge, which must leave the output 50 mV above the 0.6 V cascode floor
+  from its 1.95 V rest. The excursion is the small-signal peak of a step
+  decaying with Rf Cf behind the CSA's own pole, times 1.57, the ratio that
+  the chain model gave at ff and 3.0 V, the worst of ff, 3.0 V and ss,
+  3.0 V, -40 C (the excursion probe of the chain study). The CSA pole grows
+  as Cf falls, so Cf and the input device are solved together, and Cf is
+  rounded up to the 10 nm grid of a square MIM. A charge whose Cf leaves
+  0.1 to 2 pF is refused, and so is a rest that leaves the PMOS cascode
+  out of saturation at 3.0 V (above 2.25 V).
+* Rf = 1 / (2 pi f Cf), with f the fitted real pole, drawn as four equal
+  xhigh_po segments in parallel, which is the shape that the trim array of
+  parallel branches will take.
 * Min and the load carry 300 uA. The load runs at a gm/Id of 7 with
   L = 2 um, mirrored 30:1 from the diode Mmr, which carries 10.4 uA. It is
   drawn as two equal instances, each below the kit's widest model bin of
   1.01 mm, with its finger count rounded up to whole mirror units.
 * The width of Min is the narrowest one whose time constant lies within 2 %
   of the least over 4 to 60 fingers of 20 um at L = 0.5 um.
-* Ioff = (1.4 V - Vgs) / Rf, about 148 uA. Mos runs at a gm/Id of 6 with
+* Ioff = (1.95 V - Vgs) / Rf, about 144 uA. Mos runs at a gm/Id of 6 with
   L = 1 um, because a low gm/Id lowers the noise current that it puts on
   the input, and Mps at a gm/Id of 6 with L = 1 um, each in ten fingers. The
   replica Mor and the diode Mpr are one finger of each, so the return branch
@@ -223,7 +237,7 @@ The ports are listed below.
      - channel output, rests at vref, falls by full scale
    * - vref
      - voltage
-     - 1.4 V (shaper.vref)
+     - 1.95 V (shaper.vref)
      - filtered, ground-referenced rest of the output
    * - iamp
      - current, into the cell
@@ -235,7 +249,7 @@ The ports are listed below.
      - diode of the baseline holder's 10:1 tail mirror
    * - hold
      - output
-     - about 1.09 V
+     - about 1.16 V
      - to the CSA's hold port
    * - vdd, vss
      - supply
@@ -327,6 +341,45 @@ below vref, its crossing is 926 Hz (about 1 kHz by hand from 13 nS, 3.5 and
 
 5.2 Chain bench
 ---------------
+
+The rebuilt default design (Cf 0.545 pF, CSA rest 1.95 V, the NMOS-input
+holder, today's A2 and the bias sources on the chosen laws) gave the
+figures below on the extracted netlists, made by ``./pecshaper chain-bench
+-corner tt|ss|ff -netlist build/extracted`` at commit 2cf5afc. The crossings
+were not run on them. The tables after this one are those of the first
+shaper cell, with Cf = 1 pF and a 1.4 V rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - full scale
+     - 0.190 V
+     - 0.166 V
+     - 0.218 V
+   * - 1 pC peak
+     - 25.12 ns
+     - 25.55 ns
+     - 24.69 ns
+   * - largest ToT error, at amplitude 1.0
+     - +0.97 ns
+     - +0.64 ns
+     - +1.65 ns
+   * - amplitude term
+     - -0.32 ns
+     - -0.35 ns
+     - -0.27 ns
+   * - output rest against vref
+     - -0.58 mV
+     - -0.72 mV
+     - -0.41 mV
+
+Full scale meets 0.18 V at tt and 0.15 V at these corners, and the peak
+lies within 23 to 27.5 ns. The ToT error misses 0.7 ns at tt and ff
+(``pecshaper:model:chain_corners``).
 
 The chain bench (bench/chain.sp) holds the csa and the shaper with the 10 pF
 detector, the 1 pF load and bench bias sources that follow a Vgs over R
