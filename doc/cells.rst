@@ -345,7 +345,7 @@ below vref, its crossing is 926 Hz (about 1 kHz by hand from 13 nS, 3.5 and
 The rebuilt default design (Cf 0.545 pF, CSA rest 1.95 V, the NMOS-input
 holder, today's A2 and the bias sources on the chosen laws) gave the
 figures below on the extracted netlists, made by ``./pecshaper chain-bench
--corner tt|ss|ff -netlist build/extracted`` at commit 2cf5afc. The crossings
+-corner tt|ss|ff -netlist build/extracted`` on the deck of commit 17efc7f. The crossings
 were not run on them. The tables after this one are those of the first
 shaper cell, with Cf = 1 pF and a 1.4 V rest.
 
