@@ -4,10 +4,9 @@
 * ---------------------------------------------------------------------------
 
 * The wrapper deck written by pecshaper check-amp loads the models and the
-* amp netlist and sets vdd, ibias, cload, vrest, r, c1, c2, load and f0
-* before it includes this file.
+* amp netlist and sets vdd, ibias, cload, vrest, r1, r2, c1, c2, load and
+* f0 before it includes this file. The open loop runs at the shaper's rest.
 
-.param vcm = 1.55
 .csparam f0 = {f0}
 
 vdd    vdd  0  {vdd}
@@ -15,7 +14,7 @@ vss    vss  0  0
 
 * open loop at unity feedback, broken for AC and closed for DC
 ibias  vdd  ibias  {ibias}
-vcm    inp  0  {vcm}
+vcm    inp  0  {vrest}
 xdut   inp  inn  out  ibias  vdd  vss  amp
 cload  out  0  {cload}
 lbreak out  fb  1e6

@@ -8,10 +8,12 @@ namespace eval ::pecshaper::ampcheck {
 }
 
 # Judges the figures of one amp_loop run against the sizing's unity-gain
-# frequency, the amplifier's own margin and gain floors and the floor of
-# its loop gain at f0 in the shaper.
+# frequency, the amplifier's own margin and gain floors, the floor of its
+# loop gain at f0 in the shaper, and its supply current against A2's
+# budget.
 proc ::pecshaper::ampcheck::judge {figures tool} {
     variable limits
+    set budget [dict get $::pecshaper::sizing::target amp_current]
     set comparison [::pecshaper::csacheck::compare [dict get $figures unity_hz] $tool [dict get $limits unity]]
     set reasons [list]
     if {[dict get $comparison verdict] ne "pass"} {
@@ -27,6 +29,10 @@ proc ::pecshaper::ampcheck::judge {figures tool} {
     }
     if {[dict get $figures loop_gain] < [dict get $limits loop]} {
         lappend reasons [format "loop gain %.2f at f0 in the shaper is below %g" [dict get $figures loop_gain] [dict get $limits loop]]
+    }
+    if {[dict get $figures supply_a] > $budget} {
+        lappend reasons [format "supply current %.1f uA is above the budget of %.1f uA" \
+            [expr {1e6 * [dict get $figures supply_a]}] [expr {1e6 * $budget}]]
     }
     set figures [dict merge $figures [dict create tool_unity_hz $tool \
         unity_deviation [dict get $comparison deviation]]]
@@ -54,7 +60,7 @@ proc ::pecshaper::ampcheck::run {options} {
     set run [file normalize [dict get $options -run]]
     set corner [dict get $options -corner]
 
-    # open loop and return ratio in the shaper
+    # open loop at the rest and return ratio in the shaper
     set parameters [concat [list vdd 3.3 ibias $ibias \
         cload [::pecshaper::params::get $values amp.cload]] $network]
     set output [::pecshaper::kit::bench [file join $run loop] \
@@ -69,7 +75,7 @@ proc ::pecshaper::ampcheck::run {options} {
     set output [::pecshaper::kit::bench [file join $run input] \
         "amp check, input run, written by pecshaper check-amp" $parameters \
         $models $corner 27 [list $netlist [file join $::pecshaper::root bench amp_input.sp]]]
-    dict set figures input_cap [dict get [::pecshaper::csacheck::readFigures $output input_cap] input_cap]
+    set figures [dict merge $figures [::pecshaper::csacheck::readFigures $output {input_cap supply_a}]]
     dict set figures tool_input_cap [dict get $::pecshaper::sizing::target amp_input_cap]
     return [judge $figures [::pecshaper::params::get $values amp.unity]]
 }

@@ -26,16 +26,22 @@ namespace eval ::pecshaper::schematic {
         amp {
             Mip   {amp.pair {W w L l nf nf}}
             Mim   {amp.pair {W w L l nf nf}}
-            Mlp   {amp.load {W w L l nf nf}}
-            Mlm   {amp.load {W w L l nf nf}}
+            Mpa   {amp.pm {W w L l nf nf}}
+            Mpb   {amp.pm {W w L l nf nf}}
+            Mpc   {amp.pm {W w L l nf nf}}
+            Mpd   {amp.pm {W w L l nf nf}}
+            Mna   {amp.nm {W w L l nf nf}}
+            Mnb   {amp.nm {W w L l nf nf}}
             Mout  {amp.out {W w L l nf nf}}
-            Msink {amp.sink {W w L l nf nf}}
-            Mtail {amp.tail {W w L l nf nf}}
+            Mld   {amp.ld {W w L l nf nf}}
             Mbias {amp.bias {W w L l nf nf}}
-            Ccc   {amp.cc {W w L l}}
-            Rz    {amp.rz {L l}}
-            Ccb   {amp.cb {W w L l}}
+            Mtail {amp.tail {W w L l nf nf}}
+            Mbn   {amp.bias {W w L l nf nf}}
+            Mbp   {amp.bp {W w L l nf nf}}
             Rb    {amp.rb {L l}}
+            Ccb   {amp.cb {W w L l}}
+            Rz    {amp.rz {L l}}
+            Ccc   {amp.cc {W w L l}}
         }
         shaper {
             R1a   {shaper.r1 {L l}}

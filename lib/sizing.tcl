@@ -4,9 +4,10 @@
 
 namespace eval ::pecshaper::sizing {
 
-    # Targets of the default channel. The wiring beside Cf, C1 and C2 and
-    # A2's input are those of the first extracted cells and of
-    # bench/amp_input.sp.
+    # Targets of the default channel. The wiring beside Cf, C1 and C2 is
+    # that of the first extracted cells and A2's input that of
+    # bench/amp_input.sp. A2's own wiring is an allowance until its new
+    # layout is extracted.
     variable target [dict create \
         csa_step         1.0      \
         csa_current      300e-6   \
@@ -23,16 +24,25 @@ namespace eval ::pecshaper::sizing {
         cf_min           0.1e-12  \
         cf_max           2e-12    \
         amp_current      170e-6   \
-        amp_tail_share   0.3      \
+        amp_tail_share   0.25     \
         amp_bias_current 5e-6     \
+        amp_supply       3.3      \
         amp_cload        1e-12    \
-        amp_split        1.0      \
-        amp_pair_gm_id   15.0     \
+        amp_split        1.9      \
+        amp_zero         1.2      \
+        amp_pair_gm_id   13.5     \
         amp_pair_length  0.5      \
+        amp_mirror_gm_id 8.0      \
+        amp_sink_gm_id   6.0      \
+        amp_out_gm_id    12.5     \
+        amp_load_gm_id   7.0      \
+        amp_load_finger  7.0      \
         amp_coupling     2.5      \
         amp_wiring       0.06e-12 \
-        amp_node_wiring  0.063e-12 \
-        amp_input_cap    11e-15   \
+        amp_node_wiring  0.03e-12 \
+        amp_zero_wiring  0.015e-12 \
+        amp_diode_wiring 0.01e-12 \
+        amp_input_cap    5.5e-15  \
         shaper_factors   {3.3795 0.8239 0.9174} \
         shaper_impedance 60e3     \
         shaper_segments  4        \
@@ -338,86 +348,227 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
 # A2 amplifier of the biquad
 # ---------------------------------------------------------------------------
 
-# Two-stage Miller amplifier with a class-AB output. The unity-gain
-# frequency is set at the output pole and Rz puts the zero onto that pole,
-# so the next pole, at Rz and the first-stage node, sets the margin.
+# Complex numbers as {re im}
+proc ::pecshaper::sizing::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::pecshaper::sizing::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc ::pecshaper::sizing::cadd {args} {
+    set re 0.0
+    set im 0.0
+    foreach value $args {
+        set re [expr {$re + [lindex $value 0]}]
+        set im [expr {$im + [lindex $value 1]}]
+    }
+    return [list $re $im]
+}
+
+proc ::pecshaper::sizing::cneg {a} {
+    return [list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]]
+}
+
+proc ::pecshaper::sizing::det3 {m} {
+    lassign $m r0 r1 r2
+    set terms {}
+    foreach {i j k sign} {0 1 2 1 1 2 0 1 2 0 1 1 0 2 1 -1 1 0 2 -1 2 1 0 -1} {
+        set term [cmul [cmul [lindex $r0 $i] [lindex $r1 $j]] [lindex $r2 $k]]
+        if {$sign < 0} {
+            set term [cneg $term]
+        }
+        lappend terms $term
+    }
+    return [cadd {*}$terms]
+}
+
+# Open-loop gain of A2 at one frequency, from the nodal equations of o1, z
+# and out. The first stage drives o1 with gm times the mirror: the diode
+# pole on both halves and the NMOS mirror's pole on one half.
+proc ::pecshaper::sizing::amp_gain {model frequency} {
+    dict with model {}
+    set w [expr {2.0 * acos(-1) * $frequency}]
+    set diode [cdiv {1.0 0.0} [list 1.0 [expr {$frequency / $diodePole}]]]
+    set half [cdiv {1.0 0.0} [list 1.0 [expr {$frequency / $mirrorPole}]]]
+    set mirror [cmul $diode [list [expr {(1.0 + [lindex $half 0]) / 2.0}] [expr {[lindex $half 1] / 2.0}]]]
+    set drive [cmul [list $gm 0.0] $mirror]
+
+    set g [expr {1.0 / $rz}]
+    set yo1 [list [expr {$go1 + $g}] [expr {$w * $co1}]]
+    set yz  [list $g [expr {$w * ($cc + $cz)}]]
+    set yout [list $gout [expr {$w * ($cc + $cout)}]]
+    set coupling [list 0.0 [expr {-$w * $cc}]]
+    set matrix [list \
+        [list $yo1 [list [expr {-$g}] 0.0] {0.0 0.0}] \
+        [list [list [expr {-$g}] 0.0] $yz $coupling] \
+        [list [list $gmOut 0.0] $coupling $yout]]
+    set column [list $drive {0.0 0.0} {0.0 0.0}]
+    set replaced {}
+    foreach row $matrix value $column {
+        lappend replaced [lreplace $row 2 2 $value]
+    }
+    return [cneg [cdiv [det3 $replaced] [det3 $matrix]]]
+}
+
+# Unity-gain frequency and phase margin of the model, by bisection on a
+# logarithmic scale between 1 MHz and 10 GHz
+proc ::pecshaper::sizing::amp_crossing {model} {
+    set magnitude {{value} {expr {hypot([lindex $value 0], [lindex $value 1])}}}
+    set low 1e6
+    set high 1e10
+    if {[apply $magnitude [amp_gain $model $low]] <= 1.0 || [apply $magnitude [amp_gain $model $high]] >= 1.0} {
+        error "A2 model does not cross unity gain between 1 MHz and 10 GHz"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[apply $magnitude [amp_gain $model $middle]] > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set gain [amp_gain $model $low]
+    set margin [expr {180.0 + 180.0 / acos(-1) * atan2([lindex $gain 1], [lindex $gain 0])}]
+    return [list $low $margin]
+}
+
+# Current of a mirror output against its diode, from the tables' output
+# conductance at |Vds| = 1 V
+proc ::pecshaper::sizing::mirrored {current point diode output} {
+    set slope [dict get $point gds_id]
+    return [expr {$current * (1.0 + $slope * ($output - 1.0)) / (1.0 + $slope * ($diode - 1.0))}]
+}
+
+# Current-mirror OTA into an NMOS common-source output. The output's PMOS
+# source has its gate held to VDD by Ccb, so the output does not follow
+# VDD. Mpc and Mpd sit at a larger |Vds| than their diodes and carry more
+# than the pair, which the budget counts.
 proc ::pecshaper::sizing::amp {peaking cload} {
     variable target
-    set total [dict get $target amp_current]
-    set bias [dict get $target amp_bias_current]
-    set tail [expr {[dict get $target amp_tail_share] * ($total - $bias)}]
-    set output [expr {$total - $bias - $tail}]
+    set total  [dict get $target amp_current]
+    set bias   [dict get $target amp_bias_current]
+    set supply [dict get $target amp_supply]
+    set rest   [dict get $target csa_rest]
     set values [dict create]
 
-    # current sources share one finger width
+    # bias diode, tail and the load's bias branch share one finger
     set biasSize [fet_for nfet 2 $bias 8.0 20.0]
     lassign $biasSize biasWidth sourceLength biasFingers
     set finger [expr {$biasWidth / $biasFingers}]
-    set tailFingers [expr {int(round($biasFingers * $tail / $bias))}]
-    set sinkFingers [expr {int(round($biasFingers * $output / $bias))}]
+    set wanted [expr {[dict get $target amp_tail_share] * ($total - 2.0 * $bias)}]
+    set tailFingers [expr {max(2, int(round($biasFingers * $wanted / $bias)))}]
     set tailSize [list [expr {$finger * $tailFingers}] $sourceLength $tailFingers]
-    set sinkSize [list [expr {$finger * $sinkFingers}] $sourceLength $sinkFingers]
     set tail [expr {$bias * $tailFingers / $biasFingers}]
-    set output [expr {$bias * $sinkFingers / $biasFingers}]
+    set biasPoint [fet_point nfet $biasSize $bias]
 
-    # input pair near weak inversion
-    set pairSize [fet_for nfet [dict get $target amp_pair_length] [expr {$tail / 2.0}] [dict get $target amp_pair_gm_id] 10.0]
-    set pair [fet_point nfet $pairSize [expr {$tail / 2.0}]]
+    # output device first, because o1 sits at its Vgs
+    set outEfficiency [dict get $target amp_out_gm_id]
+    set outVgs [dict get [::pecshaper::devices::at_gm_id nfet 0.5 $outEfficiency] vgs]
 
-    # mirror load and output device, same finger and length, so the output
-    # device carries its current with no systematic offset
-    set loadSize [fet_for pfet 0.5 [expr {$tail / 2.0}] 14.0 10.0]
-    lassign $loadSize loadWidth loadLength loadFingers
-    set outFingers [expr {int(round($loadFingers * 2.0 * $output / $tail))}]
-    set outSize [list [expr {$loadWidth / $loadFingers * $outFingers}] $loadLength $outFingers]
-    set outPoint [fet_point pfet $outSize $output]
+    # first stage
+    set half [expr {$tail / 2.0}]
+    set pairSize [fet_for nfet [dict get $target amp_pair_length] $half [dict get $target amp_pair_gm_id] 10.0]
+    set pair [fet_point nfet $pairSize $half]
+    set diodeSize [fet_for pfet 0.5 $half [dict get $target amp_mirror_gm_id] 10.0]
+    set diode [fet_point pfet $diodeSize $half]
+    set branch [mirrored $half $diode [dict get $diode vgs] [expr {$supply - $outVgs}]]
+    set mirrorOut [fet_point pfet $diodeSize $branch]
+    set sinkSize [fet_for nfet 1 $branch [dict get $target amp_sink_gm_id] 5.0]
+    set sink [fet_point nfet $sinkSize $branch]
 
-    # compensation
-    # The output node's wiring comes from the first extracted layout
-    set wiring [dict get $target amp_wiring]
-    set pole [expr {[dict get $outPoint gm] / (2.0 * acos(-1) * ($cload + $wiring + [dict get $outPoint cdd]))}]
-    set unity [expr {[dict get $target amp_split] * $pole}]
-    set cc [expr {[dict get $pair gm] / (2.0 * acos(-1) * $unity)}]
+    # The load and its diode have fingers of at least 7 um at L = 2 um,
+    # where the kit gives one finger and many the same current per finger.
+    set loadSize [fet_for pfet 2 $bias [dict get $target amp_load_gm_id] 20.0]
+    set loadFinger [expr {max([lindex $loadSize 0], [dict get $target amp_load_finger])}]
+    set loadDiodeSize [list $loadFinger 2 1]
+    set loadDiode [fet_point pfet $loadDiodeSize $bias]
+    set feed [mirrored $bias $biasPoint [dict get $biasPoint vgs] [expr {$supply - [dict get $loadDiode vgs]}]]
+    set loadDiode [fet_point pfet $loadDiodeSize $feed]
+    set perFinger [mirrored $feed $loadDiode [dict get $loadDiode vgs] [expr {$supply - $rest}]]
+    set left [expr {$total - $bias - $feed - $tail - 2.0 * $branch}]
+    set loadFingers [expr {int(floor($left / $perFinger))}]
+    if {$loadFingers < 2} {
+        error [format "A2 at %.3g A leaves %.3g A for its output stage" $total $left]
+    }
+    set output [expr {$loadFingers * $perFinger}]
+    set loadSize [list [expr {$loadFinger * $loadFingers}] 2 $loadFingers]
+    set load [fet_point pfet $loadSize $output]
+    set outSize [fet_for nfet 0.5 $output $outEfficiency 10.0]
+    set outPoint [fet_point nfet $outSize $output]
+
+    # nodes of the small-signal model. o1 holds Mout's gate, both drains
+    # and its wiring; the diode node both PMOS gates, two drains and its
+    # wiring; nd both NMOS gates and two drains.
+    set twoPi [expr {2.0 * acos(-1)}]
+    set diodeWiring [dict get $target amp_diode_wiring]
+    set co1 [expr {[dict get $outPoint cgg] + [dict get $mirrorOut cdd] + [dict get $sink cdd] \
+        + [dict get $target amp_node_wiring]}]
+    set cout [expr {$cload + [dict get $target amp_wiring] + [dict get $outPoint cdd] + [dict get $load cdd]}]
+    set cda [expr {[dict get $diode cgg] + [dict get $mirrorOut cgg] + [dict get $diode cdd] \
+        + [dict get $pair cdd] + $diodeWiring}]
+    set cnd [expr {2.0 * [dict get $sink cgg] + [dict get $sink cdd] + [dict get $mirrorOut cdd] + $diodeWiring}]
+    set diodeGm [dict get $diode gm]
+    set gm [expr {[dict get $pair gm] * $branch / $half \
+        * $diodeGm / ($diodeGm + [dict get $diode gds] + [dict get $pair gds])}]
+    set gmOut [dict get $outPoint gm]
+
+    # The Miller frequency is amp_split times the output pole. Rz puts the
+    # zero at amp_zero times that pole, a little above it, because at
+    # -40 C the pair's gm and so the crossing rise by half while Rz, and
+    # the pole it makes with o1, stay.
+    set pole [expr {$gmOut / ($twoPi * $cout)}]
+    set cc [expr {$gm / ($twoPi * [dict get $target amp_split] * $pole)}]
     set ccSide [mim_side $cc]
     set ccDrawn [mim_value $ccSide $ccSide]
-    set rz [expr {($ccDrawn + $cload) / ([dict get $outPoint gm] * $ccDrawn)}]
+    set rz [expr {1.0 / $gmOut + 1.0 / ($twoPi * [dict get $target amp_zero] * $pole * $ccDrawn)}]
     set rzLength [poly_length $rz]
+    set rzDrawn [poly_value $rzLength]
 
-    # The sink's gate is coupled to the first-stage output, so the sink
-    # pulls down harder while the output falls. Its DC bias comes through
-    # Rb from the mirror, with a time constant of four peaking times.
-    set sinkPoint [fet_point nfet $sinkSize $output]
-    set gate [dict get $sinkPoint cgg]
+    set model [dict create gm $gm gmOut $gmOut rz $rzDrawn cc $ccDrawn co1 $co1 \
+        cz [dict get $target amp_zero_wiring] cout $cout \
+        go1 [expr {[dict get $mirrorOut gds] + [dict get $sink gds]}] \
+        gout [expr {[dict get $outPoint gds] + [dict get $load gds]}] \
+        diodePole [expr {$diodeGm / ($twoPi * $cda)}] \
+        mirrorPole [expr {[dict get $sink gm] / ($twoPi * $cnd)}]]
+    lassign [amp_crossing $model] unity margin
+
+    # Ccb holds the load's gate to VDD. Rb with Ccb and that gate keeps
+    # the bias diode's noise out for four peaking times.
+    set gate [dict get $load cgg]
     set cb [expr {[dict get $target amp_coupling] * $gate}]
     set cbSide [mim_side $cb]
     set cbDrawn [mim_value $cbSide $cbSide]
     set rb [expr {4.0 * $peaking / ($cbDrawn + $gate)}]
     set rbLength [poly_length $rb]
 
-    dict set values amp.current  [number [expr {$bias + $tail + $output}]]
+    dict set values amp.current  [number [expr {$bias + $tail + $feed + 2.0 * $branch + $output}]]
     dict set values amp.ibias    [number $bias]
+    dict set values amp.itail    [number $tail]
+    dict set values amp.ibranch  [number $branch]
+    dict set values amp.ifeed    [number $feed]
+    dict set values amp.iout     [number $output]
     dict set values amp.cload    [number $cload]
     dict set values amp.gm_pair  [number [dict get $pair gm]]
-    dict set values amp.gm_out   [number [dict get $outPoint gm]]
-    # Rz and the first-stage node make the next pole. That node holds
-    # Mout's gate, Ccb in series with the sink's gate, both drains and its
-    # wiring, and it pulls the crossing below gm / 2 pi Cc.
-    set loadPoint [fet_point pfet $loadSize [expr {$tail / 2.0}]]
-    set node [expr {[dict get $outPoint cgg] + [dict get $pair cdd] + [dict get $loadPoint cdd] \
-        + $cbDrawn * $gate / ($cbDrawn + $gate) + [dict get $target amp_node_wiring]}]
-    set rzDrawn [poly_value $rzLength]
-    set next [expr {1.0 / (2.0 * acos(-1) * $rzDrawn * $node)}]
-    set miller [expr {[dict get $pair gm] / (2.0 * acos(-1) * $ccDrawn)}]
-    set square [expr {$next * $next * (sqrt(1.0 + 4.0 * $miller * $miller / ($next * $next)) - 1.0) / 2.0}]
-    dict set values amp.unity    [number [expr {sqrt($square)}]]
-    dict set values amp.next     [number $next]
+    dict set values amp.gm_out   [number $gmOut]
+    dict set values amp.unity    [number $unity]
+    dict set values amp.margin   [number $margin]
+    dict set values amp.next     [number [expr {1.0 / ($twoPi * $rzDrawn * $co1)}]]
     dict set values amp.pole     [number $pole]
-    store values amp.pair $pairSize
-    store values amp.load $loadSize
-    store values amp.out  $outSize
-    store values amp.sink $sinkSize
-    store values amp.tail $tailSize
     store values amp.bias $biasSize
+    store values amp.tail $tailSize
+    store values amp.pair $pairSize
+    store values amp.pm   $diodeSize
+    store values amp.nm   $sinkSize
+    store values amp.out  $outSize
+    store values amp.ld   $loadSize
+    store values amp.bp   $loadDiodeSize
     dict set values amp.cc.w [number $ccSide]
     dict set values amp.cc.l [number $ccSide]
     dict set values amp.rz.l [number $rzLength]
@@ -427,7 +578,7 @@ proc ::pecshaper::sizing::amp {peaking cload} {
 
     set report [list \
         [list amp.cc "Cc" $cc $ccDrawn F] \
-        [list amp.rz "Rz" $rz [poly_value $rzLength] Ohm] \
+        [list amp.rz "Rz" $rz $rzDrawn Ohm] \
         [list amp.cb "Cb" $cb $cbDrawn F] \
         [list amp.rb "Rb" $rb [poly_value $rbLength] Ohm]]
     return [list $values $report]

@@ -6,8 +6,8 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-proc figures {unity margin gain {loop 12}} {
-    return [dict create unity_hz $unity margin $margin dc_gain_db $gain loop_gain $loop]
+proc figures {unity margin gain {loop 12} {supply 160e-6}} {
+    return [dict create unity_hz $unity margin $margin dc_gain_db $gain loop_gain $loop supply_a $supply]
 }
 
 # ---------------------------------------------------------------------------
@@ -59,6 +59,18 @@ test ampcheck-16 {a low loop gain is named beside a low margin and fails on its 
          [dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 7.7] 100e6] verdict]
 } -result {{phase margin 44.0 degrees is below 45; loop gain 7.70 at f0 in the shaper is below 10} fail}
 
+test ampcheck-26 {supply current just above the 170 uA budget fails} -body {
+    dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 12 170.1e-6] 100e6] reason
+} -result {supply current 170.1 uA is above the budget of 170.0 uA}
+
+test ampcheck-27 {supply current just below the 170 uA budget passes} -body {
+    dict get [::pecshaper::ampcheck::judge [figures 100e6 64 64 12 169.9e-6] 100e6] verdict
+} -result pass
+
+test ampcheck-28 {a high supply current is named after a low gain} -body {
+    dict get [::pecshaper::ampcheck::judge [figures 100e6 64 59 12 180e-6] 100e6] reason
+} -result {gain 59.0 dB is below 60 dB; supply current 180.0 uA is above the budget of 170.0 uA}
+
 # ---------------------------------------------------------------------------
 # Shaper network
 # ---------------------------------------------------------------------------
@@ -109,6 +121,20 @@ test ampcheck-19 {garbled loop gain fails} -body {
 test ampcheck-23 {complete ngspice output is read} -body {
     ::pecshaper::csacheck::readFigures [caseText ampcheck-loop.out] $ampFigures
 } -result {unity_hz 1.339935e+08 margin 3.791380e+01 dc_gain_db 5.851916e+01 loop_gain 7.733762e+00}
+
+set inputFigures {input_cap supply_a}
+
+test ampcheck-29 {complete input run is read} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-input.out] $inputFigures
+} -result {input_cap 5.498261e-15 supply_a 1.632917e-04}
+
+test ampcheck-30 {input run without the supply current fails} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-nosupply.out] $inputFigures
+} -returnCodes error -result {ngspice printed no figure supply_a}
+
+test ampcheck-31 {garbled supply current fails} -body {
+    ::pecshaper::csacheck::readFigures [caseText ampcheck-garbledsupply.out] $inputFigures
+} -returnCodes error -result {figure supply_a is not a number: '1.63z917e-04'}
 
 test ampcheck-11 {missing netlist fails} -body {
     ::pecshaper::ampcheck::run [dict create -netlist [file join [temporaryDirectory] none.spice]]

@@ -194,40 +194,15 @@ test size-44 {no candidates fail} -body {
 } -returnCodes error -result {no candidate sizes}
 
 # ---------------------------------------------------------------------------
-# A2 output coupling
+# A2
 # ---------------------------------------------------------------------------
 
 # A2's load in the default channel, amp.cload
-set cload 1.278e-12
+set cload 1.321e-12
 
-test size-50 {Rb with Cb and the sink gate holds four peaking times} -body {
-    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
-    set sink [::pecshaper::sizing::fet_point nfet \
-        [list [dict get $values amp.sink.w] [dict get $values amp.sink.l] [dict get $values amp.sink.nf]] \
-        [expr {[dict get $values amp.sink.nf] * [dict get $values amp.ibias] / [dict get $values amp.bias.nf]}]]
-    set gate [dict get $sink cgg]
-    set cb [::pecshaper::sizing::mim_value [dict get $values amp.cb.w] [dict get $values amp.cb.l]]
-    set rb [::pecshaper::sizing::poly_value [dict get $values amp.rb.l]]
-    list [expr {abs($rb * ($cb + $gate) / 100e-9 - 1) < 0.01}] [expr {abs($cb / $gate / 2.5 - 1) < 0.01}]
-} -result {1 1}
-
-test size-51 {a longer peaking time gives a longer Rb} -body {
-    lassign [::pecshaper::sizing::amp 25e-9 $cload] short
-    lassign [::pecshaper::sizing::amp 50e-9 $cload] long
-    expr {[dict get $long amp.rb.l] > 1.9 * [dict get $short amp.rb.l]}
-} -result 1
-
-test size-52 {a heavier load gives a lower output pole, a larger Cc and a longer Rz} -body {
-    lassign [::pecshaper::sizing::amp 25e-9 $cload] light
-    lassign [::pecshaper::sizing::amp 25e-9 [expr {2.0 * $cload}]] heavy
-    list [expr {[dict get $heavy amp.pole] < [dict get $light amp.pole]}] \
-         [expr {[dict get $heavy amp.cc.w] > [dict get $light amp.cc.w]}] \
-         [expr {[dict get $heavy amp.cload] == 2.0 * $cload}]
-} -result {1 1 1}
-
-# ---------------------------------------------------------------------------
-# CSA load, offset current and Rf
-# ---------------------------------------------------------------------------
+proc near {value wanted fraction} {
+    expr {abs($value / $wanted - 1.0) < $fraction}
+}
 
 # Sizing with some targets changed, restored afterwards
 proc sizeWith {changes body} {
@@ -239,6 +214,115 @@ proc sizeWith {changes body} {
     set ::pecshaper::sizing::target $saved
     return -code $status $result
 }
+
+# Model of an integrator: large gmOut, no node capacitance, poles far out.
+# Its right-half-plane zero at gmOut / 2 pi Cc (160 GHz) costs 0.05 degrees
+# at the crossing.
+proc integrator {args} {
+    return [dict merge [dict create gm 1e-3 gmOut 1.0 rz 1e-3 cc 1e-12 co1 0.0 cz 0.0 cout 1e-15 \
+        go1 0.0 gout 0.0 diodePole 1e15 mirrorPole 1e15] $args]
+}
+
+test size-50 {Rb with Cb and the load's gate holds four peaking times, Cb is 2.5 times that gate} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
+    set load [::pecshaper::sizing::fet_point pfet \
+        [list [dict get $values amp.ld.w] [dict get $values amp.ld.l] [dict get $values amp.ld.nf]] \
+        [dict get $values amp.iout]]
+    set gate [dict get $load cgg]
+    set cb [::pecshaper::sizing::mim_value [dict get $values amp.cb.w] [dict get $values amp.cb.l]]
+    set rb [::pecshaper::sizing::poly_value [dict get $values amp.rb.l]]
+    list [near [expr {$rb * ($cb + $gate)}] 100e-9 0.01] [near $cb [expr {2.5 * $gate}] 0.01]
+} -result {1 1}
+
+test size-51 {a longer peaking time gives a longer Rb} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] short
+    lassign [::pecshaper::sizing::amp 50e-9 $cload] long
+    expr {[dict get $long amp.rb.l] > 1.9 * [dict get $short amp.rb.l]}
+} -result 1
+
+test size-52 {a heavier load gives a lower output pole and a larger Cc} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] light
+    lassign [::pecshaper::sizing::amp 25e-9 [expr {2.0 * $cload}]] heavy
+    list [expr {[dict get $heavy amp.pole] < [dict get $light amp.pole]}] \
+         [expr {[dict get $heavy amp.cc.w] > [dict get $light amp.cc.w]}] \
+         [expr {[dict get $heavy amp.cload] == 2.0 * $cload}]
+} -result {1 1 1}
+
+test size-53 {branches add up to the supply current within A2's 170 uA} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
+    set sum [expr {[dict get $values amp.ibias] + [dict get $values amp.itail] + [dict get $values amp.ifeed]
+                   + 2 * [dict get $values amp.ibranch] + [dict get $values amp.iout]}]
+    list [near $sum [dict get $values amp.current] 0.001] [expr {$sum <= 170e-6}]
+} -result {1 1}
+
+# The output stage gets 12 fingers of 5.22 uA from a budget of 166.3 uA
+# up, 11 below it
+test size-54 {a budget just below twelve load fingers drops one and holds the budget} -body {
+    sizeWith {amp_current 166.3e-6} {
+        lassign [::pecshaper::sizing::amp 25e-9 $cload] enough
+    }
+    sizeWith {amp_current 166.2e-6} {
+        lassign [::pecshaper::sizing::amp 25e-9 $cload] short
+    }
+    list [dict get $enough amp.ld.nf] [dict get $short amp.ld.nf] [expr {[dict get $short amp.current] <= 166.2e-6}]
+} -result {12 11 1}
+
+test size-55 {a budget that leaves less than two load fingers fails, one that leaves two sizes} -body {
+    sizeWith {amp_current 45e-6} {
+        lassign [::pecshaper::sizing::amp 25e-9 $cload] values
+    }
+    list [dict get $values amp.ld.nf] [catch {sizeWith {amp_current 40e-6} {::pecshaper::sizing::amp 25e-9 $cload}} message] $message
+} -result {2 1 {A2 at 4e-05 A leaves 6.69e-06 A for its output stage}}
+
+test size-56 {the load is whole fingers of its diode, at least 7 um at L = 2 um} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
+    list [dict get $values amp.bp.nf] [expr {[dict get $values amp.bp.w] >= 7.0}] \
+         [dict get $values amp.ld.l] [dict get $values amp.bp.l] \
+         [expr {[dict get $values amp.ld.w] == [dict get $values amp.ld.nf] * [dict get $values amp.bp.w]}]
+} -result {1 1 2 2 1}
+
+test size-57 {Rz puts the zero at 1.2 times the output pole within the rounding of Rz} -body {
+    lassign [::pecshaper::sizing::amp 25e-9 $cload] values
+    set cc [::pecshaper::sizing::mim_value [dict get $values amp.cc.w] [dict get $values amp.cc.l]]
+    set rz [::pecshaper::sizing::poly_value [dict get $values amp.rz.l]]
+    set zero [expr {1.0 / (2.0 * acos(-1) * $cc * ($rz - 1.0 / [dict get $values amp.gm_out]))}]
+    near $zero [expr {1.2 * [dict get $values amp.pole]}] 0.01
+} -result 1
+
+# 20 uA at 0.3 / V from 1.1 V to 2.4 V: 20 x 1.42 / 1.03 = 27.573 uA
+test size-58 {a mirror output at a larger |Vds| carries more than its diode} -body {
+    format %.5g [::pecshaper::sizing::mirrored 20e-6 {gds_id 0.3} 1.1 2.4]
+} -result 2.7573e-05
+
+# gm / (2 pi Cc) = 1 mS / (2 pi 1 pF) = 159.15 MHz, with a margin of 90 degrees
+test size-59 {the model of an integrator crosses at gm / 2 pi Cc} -body {
+    lassign [::pecshaper::sizing::amp_crossing [integrator]] unity margin
+    list [format %.4g $unity] [expr {abs($margin - 90.0) < 0.1}]
+} -result {1.592e+08 1}
+
+# With a diode pole at gm / 2 pi Cc, (f / p)^2 solves x^2 + x - 1 = 0:
+# f = 0.78615 p = 125.12 MHz, margin 90 - atan(0.78615) = 51.83 degrees
+test size-80 {a diode pole at the Miller frequency gives the hand crossing and margin} -body {
+    lassign [::pecshaper::sizing::amp_crossing [integrator diodePole 159.155e6]] unity margin
+    list [near $unity 125.12e6 0.001] [expr {abs($margin - 51.83) < 0.1}]
+} -result {1 1}
+
+# At 10 MHz, 1 mS / (j 2 pi 10 MHz 1 pF) = -j 15.915, times the mirror
+# (1 + 1 / (1 + j)) / 2 = 0.75 - j 0.25 with its pole at 10 MHz:
+# -3.979 - j 11.937
+test size-81 {the NMOS mirror's pole weighs on half the first stage} -body {
+    lassign [::pecshaper::sizing::amp_gain [integrator mirrorPole 10e6] 10e6] re im
+    list [near $re -3.979 0.002] [near $im -11.937 0.002]
+} -result {1 1}
+
+test size-82 {a model that never crosses unity fails} -body {
+    ::pecshaper::sizing::amp_crossing [integrator gm 1e-9]
+} -returnCodes error -result {A2 model does not cross unity gain between 1 MHz and 10 GHz}
+
+# ---------------------------------------------------------------------------
+# CSA load, offset current and Rf
+# ---------------------------------------------------------------------------
+
 
 # One load instance of 51 or 52 fingers of 19.5 um gives 994.5 um or 1014 um
 test size-60 {load instance of 990 um sizes} -body {
@@ -336,7 +420,7 @@ test size-69 {C1 plate is C1 less the wiring} -body {
 test size-71 {shaper values of the default channel by hand within 0.5 %} -body {
     # R1 = 4 x poly_value(shaper.r1.l), R2 = 4 x poly_value(shaper.r2.l)
     # C1 = Q (R1 + R2) / (w0 R1 R2), drawn plate plus 13.4 fF of wiring
-    # C2 = 1 / (Q w0 (R1 + R2)), drawn plate plus 15 fF of wiring and 11 fF
+    # C2 = 1 / (Q w0 (R1 + R2)), drawn plate plus 15 fF of wiring and 5.5 fF
     # of A2's input
     set target $::pecshaper::sizing::target
     set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
