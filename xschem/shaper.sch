@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 200 70 0 0 {name=lCc1c0 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 200 130 0 0 {name=lCc1c1 sig_type=std_logic lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 100 0 0 {name=Cc2
 model=cap_mim_m3_1
-W=9.65
-L=9.65
+W=9.79
+L=9.79
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 70 0 0 {name=lCc2c0 sig_type=std_logic lab=ap}
