@@ -112,13 +112,24 @@ cascode's source.
 3 Shaper amplifier A2 (amp)
 ===========================
 
-A2 is a two-stage Miller amplifier with a class-AB output. An NMOS pair
-(Mip, Mim) drives a PMOS mirror (Mlp, Mlm), and a PMOS common-source device
-(Mout) with an NMOS sink (Msink) forms the output, so the strong device pulls
-the output up. The gate of Msink is coupled to the first-stage output
-through Ccb and biased through Rb from the mirror diode, so the sink pulls
-harder while the output falls. The three NMOS current sources share one
-finger width and length and are mirrored from the diode Mbias on port ibias.
+A2 is a current-mirror OTA into an NMOS common-source output. The NMOS pair
+(Mip, Mim) on the tail Mtail works into two PMOS diodes (Mpa, Mpb). Mpc
+copies the current of the inverting half straight into the first-stage
+output o1, and Mpd copies the other half into the NMOS diode Mna, whose
+mirror Mnb sinks it from o1. o1 drives the gate of the output device Mout.
+Its current source Mld is a PMOS whose gate (pg) is held to VDD by the MIM
+plate Ccb and fed through the xhigh_po Rb from the PMOS diode Mbp, which
+Mbn, a copy of the bias diode Mbias, biases. Rz and Ccc from o1 to the
+output are the Miller compensation. The output therefore does not follow
+VDD: Mout's source is VSS, and Mld holds its current while VDD moves. The
+PMOS diodes of the first stage follow VDD by themselves, and whatever
+current VDD puts into Mpc and Mpd reaches o1 once directly and once
+through the NMOS mirror with the opposite sign, so it cancels.
+
+The previous A2, a two-stage Miller amplifier with a PMOS common-source
+output, passed 34.0 to 40.6 dB of supply rejection at 1 MHz and an
+aggressor disturbance of 63 to 91 % of full scale, because the gate of its
+output device lagged VDD (the architecture, section 4.6).
 
 The ports are listed below.
 
@@ -131,7 +142,7 @@ The ports are listed below.
      - function
    * - inp
      - input
-     - 1.4 V
+     - 1.4 V (shaper.vref), 1.4 to 2.1 V
      - non-inverting input, the C2 node (ap) of the Sallen-Key
    * - inn
      - input
@@ -139,35 +150,341 @@ The ports are listed below.
      - inverting input, tied to out as a follower
    * - out
      - output
-     - 1.28 pF (amp.cload)
+     - 1.32 pF (amp.cload)
      - C1 of the Sallen-Key and the 1 pF channel load
    * - ibias
      - current, into the cell
      - 5 uA (amp.ibias)
-     - diode of the tail and sink mirrors
+     - bias diode Mbias of the tail and of Mbn
    * - vdd, vss
      - supply
      - 3.3 V, 0 V
      -
 
-Of its 170 uA, 5 uA run in the bias diode, 50 uA in the pair and 115 uA in
-the output. The pair has L = 0.5 um. With the pair at L = 1 um, as in the
-chain study, A2's gate on C2 was 44 fF, a quarter of C2, and it does not
-follow the MIM corner that the calibration tracks (Channel design review,
-finding 28). At L = 0.5 um it is 11 fF (check-amp, bench/amp_input.sp at tt),
-and the sizing takes it off the drawn C2 plate. The mirror load and Mout
-share one finger and length, with twice the finger ratio of the output to
-the tail current, so the output carries its current with no systematic
-offset. The Miller capacitor Cc sets gm(pair) / 2 pi Cc at the output pole
-gm(Mout) / 2 pi (CL + Cwire + Cdd), with 60 fF of output wiring, and the
-nulling resistor Rz = (Cc + CL) / (gm(Mout) Cc) puts the zero on that pole.
-Rz and the first-stage node then make the next pole. That node holds the
-gate of Mout, Ccb in series with the gate of Msink, both drains and 63 fF of
-wiring, about 0.5 pF in all, so the next pole (95 MHz) lies below
-gm(pair) / 2 pi Cc (180 MHz). The tool's unity-gain frequency is the
-crossing of these two terms, 115 MHz. Ccb is 2.5 times the gate capacitance
-of Msink, and Rb sets a time constant of four peaking times with Ccb and
-that gate, so the sink's bias does not move within a pulse.
+3.1 Choice of the first stage
+-----------------------------
+
+The input rests at the CSA's rest, which will rise to about 1.95 V and may
+lie anywhere from 1.4 to 2.1 V. At 3.0 V, ss and -40 C a PMOS pair does not
+fit above 1.95 V, so the pair is NMOS, and its output must be moved down to
+drive the gate of an NMOS output device near one Vgs. Two first stages do
+that. They are compared below for the same tail current I and a folded
+branch of I / 2 a side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - current-mirror OTA (chosen)
+     - folded cascode
+   * - current
+     - 2 I, and no bias branch of its own
+     - 2 I, plus the gate bias of the PMOS sources and both cascodes
+   * - poles besides the Miller pair
+     - PMOS diode node (both halves), NMOS mirror node (one half, a doublet)
+     - folding node (both halves), NMOS mirror node (one half)
+   * - systematic offset
+     - set by the |Vds| of Mpc against Mpd (o1 against nd), 4 mV
+     - set by the cascoded mirror, smaller
+   * - swing at o1
+     - from about 0.2 V to VDD - 0.3 V, so o1 can sit at Mout's Vgs
+     - a cascoded NMOS mirror needs Vgs + Vdsat, about 1.1 V, above Mout's Vgs, or a wide-swing bias
+   * - supply rejection
+     - diodes follow VDD by themselves, and the share of VDD that Mpc and Mpd pass cancels through the NMOS mirror
+     - the PMOS sources and the PMOS cascode need gate biases that follow VDD
+
+The current-mirror OTA was chosen, because o1 must sit at Mout's Vgs and
+the folded cascode needs three more bias voltages within the same 170 uA.
+Its NMOS mirror has L = 1 um, where the tables give an nfet a seventh of
+the output conductance that it has at L = 0.5 um (0.05 against 0.34 per
+volt at a gm/Id of 10), so that the gain stays above 60 dB.
+
+3.2 Sizing rules
+----------------
+
+The rules of ``lib/sizing.tcl`` (proc ``amp``) are listed below. The model
+numbers are those of the tables (W = 10 um, one finger, |Vds| = 1 V).
+
+* Mbias runs 5 uA at a gm/Id of 8 with L = 2 um (one finger of 3.5 um).
+  Mtail and Mbn repeat its finger: the tail takes 0.25 of the 160 uA left
+  beside Mbias and Mbn, eight fingers (40 uA), and Mbn one.
+* The pair runs at a gm/Id of 13.5 with L = 0.5 um, and the PMOS diodes and
+  mirrors at a gm/Id of 8 with L = 0.5 um, all four alike. Mpc and Mpd sit
+  at VDD - Vgs(Mout) against the diodes' own Vgs, and the tables' output
+  conductance gives them 26.8 uA for the pair's 20 uA. The NMOS mirror
+  (Mna, Mnb) carries that current at a gm/Id of 6 with L = 1 um.
+* Mbp and the fingers of Mld are equal, at least 7 um wide at L = 2 um,
+  where the kit gives a one-finger and a many-finger pfet the same current
+  per finger. At L = 1 um a 2.5 um finger carries 14 % less in a
+  sixteen-finger device than alone (``doc/amp_study/bins.sh``). Mld takes
+  as many whole fingers as the budget leaves, each at the current of Mbp
+  at its own |Vds| (12 at 5.22 uA), and Mout runs their current at a
+  gm/Id of 12.5 with L = 0.5 um.
+* The Miller frequency gm / 2 pi Cc is 1.9 times the output pole
+  gm(Mout) / 2 pi Cout, where gm is the pair's times the mirror's current
+  ratio and its share of the diode node, and Cout holds the load, 60 fF of
+  wiring and both drains. Rz = 1 / gm(Mout) + 1 / (2 pi 1.2 fp Cc), with fp
+  that pole, puts the zero at 1.2 fp, a little above it, because at -40 C the
+  pair's gm and so the crossing rise by half while Rz, and the pole that
+  it makes with o1, do not move.
+* Ccb is 2.5 times the gate of Mld, and Rb with Ccb and that gate holds
+  four peaking times, so that the noise of Mbp and Mbn stays out of the
+  pulse.
+
+The unity-gain frequency and the phase margin of the sizing come from the
+nodal equations of o1, z and the output, with the first stage as gm times
+the mirror (the diode pole on both halves, the NMOS mirror's pole on one).
+The model counts the wiring that the sizing allows until the new layout is
+extracted: 30 fF on o1, 15 fF on z, 60 fF on the output and 10 fF on each
+mirror node (da, db, nd). The phase margin is most sensitive to o1 and z.
+A2's gate on C2 is 5.5 fF (check-amp, bench/amp_input.sp at tt), and the
+sizing takes it off the drawn C2 plate.
+
+The currents of every branch are listed below, from the sizing and from
+``doc/amp_study/op.sp`` at tt, 3.3 V, 27 C, 1.95 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - devices
+     - sizing
+     - ngspice
+   * - bias diode
+     - Mbias
+     - 5.0 uA
+     - 5.0 uA
+   * - tail (pair)
+     - Mtail, Mip, Mim
+     - 40.0 uA
+     - 40.2 uA
+   * - diode of the load's gate
+     - Mbn, Mbp
+     - 5.1 uA
+     - 5.1 uA
+   * - direct mirror
+     - Mpc
+     - 26.8 uA
+     - 25.7 uA
+   * - mirror through the NMOS diode
+     - Mpd, Mna
+     - 26.8 uA
+     - 25.9 uA
+   * - output
+     - Mld, Mout
+     - 62.6 uA
+     - 61.4 uA
+   * - total
+     -
+     - 166.3 uA
+     - 163.4 uA
+
+The supply current grows with VDD, through the output conductance of Mpc,
+Mpd and Mld at a fixed ibias, to 165.5 to 171.5 uA at 3.6 V with the input
+at 1.95 V (table below), and to 174.4 uA at ff, 3.6 V, 85 C with the input
+at 1.4 V.
+
+3.3 Figures over the supply matrix
+----------------------------------
+
+The figures below were made by ``doc/amp_study/matrix.sh 1.95 wired``,
+which runs ``loop.sp``, ``aggressor.sp``, ``op.sp`` and ``swing.sp`` of
+``doc/amp_study`` on ``build/netlist/amp.spice`` with the sizing's wiring
+allowance added, the corner's xhigh_po and MIM with its devices, ibias at
+5 uA and the input at 1.95 V. The Sallen-Key is the drawn network of the
+default design with ideal elements (R1 84.0 kOhm, R2 36.0 kOhm, C1 and C2
+with their wiring) and the 1 pF channel load. The open loop carries C1
+and the load (1.32 pF). The supply rejection is the output's ripple for an
+AC source on VDD, the input held by an ideal source behind R1. The
+aggressor disturbance is the largest deviation of the output from its
+value just before the 100 mV, 40 MHz square wave starts, over 2 us.
+
+The figures at every point are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VDD, temperature
+     - unity-gain frequency
+     - phase margin
+     - gain at 1 kHz
+     - loop gain at f0
+     - supply rejection at 1 MHz
+     - aggressor disturbance
+     - supply current
+     - follower range
+   * - tt, 3.3 V, 27 C
+     - 115.7 MHz
+     - 54.7 degrees
+     - 66.4 dB
+     - 6.21
+     - 53.4 dB
+     - 1.88 mV
+     - 163.4 uA
+     - 0.93 to 3.15 V
+   * - tt, 3.0 V, -40 C
+     - 156.4 MHz
+     - 54.0 degrees
+     - 68.2 dB
+     - 7.37
+     - 53.1 dB
+     - 1.68 mV
+     - 158.3 uA
+     - 0.96 to 2.85 V
+   * - tt, 3.0 V, 85 C
+     - 87.3 MHz
+     - 54.2 degrees
+     - 64.0 dB
+     - 5.02
+     - 52.6 dB
+     - 2.23 mV
+     - 160.6 uA
+     - 0.93 to 2.81 V
+   * - tt, 3.6 V, -40 C
+     - 175.9 MHz
+     - 50.7 degrees
+     - 69.1 dB
+     - 8.23
+     - 54.0 dB
+     - 1.43 mV
+     - 166.7 uA
+     - 0.94 to 3.49 V
+   * - tt, 3.6 V, 85 C
+     - 95.6 MHz
+     - 53.2 degrees
+     - 64.9 dB
+     - 5.53
+     - 53.7 dB
+     - 1.98 mV
+     - 168.0 uA
+     - 0.90 to 3.44 V
+   * - ss, 3.0 V, -40 C
+     - 167.3 MHz
+     - 54.3 degrees
+     - 69.2 dB
+     - 6.42
+     - 53.5 dB
+     - 1.65 mV
+     - 157.7 uA
+     - 1.01 to 2.85 V
+   * - ss, 3.0 V, 85 C
+     - 87.8 MHz
+     - 60.6 degrees
+     - 65.1 dB
+     - 4.38
+     - 52.8 dB
+     - 2.22 mV
+     - 159.5 uA
+     - 0.97 to 2.82 V
+   * - ss, 3.6 V, -40 C
+     - 187.4 MHz
+     - 50.0 degrees
+     - 70.2 dB
+     - 7.12
+     - 54.3 dB
+     - 1.45 mV
+     - 165.5 uA
+     - 0.99 to 3.50 V
+   * - ss, 3.6 V, 85 C
+     - 96.8 MHz
+     - 59.1 degrees
+     - 66.2 dB
+     - 4.81
+     - 54.0 dB
+     - 1.97 mV
+     - 166.4 uA
+     - 0.94 to 3.45 V
+   * - ff, 3.0 V, -40 C
+     - 148.3 MHz
+     - 50.1 degrees
+     - 66.6 dB
+     - 8.52
+     - 52.7 dB
+     - 1.74 mV
+     - 158.8 uA
+     - 0.92 to 2.85 V
+   * - ff, 3.0 V, 85 C
+     - 89.1 MHz
+     - 46.6 degrees
+     - 62.2 dB
+     - 5.79
+     - 52.3 dB
+     - 2.27 mV
+     - 162.0 uA
+     - 0.89 to 2.81 V
+   * - ff, 3.6 V, -40 C
+     - 168.6 MHz
+     - 48.2 degrees
+     - 66.5 dB
+     - 9.59
+     - 53.5 dB
+     - 1.53 mV
+     - 169.6 uA
+     - 0.90 to 3.48 V
+   * - ff, 3.6 V, 85 C
+     - 97.8 MHz
+     - 46.3 degrees
+     - 62.0 dB
+     - 6.39
+     - 53.1 dB
+     - 2.07 mV
+     - 171.5 uA
+     - 0.86 to 3.43 V
+
+Every point holds at least 46 dB of supply rejection and an aggressor
+disturbance below 4.5 mV, 2.5 % of a 0.18 V full scale. With the input at
+1.4 V and at 2.1 V (``matrix.sh 1.4 wired``, ``matrix.sh 2.1 wired``) every
+point keeps at least 46.0 degrees of phase margin, 52.0 dB of supply
+rejection and an aggressor disturbance of at most 2.32 mV. Without the
+wiring allowance (``matrix.sh 1.95 bare``) the phase margin is 54.5 to
+69.9 degrees, the crossing 93 to 210 MHz, and the aggressor disturbance
+reaches 2.60 mV (ff, 3.0 V, 85 C), more than with the allowance. The
+supply rejection of ``loop.sp`` at tt without the allowance (53.37 dB) was
+read again from a 10 mV, 1 MHz ripple in the time domain (``ripple.sp``,
+53.37 dB).
+
+A2's loop gain at f0 stays below the 10 that the check asks for (4.4 to
+9.6 over the matrix, 6.15 in check-amp at tt). It follows the crossing,
+which the pair's gm moves with temperature at a fixed ibias (87 to
+188 MHz). That is listed in ``tests/misses``, and section 4.6 of the
+architecture takes the ToT error over the corners as the criterion.
+
+3.4 Output range
+----------------
+
+The follower holds a slope of at least 0.99 (40 dB of open-loop gain)
+over the input range of the table above, from ``swing.sp``, which sweeps
+the input from 0.3 V to VDD and reads the first point on either side of
+the rest where the slope falls below 0.99. At 3.0 V the range covers at
+least 1.01 to 2.81 V at every corner and temperature, so a rest anywhere
+from 1.4 to 2.1 V has room for the pulse of 0.25 V below it, and the
+output stays 0.4 V from either rail. The upper end lies near VDD less the
+|Vdsat| of Mld (0.23 V at tt, ``op.sp``), the lower one where the tail
+runs out of headroom below the pair's Vgs. The follower's offset is
+-4.0 mV at tt, from the |Vds| of Mpc (at o1, 0.90 V) against Mpd (at nd,
+1.12 V).
+
+3.5 Limits of the design
+------------------------
+
+* The phase margin falls at the corners where the resistor and the
+  crossing move apart: at ff the xhigh_po is 15 % low and Rz undercuts the
+  output pole, at ss and -40 C it is 15 % high while the crossing is at
+  its highest. The worst point is ff, 3.6 V, 85 C, at 46.3 degrees with
+  the wiring allowance (46.0 with the input at 2.1 V).
+* More wiring than the sizing allows costs phase margin. With 1.5 times
+  the allowance on every node (``matrix.sh 1.95 heavy``) it falls to 42.7
+  to 56.5 degrees, below 45 at ff (3.0 V and 85 C, 3.6 V at both
+  temperatures) and at ss, 3.6 V, -40 C.
+* The pair's gate-drain capacitance to the diode node da, which follows
+  VDD, sets the supply rejection at 1 MHz, because inp is the
+  high-impedance C2 node of the Sallen-Key. A wider pair and any wiring
+  from inp to a net that follows VDD lower it.
+* Some widths and finger counts stop ngspice with a negative pclm, for
+  example an nfet of 16 um in four fingers at L = 0.5 um or of 6 um in two
+  fingers at L = 1 um, while 8 um in two and 5 um in two run
+  (``bins.sh``). The default sizes avoid them, and every bench fails on
+  such an error.
 
 4 Shaper (shaper)
 =================
@@ -176,7 +493,7 @@ The shaper holds A2 (instance xa2), the passives of the Sallen-Key and the
 baseline holder. R1 runs from in to node m and R2 from m to ap, each as four
 equal xhigh_po segments in series. C1 runs from m to the output and C2 from
 ap to VSS. With a unity-gain follower, C2 = 1 / (Q w0 (R1 + R2)) and
-C1 = Q (R1 + R2) / (w0 R1 R2), of which A2's gate (11 fF) takes its share, and so does the wiring that the
+C1 = Q (R1 + R2) / (w0 R1 R2), of which A2's gate (5.5 fF) takes its share, and so does the wiring that the
 extracted cell puts beside each plate (13.4 fF from m to the output and
 15 fF from ap to VSS). R1 is 84 kOhm and R2 36 kOhm (0.7 and 0.3 of
 120 kOhm). The CSA's fast edge reaches the output through R1 and C1 ahead of
@@ -294,30 +611,45 @@ Sallen-Key.
      - 1.36 V
      -
    * - A2 unity-gain frequency
-     - 113 MHz
-     - 127 MHz
-     - 115 MHz
+     - 126 MHz
+     - 124 MHz
+     - not run
      - within 15 %
    * - A2 phase margin
      -
-     - 50.3 degrees
-     - 44.2 degrees
-     - at least 45 degrees (missed on the extracted amp, ampcheck-21)
+     - 65.4 degrees
+     - not run
+     - at least 45 degrees
    * - A2 gain at 1 kHz
      -
-     - 59.0 dB
-     - 58.7 dB
-     - at least 60 dB (missed, ampcheck-20 and -21)
+     - 65.6 dB
+     - not run
+     - at least 60 dB
    * - A2 loop gain at f0 in the Sallen-Key
      -
-     - 5.96
-     - 5.76
+     - 6.15
+     - not run
      - at least 10 (missed, ampcheck-24 and -25)
+   * - A2 supply current
+     - 166 uA
+     - 163 uA
+     - not run
+     - at most 170 uA
    * - A2 input capacitance as a follower
-     - 11 fF
-     - 11.0 fF
-     - 14.7 fF
+     - 5.5 fF
+     - 5.5 fF
+     - not run
      -
+
+The A2 rows are those of the A2 of section 3, whose open loop check-amp
+runs at the shaper's rest (1.4 V). Its layout is not drawn yet, so there is
+no extracted netlist of it (ampcheck-21 and -25 in ``tests/misses``). The
+tool's figure counts the wiring that the sizing allows, the schematic has
+none, and the two happen to agree. At ss and ff (``./pecshaper check-amp
+-corner ss`` and ``-corner ff``, the kit's device corners with nominal
+passives, 27 C, 3.3 V) the schematic gave 119 and
+132 MHz, 65.4 and 66.1 degrees, 66.7 and 62.6 dB, a loop gain of 5.96 and
+6.33, and 162 and 168 uA.
 
 The holder was run on the schematic netlists at tt by bench/holder.sp
 through a plain wrapper (the tt models, 3.3 V). Its output rests 2.36 mV
@@ -342,7 +674,8 @@ joints. The
 figures below were made by ``./pecshaper chain-bench`` at each corner, on the
 schematic netlists and on the extracted netlists (``-netlist
 build/extracted``), against the chain model at the same factors (run 3b of
-the chain study).
+the chain study). They were made with the previous A2, the two-stage
+amplifier with the PMOS output.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +799,47 @@ twice its value) is applied by tests/fault.test to a copy of the tool, whose
 sizing then writes the netlists that chain-bench runs. Its 1 pC peak must lie
 above 28 ns at tt, ss and ff, and it passes in ``tclsh tests/all.tcl``.
 
+With the A2 of section 3 the bench was run again on the schematic
+netlists only (``./pecshaper chain-bench -corner tt``, ``ss``, ``ff``).
+Its figures are listed below. The extracted chain and the chain model
+were not run with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - 1 pC peak
+     - 24.08 ns
+     - 26.81 ns
+     - 22.06 ns
+   * - largest ToT error, at amplitude
+     - -4.48 ns at 1.0
+     - -2.27 ns at 0.85
+     - -5.25 ns at 1.0
+   * - full scale
+     - 0.098 V
+     - 0.081 V
+     - 0.116 V
+   * - amplitude term
+     - -0.23 ns
+     - -0.01 ns
+     - -0.17 ns
+   * - output rest against vref
+     - -2.47 mV
+     - -3.61 mV
+     - -1.56 mV
+   * - pulses crossing the threshold more than twice
+     - none
+     - none
+     - none
+
+As with the previous A2, the schematic's ToT is short because the sizing
+draws Cf, C1 and C2 smaller by the wiring that only the extracted cells
+add.
+
 6 Layout
 ========
 
@@ -498,3 +872,8 @@ drc,lvs,pex`` are listed below.
      - 10242 um2
      - 1216 fF
      - pass
+
+The amp and shaper rows are those of the previous A2. ``layout/amp.tcl``
+still draws that amplifier and reads parameters that the sizing no longer
+writes, so the amp and the shaper (which draws A2 from the amp's script)
+are not built until it is redrawn for the A2 of section 3.

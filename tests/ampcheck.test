@@ -169,11 +169,11 @@ proc ampReasons {name args} {
 
 set extracted [file join $::testRoot build extracted amp.spice]
 
-test ampcheck-20 {amp netlist meets the sizing's unity gain, margin and gain} -body {
+test ampcheck-20 {amp netlist meets the sizing's unity gain, margin, gain and current} -body {
     lindex [ampReasons ampcheck] 0
 } -result {}
 
-test ampcheck-21 {extracted amp netlist meets the sizing's unity gain, margin and gain} -body {
+test ampcheck-21 {extracted amp netlist meets the sizing's unity gain, margin, gain and current} -body {
     lindex [ampReasons ampcheck-extracted -netlist $extracted] 0
 } -result {}
 

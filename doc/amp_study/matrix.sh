@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # matrix.sh   A2 study over the supply matrix, with a table of figures
 # ---------------------------------------------------------------------------
-# usage: doc/amp_study/matrix.sh REST [wired]
+# usage: doc/amp_study/matrix.sh REST [bare|wired|heavy]
 # Two ngspice runs at a time. The table has one row a point: crossing,
 # phase margin, gain at 1 kHz, loop gain at f0, supply rejection at 1 MHz,
 # aggressor disturbance, supply current, and the follower's range.
@@ -33,10 +33,13 @@ for point in $points; do
     /^unity_hz |^dc_gain_db |^loop_gain |^disturbance_v |^lowest_in |^highest / {value[$1] = $3}
     /^margin = |^psrr_db = |^supply = / {value[$1] = $3}
     END {
+      split("unity_hz margin dc_gain_db loop_gain psrr_db disturbance_v supply lowest_in highest", names)
+      for (i in names) if (!(names[i] in value)) { printf "%-12s figure %s missing\n", point, names[i]; exit 1 }
       printf "%-12s %9.1f %7.1f %7.1f %6.2f %7.1f %8.2f %8.1f %5.2f-%5.2f\n", point,
         value["unity_hz"] / 1e6, value["margin"], value["dc_gain_db"], value["loop_gain"],
         value["psrr_db"], value["disturbance_v"] * 1e3, value["supply"] * 1e6,
         value["lowest_in"], value["highest"]
-    }' "$run/loop_$tag/deck.log" "$run/op_$tag/deck.log" "$run/swing_$tag/deck.log" "$run/aggressor_$tag/deck.log"
+    }' "$run/loop_$tag/deck.log" "$run/op_$tag/deck.log" "$run/swing_$tag/deck.log" "$run/aggressor_$tag/deck.log" \
+    || status=1
 done
 exit $status

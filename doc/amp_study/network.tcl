@@ -2,8 +2,8 @@
 # network.tcl   point parameters and wiring allowance of the A2 study
 # ---------------------------------------------------------------------------
 # tclsh network.tcl ROOT VDD REST   prints the .param lines of one point
-# tclsh network.tcl ROOT wiring     copies an amp netlist from stdin with
-#                                   the sizing's wiring allowance added
+# tclsh network.tcl ROOT wiring F   copies an amp netlist from stdin with
+#                                   F times the sizing's wiring allowance
 
 lassign $argv root first rest
 lappend auto_path [file join $root lib]
@@ -28,7 +28,7 @@ if {$first eq "wiring"} {
         }
         if {$inside && [regexp {^\.ends} $line]} {
             foreach {node value} $allowance {
-                puts [format "cwire_%s %s vss %.4g" $node $node $value]
+                puts [format "cwire_%s %s vss %.4g" $node $node [expr {$rest * $value}]]
             }
             set inside 0
         }

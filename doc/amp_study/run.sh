@@ -2,10 +2,10 @@
 # ---------------------------------------------------------------------------
 # run.sh   one A2 study deck at one corner, supply, temperature and rest
 # ---------------------------------------------------------------------------
-# usage: doc/amp_study/run.sh DECK CORNER VDD TEMP REST [wired]
+# usage: doc/amp_study/run.sh DECK CORNER VDD TEMP REST [bare|wired|heavy]
 # NETLIST (default build/netlist/amp.spice) is the amp under test, RUN
 # (default build/amp_study) the output folder. "wired" adds the sizing's
-# wiring allowance to the internal nodes.
+# wiring allowance to the internal nodes, "heavy" 1.5 times that.
 
 set -e
 study=$(cd "$(dirname "$0")" && pwd)
@@ -50,11 +50,12 @@ END
 tclsh "$study/network.tcl" "$root" "$vdd" "$rest" > "$folder/point.spice"
 
 # amp under test, with the wiring allowance where asked
-if [ "$wired" = wired ]; then
-  tclsh "$study/network.tcl" "$root" wiring < "$netlist" > "$folder/amp.spice"
-else
-  cp "$netlist" "$folder/amp.spice"
-fi
+case $wired in
+  wired) tclsh "$study/network.tcl" "$root" wiring 1.0 < "$netlist" > "$folder/amp.spice" ;;
+  heavy) tclsh "$study/network.tcl" "$root" wiring 1.5 < "$netlist" > "$folder/amp.spice" ;;
+  bare)  cp "$netlist" "$folder/amp.spice" ;;
+  *)     echo "unknown wiring $wired" >&2; exit 1 ;;
+esac
 
 cp "$study/$deck" "$folder/deck.sp"
 cd "$folder"

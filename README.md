@@ -26,7 +26,7 @@ The tool's commands are listed below.
 | `./pecshaper size -peaking T -charge Q [-cdet C] [-out DIR] [-kit NAME]` | sizes the cells and writes the parameter file, the schematics and their netlists |
 | `./pecshaper devices [-kit NAME] [-out DIR]` | rebuilds the gm/Id tables of the two transistors from the kit's models |
 | `./pecshaper check-csa [-params FILE] [-netlist FILE] [-kit NAME]` | compares the CSA time constant of the sizing with an ngspice run, and checks that the 1 pC edge is not slew limited |
-| `./pecshaper check-amp [-params FILE] [-netlist FILE] [-kit NAME]` | compares the unity-gain frequency of the A2 sizing with an ngspice run, checks its phase margin and gain, and its loop gain at f0 inside the Sallen-Key of the shaper (at least 10), and measures its input capacitance as a follower |
+| `./pecshaper check-amp [-params FILE] [-netlist FILE] [-kit NAME]` | compares the unity-gain frequency of the A2 sizing with an ngspice run, checks its phase margin and gain, its loop gain at f0 inside the Sallen-Key of the shaper (at least 10) and its supply current against its 170 uA, and measures its input capacitance as a follower |
 | `./pecshaper chain-bench [-corner tt\|ss\|ff] [-vdd V] [-temp T] [-netlist DIR] [-run DIR]` | runs the chain bench `bench/chain.sp` (csa and shaper with bench bias sources and the trim set by bench resistors) on the given netlists and prints peak, full scale, ToT and ToT error at 0.1 to 1 of full scale, and the amplitude term; it fails on a missed trim, an output away from vref, a pulse that crosses the threshold more than twice, or any ngspice error |
 
 Values take SI suffixes (25n, 1p). Bad input stops the tool with one line naming the value, and nothing is written.
@@ -46,7 +46,7 @@ The cells built so far are listed below with their ports.
 | cell | function | ports |
 |---|---|---|
 | `csa` | charge-sensitive amplifier, one NMOS input device, cascoded PMOS load, Cf and Rf in feedback (Rf Cf is the shaper's real pole), and an offset sink on the holder's gate with its return branch | in, out, ibias, hold, vcasn, vcasp, vdd, vss |
-| `amp` | A2, the two-stage Miller amplifier of the shaper, with a class-AB output, the unity-gain follower of the Sallen-Key low-pass | inp, inn, out, ibias, vdd, vss |
+| `amp` | A2, the unity-gain follower of the Sallen-Key low-pass: a current-mirror OTA into an NMOS common-source output whose PMOS source has its gate held to VDD | inp, inn, out, ibias, vdd, vss |
 | `shaper` | A2 with the Sallen-Key's resistors and capacitors, and the baseline holder that drives the CSA's offset sink | in, out, vref, iamp, iblh, hold, vdd, vss |
 
 The bias currents and cascode voltages enter through ports until the bias cell exists. Their values are given in `doc/cells.rst`.
