@@ -40,7 +40,7 @@ namespace eval ::pecshaper::sizing {
         amp_coupling     2.5      \
         amp_wiring       0.06e-12 \
         amp_node_wiring  0.03e-12 \
-        amp_zero_wiring  0.015e-12 \
+        amp_zero_wiring  15e-15   \
         amp_diode_wiring 0.01e-12 \
         amp_input_cap    5.5e-15  \
         shaper_factors   {3.3795 0.8239 0.9174} \
@@ -349,20 +349,20 @@ proc ::pecshaper::sizing::csa {charge cdet real} {
 # ---------------------------------------------------------------------------
 
 # Complex numbers as {re im}
-proc ::pecshaper::sizing::cmul {a b} {
+proc ::pecshaper::sizing::complex_product {a b} {
     lassign $a ar ai
     lassign $b br bi
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
-proc ::pecshaper::sizing::cdiv {a b} {
+proc ::pecshaper::sizing::complex_quotient {a b} {
     lassign $a ar ai
     lassign $b br bi
     set norm [expr {$br * $br + $bi * $bi}]
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
 }
 
-proc ::pecshaper::sizing::cadd {args} {
+proc ::pecshaper::sizing::complex_sum {args} {
     set re 0.0
     set im 0.0
     foreach value $args {
@@ -372,21 +372,21 @@ proc ::pecshaper::sizing::cadd {args} {
     return [list $re $im]
 }
 
-proc ::pecshaper::sizing::cneg {a} {
+proc ::pecshaper::sizing::complex_negative {a} {
     return [list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]]
 }
 
-proc ::pecshaper::sizing::det3 {m} {
+proc ::pecshaper::sizing::determinant {m} {
     lassign $m r0 r1 r2
     set terms {}
     foreach {i j k sign} {0 1 2 1 1 2 0 1 2 0 1 1 0 2 1 -1 1 0 2 -1 2 1 0 -1} {
-        set term [cmul [cmul [lindex $r0 $i] [lindex $r1 $j]] [lindex $r2 $k]]
+        set term [complex_product [complex_product [lindex $r0 $i] [lindex $r1 $j]] [lindex $r2 $k]]
         if {$sign < 0} {
-            set term [cneg $term]
+            set term [complex_negative $term]
         }
         lappend terms $term
     }
-    return [cadd {*}$terms]
+    return [complex_sum {*}$terms]
 }
 
 # Open-loop gain of A2 at one frequency, from the nodal equations of o1, z
@@ -395,10 +395,10 @@ proc ::pecshaper::sizing::det3 {m} {
 proc ::pecshaper::sizing::amp_gain {model frequency} {
     dict with model {}
     set w [expr {2.0 * acos(-1) * $frequency}]
-    set diode [cdiv {1.0 0.0} [list 1.0 [expr {$frequency / $diodePole}]]]
-    set half [cdiv {1.0 0.0} [list 1.0 [expr {$frequency / $mirrorPole}]]]
-    set mirror [cmul $diode [list [expr {(1.0 + [lindex $half 0]) / 2.0}] [expr {[lindex $half 1] / 2.0}]]]
-    set drive [cmul [list $gm 0.0] $mirror]
+    set diode [complex_quotient {1.0 0.0} [list 1.0 [expr {$frequency / $diodePole}]]]
+    set half [complex_quotient {1.0 0.0} [list 1.0 [expr {$frequency / $mirrorPole}]]]
+    set mirror [complex_product $diode [list [expr {(1.0 + [lindex $half 0]) / 2.0}] [expr {[lindex $half 1] / 2.0}]]]
+    set drive [complex_product [list $gm 0.0] $mirror]
 
     set g [expr {1.0 / $rz}]
     set yo1 [list [expr {$go1 + $g}] [expr {$w * $co1}]]
@@ -414,7 +414,7 @@ proc ::pecshaper::sizing::amp_gain {model frequency} {
     foreach row $matrix value $column {
         lappend replaced [lreplace $row 2 2 $value]
     }
-    return [cneg [cdiv [det3 $replaced] [det3 $matrix]]]
+    return [complex_negative [complex_quotient [determinant $replaced] [determinant $matrix]]]
 }
 
 # Unity-gain frequency and phase margin of the model, by bisection on a
@@ -436,6 +436,10 @@ proc ::pecshaper::sizing::amp_crossing {model} {
     }
     set gain [amp_gain $model $low]
     set margin [expr {180.0 + 180.0 / acos(-1) * atan2([lindex $gain 1], [lindex $gain 0])}]
+    # a lag past 180 degrees comes back from atan2 as a lead
+    if {$margin > 180.0} {
+        set margin [expr {$margin - 360.0}]
+    }
     return [list $low $margin]
 }
 
