@@ -449,6 +449,17 @@ which the pair's gm moves with temperature at a fixed ibias (87 to
 188 MHz). That is listed in ``tests/misses``, and section 4.6 of the
 architecture takes the ToT error over the corners as the criterion.
 
+The sizing takes the output's rest from the CSA's rest target, 1.4 V in
+the default design. At 1.95 V it gives Mld 13 fingers (169.8 uA by its
+estimate), a Cc plate of 12.13 um and Rz of 1.90 um. That A2 was run
+ahead of the change with ``NETLIST=FILE doc/amp_study/matrix.sh 1.95
+wired`` on ``build/netlist/amp.spice`` with those three values set in
+it: 168.5 uA at tt, 3.3 V, 27 C (176.8 uA at ff, 3.6 V, 85 C), a phase
+margin of 45.6 to 59.7 degrees, 52.2 dB or more of supply rejection, an
+aggressor disturbance of at most 2.52 mV, a crossing of 121 MHz and a
+loop gain of 6.51 at tt. The matrix must be run again on the sizing's own
+netlist once the rest changes.
+
 3.4 Output range
 ----------------
 
