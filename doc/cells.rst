@@ -184,7 +184,7 @@ branch of I / 2 a side.
      - PMOS diode node (both halves), NMOS mirror node (one half, a doublet)
      - folding node (both halves), NMOS mirror node (one half)
    * - systematic offset
-     - set by the |Vds| of Mpc against Mpd (o1 against nd), 4 mV
+     - set by the Vds of Mpc against Mpd (o1 against nd), 4 mV
      - set by the cascoded mirror, smaller
    * - swing at o1
      - from about 0.2 V to VDD - 0.3 V, so o1 can sit at Mout's Vgs
@@ -203,7 +203,7 @@ volt at a gm/Id of 10), so that the gain stays above 60 dB.
 ----------------
 
 The rules of ``lib/sizing.tcl`` (proc ``amp``) are listed below. The model
-numbers are those of the tables (W = 10 um, one finger, |Vds| = 1 V).
+numbers are those of the tables (W = 10 um, one finger, Vds = 1 V).
 
 * Mbias runs 5 uA at a gm/Id of 8 with L = 2 um (one finger of 3.5 um).
   Mtail and Mbn repeat its finger: the tail takes 0.25 of the 160 uA left
@@ -218,7 +218,7 @@ numbers are those of the tables (W = 10 um, one finger, |Vds| = 1 V).
   per finger. At L = 1 um a 2.5 um finger carries 14 % less in a
   sixteen-finger device than alone (``doc/amp_study/bins.sh``). Mld takes
   as many whole fingers as the budget leaves, each at the current of Mbp
-  at its own |Vds| (12 at 5.22 uA), and Mout runs their current at a
+  at its own Vds (12 at 5.22 uA), and Mout runs their current at a
   gm/Id of 12.5 with L = 0.5 um.
 * The Miller frequency gm / 2 pi Cc is 1.9 times the output pole
   gm(Mout) / 2 pi Cout, where gm is the pair's times the mirror's current
@@ -470,9 +470,9 @@ the rest where the slope falls below 0.99. At 3.0 V the range covers at
 least 1.01 to 2.81 V at every corner and temperature, so a rest anywhere
 from 1.4 to 2.1 V has room for the pulse of 0.25 V below it, and the
 output stays 0.4 V from either rail. The upper end lies near VDD less the
-|Vdsat| of Mld (0.23 V at tt, ``op.sp``), the lower one where the tail
+Vdsat of Mld (0.23 V at tt, ``op.sp``), the lower one where the tail
 runs out of headroom below the pair's Vgs. The follower's offset is
--4.0 mV at tt, from the |Vds| of Mpc (at o1, 0.90 V) against Mpd (at nd,
+-4.0 mV at tt, from the Vds of Mpc (at o1, 0.90 V) against Mpd (at nd,
 1.12 V).
 
 3.5 Limits of the design
