@@ -41,8 +41,11 @@ cload  out 0  1p
 * charge into in, and a unit current for the transfer
 iq     0  in  dc 0 ac 1 pulse(0 {charge / 1n} {delay} 0.5n 0.5n 0.5n 1)
 
-.nodeset v(in)=0.85 v(cout)={vref} v(out)={vref} v(xsh.m)={vref} v(xsh.ap)={vref}
-.nodeset v(hold)=1.3 v(holdc)=1.3
+* Away from these levels the operating point at ss, 3.6 V, -40 C and a
+* vref of 2.1 V lands on a false state with the CSA input near -13 V, where
+* an xhigh_po model overflows in gmin stepping.
+.nodeset v(in)=0.97 v(cout)={vref} v(out)={vref} v(xsh.m)={vref} v(xsh.ap)={vref}
+.nodeset v(hold)=1.28 v(holdc)=1.28
 
 * The holder runs at about 1 nA, so the current tolerance must lie far
 * below it: at the default abstol the operating point leaves the output
@@ -54,8 +57,8 @@ op
 let rest_out_v   = v(out)
 let rest_hold_v  = v(hold)
 let offset_mv    = 1000 * (v(out) - v(vref))
-let supply_na    = -1e9 * i(vvdd)
-print rest_out_v rest_hold_v offset_mv
+let rest_held    = abs(offset_mv) lt 20
+print rest_out_v rest_hold_v offset_mv rest_held
 
 * transimpedance to the output, high-pass corner against 1 MHz
 ac dec 50 10 10meg

@@ -368,4 +368,130 @@ test size-73 {poles of the default peaking match the committed parameters} -body
     }
 } -result {1 1 1}
 
+# ---------------------------------------------------------------------------
+# Baseline holder
+# ---------------------------------------------------------------------------
+
+test size-80 {holder offset of the default sizes by hand} -body {
+    # sqrt(2 (8.2^2 / 64 + 2 x 12^2 / 80 + 8.2^2 / 48)) mV = 3.479 mV
+    lassign [::pecshaper::sizing::shaper 1.095e7 0.5558] values
+    list [dict get $values shaper.offset] \
+         [format %.4g [::pecshaper::sizing::holder_offset]]
+} -result {0.003479 0.003479}
+
+test size-81 {holder offset just inside its limit sizes} -body {
+    sizeWith {blh_offset_limit 3.480e-3} {
+        lassign [::pecshaper::sizing::shaper 1.095e7 0.5558] values
+        dict get $values shaper.offset
+    }
+} -result 0.003479
+
+test size-82 {holder offset just past its limit fails} -body {
+    sizeWith {blh_offset_limit 3.478e-3} {
+        ::pecshaper::sizing::shaper 1.095e7 0.5558
+    }
+} -returnCodes error -result {holder offset sigma of 0.00348 V is over the limit of 3.478e-3 V}
+
+test size-83 {a larger pair or PMOS mirror gives a smaller offset, in both orders} -body {
+    set base [::pecshaper::sizing::holder_offset]
+    set pair [sizeWith {blh_pair {16 8}} {::pecshaper::sizing::holder_offset}]
+    set mirror [sizeWith {blh_mirror {8 20}} {::pecshaper::sizing::holder_offset}]
+    set small [sizeWith {blh_pair {4 8}} {::pecshaper::sizing::holder_offset}]
+    list [expr {$pair < $base}] [expr {$mirror < $base}] [expr {$mirror < $pair}] [expr {$small > $base}]
+} -result {1 1 1 1}
+
+foreach {number size} {84 {8 x} 85 {0 8} 86 {8}} {
+    test size-$number "garbled holder size {$size} fails" -body {
+        sizeWith [list blh_mirror $size] {::pecshaper::sizing::holder_offset}
+    } -returnCodes error -result "holder size blh_mirror is not a positive width and length: $size"
+}
+
+test size-87 {holder devices of the default sizing} -body {
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    lmap name {bd br bt bi bu bk bl} {
+        list [dict get $values shaper.$name.w] [dict get $values shaper.$name.l] [dict get $values shaper.$name.nf]
+    }
+} -result {{50 4 10} {5 4 1} {4 8 1} {8 8 1} {4 20 1} {4 8 1} {4 12 1}}
+
+test size-88 {the 10:1 tail mirror has equal fingers of one length} -body {
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    list [expr {double([dict get $values shaper.bd.w]) / [dict get $values shaper.bd.nf]}] \
+         [expr {double([dict get $values shaper.br.w]) / [dict get $values shaper.br.nf]}] \
+         [expr {double([dict get $values shaper.bd.w]) / [dict get $values shaper.br.w]}] \
+         [expr {[dict get $values shaper.bd.l] == [dict get $values shaper.br.l]}]
+} -result {5.0 5.0 10.0 1}
+
+test size-89 {matched holder devices share one sizing rule in the schematic map} -body {
+    set map [dict get $::pecshaper::schematic::map shaper]
+    lmap group {{Mbi1 Mbi2} {Mbu1 Mbu2 Mbw1 Mbw2} {Mbl1 Mbl2} {Mbk1 Mbk2} {Mbn Mbt Mbs}} {
+        llength [lsort -unique [lmap name $group {lindex [dict get $map $name] 0}]]
+    }
+} -result {1 1 1 1 1}
+
+# The hand offset against the spread of the output rest over 100 fixed
+# mismatch seeds of the built csa and shaper at tt. The sample sigma of 100
+# runs lies within about 15 % of the true one, and the hand figure leaves
+# out the small spread of gm/Id between the devices.
+test size-90 {holder offset by hand agrees with 100 mismatch seeds within 25 %} -setup {
+    set directory [makeDirectory holder-mismatch]
+    set netlists [file join $::testRoot build netlist]
+    set offsets [list]
+    # the kit's tt_mm section, less the devices that the cells do not use
+    set models [list ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+                  models_resistors models_capacitors} {
+        lappend models ".include [::pecshaper::kit::path [::pecshaper::kit::name] libs.tech combined continuous $name.spice]"
+    }
+    lappend models ".include [::pecshaper::kit::path [::pecshaper::kit::name] libs.tech combined rescap res_typical__cap_typical.spice]"
+    set models [join $models "\n"]
+} -body {
+    foreach cell {csa shaper} {
+        if {![file readable [file join $netlists $cell.spice]]} {
+            error "no netlist of $cell in $netlists"
+        }
+    }
+    for {set seed 1} {$seed <= 100} {incr seed} {
+        set deck [file join $directory seed$seed.sp]
+        set channel [open $deck w]
+        puts $channel "* holder offset at mismatch seed $seed
+.options seed=$seed abstol=1e-15 reltol=1e-5 vntol=1e-9
+$models
+.include [file join $netlists csa.spice]
+.include [file join $netlists shaper.spice]
+xcsa  in cout ibias hold vcasn vcasp vdd 0 csa
+xsh   cout out vref iamp iblh hold vdd 0 shaper
+vvdd  vdd 0 3.3
+ibias ibias 0 10.38u
+iamp  vdd iamp 5u
+iblh  iblh 0 10n
+vcasn vcasn 0 1.428
+vcasp vcasp vdd -1.674
+vref  vref 0 1.95
+cdet  in 0 10p
+cload out 0 1p
+.nodeset v(in)=0.85 v(cout)=1.95 v(out)=1.95 v(xsh.m)=1.95 v(xsh.ap)=1.95 v(hold)=1.3
+.control
+op
+print v(out)-v(vref)
+.endc
+.end"
+        close $channel
+        set output [::pecshaper::kit::ngspice $deck]
+        if {![regexp {v\(out\)-v\(vref\) = ([-+0-9.e]+)} $output -> offset]} {
+            error "seed $seed printed no offset"
+        }
+        lappend offsets $offset
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$offsets] / 100.0}]
+    set sum 0.0
+    foreach offset $offsets {
+        set sum [expr {$sum + ($offset - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / 99.0)}]
+    set values [::pecshaper::params::read [file join $::testRoot sizing default.params]]
+    expr {abs($sigma / [dict get $values shaper.offset] - 1) < 0.25}
+} -cleanup {
+    removeDirectory holder-mismatch
+} -result 1
+
 cleanupTests
