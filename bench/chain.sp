@@ -20,13 +20,15 @@
 .param vref        = 1.4
 
 * test plate and test segment, and the segments of Rf, R1 and R2
-.param plate       = 11.45
-.param segment     = 4.76
-.param rf_segment  = 4.95
-.param rf_count    = 4
-.param r1_segment  = 6.66
-.param r2_segment  = 2.85
-.param r_count     = 4
+.param plate        = 11.45
+.param segment      = 4.76
+.param plate_mult   = 16
+.param segment_mult = 2500
+.param rf_segment   = 4.95
+.param rf_count     = 4
+.param r1_segment   = 6.66
+.param r2_segment   = 2.85
+.param r_count      = 4
 
 * The same plate, segment and Vgs over R reference at tt, from this bench
 * at tt. cap_ratio and bias_ratio are taken against them.
@@ -117,13 +119,20 @@ iq       0     in    pulse(0 1m 5n 0.5n 0.5n 0.5n 1)
 
 * Two lengths give the segment's head resistance, which the sheet does not
 * scale.
+*
+* The test pair stands for the replica, a large array of the same segment
+* and plate, so the trim follows the corner and not the pair's own
+* mismatch. The kit's mult divides an element's mismatch by its square
+* root and leaves its value: the segment mismatches as a 50 by 50 array
+* (0.051 % sigma against 2.56 % alone) and the plate as 4 by 4 plates
+* (0.010 % against 0.041 %).
 vtest_a  test_a 0    10m
-xrtest_a test_a 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={segment} mult=1 m=1
+xrtest_a test_a 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={segment} mult={segment_mult} m=1
 rtrim_t  test_a 0    1e15
 vtest_b  test_b 0    10m
-xrtest_b test_b 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={2 * segment} mult=1 m=1
+xrtest_b test_b 0 0  sky130_fd_pr__res_xhigh_po_0p69 L={2 * segment} mult={segment_mult} m=1
 vtest_c  test_c 0    1
-xctest   test_c 0    sky130_fd_pr__cap_mim_m3_1 W={plate} L={plate} MF=1 m=1
+xctest   test_c 0    sky130_fd_pr__cap_mim_m3_1 W={plate} L={plate} MF=1 mult={plate_mult} m=1
 
 * ---------------------------------------------------------------------------
 * Vgs over R reference (bench/reference_corners.sp), on its own supply
@@ -244,9 +253,23 @@ destroy $run
 * Pulses
 * ---------------------------------------------------------------------------
 
+* Every pulse is read against a run without charge, interpolated onto the
+* pulse's own time points. At reltol 1e-5 the rest drifts by a few uV within
+* the window (6 uV at tt and 0 C), which moved the 46 uV threshold of the
+* small-signal pulse by 0.9 ns. Both runs start from the same operating
+* point and drift alike, so the drift cancels.
+save v(out)
+alter @iq[pulse] = [ 0 0 5n 0.5n 0.5n 0.5n 1 ]
+tran 20p 400n 0 50p
+set quiet = $curplot
+let index = vector(length(time))
+let start = v(out)[vecmax(index * (time lt 5n))]
+let drift = vecmax(abs(v(out) - start))
+setplot const
+let quiet_drift_uv = 1e6 * {$quiet}.drift
+
 * The 1 pC pulse runs first, because its peak sets every threshold. The
 * charge is in hundredths of 1 pC, 001 being the small-signal pulse.
-save v(out)
 let extra_crossings = 0
 let reverse_ratio = 0
 foreach hundredths 100 010 015 020 030 040 050 070 085 001
@@ -256,10 +279,10 @@ foreach hundredths 100 010 015 020 030 040 050 070 085 001
   tran 20p 400n 0 50p
   set run = $curplot
 
-  * deviation from the last sample before the charge, in the pulse's sense
+  * deviation from the run without charge, in the pulse's sense
   let index = vector(length(time))
   let base = v(out)[vecmax(index * (time lt 5n))]
-  let deviation = base - v(out)
+  let deviation = interpolate({$quiet}.v(out)) - v(out)
 
   * A pulse read in the wrong sense shows its real lobe below zero.
   let reverse = -vecmin(deviation) / vecmax(deviation)
@@ -323,6 +346,7 @@ foreach hundredths 100 010 015 020 030 040 050 070 085 001
   let tot_ns_$hundredths = ({$run}.fall_time - {$run}.rise_time) * 1e9
   destroy $run
 end
+destroy $quiet
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -347,4 +371,5 @@ print tot_ns_010 tot_ns_015 tot_ns_020 tot_ns_030 tot_ns_040 tot_ns_050 tot_ns_0
 print tot_error_ns_010 tot_error_ns_015 tot_error_ns_020 tot_error_ns_030 tot_error_ns_040
 print tot_error_ns_050 tot_error_ns_070 tot_error_ns_085 tot_error_ns_100
 print tot_error_ns tot_error_amplitude tot_ns_001 amplitude_term_ns extra_crossings reverse_ratio
+print quiet_drift_uv
 .endc

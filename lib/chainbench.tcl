@@ -15,6 +15,10 @@ namespace eval ::pecshaper::chainbench {
     # A rest this far from vref is a false operating point
     variable restLimit 20.0
 
+    # A drift without charge above this share of full scale is a moving
+    # baseline, which the ToT must carry, and not the solver's drift
+    variable driftLimit 1e-3
+
     # Bias, reference and segment values that the bench holds, as the
     # sizing names them. signoff runs the bench as it is, so they are
     # checked rather than passed in.
@@ -42,7 +46,7 @@ proc ::pecshaper::chainbench::figureNames {} {
     foreach amplitude $amplitudes {
         lappend names tot_error_ns_$amplitude
     }
-    return [concat $names {tot_error_ns tot_error_amplitude tot_ns_001 amplitude_term_ns extra_crossings reverse_ratio}]
+    return [concat $names {tot_error_ns tot_error_amplitude tot_ns_001 amplitude_term_ns extra_crossings reverse_ratio quiet_drift_uv}]
 }
 
 # ---------------------------------------------------------------------------
@@ -105,12 +109,13 @@ proc ::pecshaper::chainbench::ngspice {deck folder} {
     return [checkLog $output]
 }
 
-# A trim that missed, an output that does not rest at vref, a pulse
-# against its sense or one that crosses the threshold more than twice
-# voids the figures.
+# A trim that missed, an output that does not rest at vref or drifts
+# without charge, a pulse against its sense or one that crosses the
+# threshold more than twice voids the figures.
 proc ::pecshaper::chainbench::checkFigures {figures} {
     variable trimTolerance
     variable restLimit
+    variable driftLimit
     set rc [dict get $figures trim_rc]
     if {abs($rc - 1.0) > $trimTolerance} {
         error [format "trim missed: R C of the test pair is %.6f of its tt value" $rc]
@@ -118,6 +123,11 @@ proc ::pecshaper::chainbench::checkFigures {figures} {
     set offset [dict get $figures rest_offset_mv]
     if {abs($offset) > $restLimit} {
         error [format "output rests %.3g mV from vref, beyond %g mV: a false operating point" $offset $restLimit]
+    }
+    set drift [dict get $figures quiet_drift_uv]
+    set limit [expr {$driftLimit * [dict get $figures full_scale_v] * 1e6}]
+    if {$drift > $limit} {
+        error [format "output drifts %.4g uV without charge, beyond %.3g uV (0.1 %% of full scale)" $drift $limit]
     }
     set reverse [dict get $figures reverse_ratio]
     if {$reverse > 0.5} {
@@ -156,6 +166,14 @@ proc ::pecshaper::chainbench::checkBias {text values} {
             error "bench holds $name = $written, the sizing $key = $wanted"
         }
     }
+}
+
+# The bench's own reltol, from its .options line
+proc ::pecshaper::chainbench::benchReltol {text} {
+    if {![regexp -line {^\.options\M.*\mreltol\s*=\s*(\S+)} $text -> reltol]} {
+        error "bench holds no reltol"
+    }
+    return $reltol
 }
 
 proc ::pecshaper::chainbench::corner {name} {
@@ -210,7 +228,8 @@ proc ::pecshaper::chainbench::spiceinit {folder} {
     close $channel
 }
 
-proc ::pecshaper::chainbench::simulate {folder kit corner vdd temp netlists} {
+# A reltol given here follows the bench, whose own .options it overrides
+proc ::pecshaper::chainbench::simulate {folder kit corner vdd temp netlists {reltol {}}} {
     variable bench
     file mkdir $folder
     set models [header $folder $kit $corner]
@@ -222,7 +241,11 @@ proc ::pecshaper::chainbench::simulate {folder kit corner vdd temp netlists} {
     foreach cell {csa shaper} {
         lappend lines ".include \"[file join $netlists $cell.spice]\""
     }
-    lappend lines ".include \"$bench\"" ".end"
+    lappend lines ".include \"$bench\""
+    if {$reltol ne ""} {
+        lappend lines ".options reltol=$reltol"
+    }
+    lappend lines ".end"
     set deck [file join $folder chain.sp]
     set channel [open $deck w]
     puts $channel [join $lines "\n"]
@@ -237,9 +260,9 @@ proc ::pecshaper::chainbench::simulate {folder kit corner vdd temp netlists} {
 
 proc ::pecshaper::chainbench::main {arguments} {
     variable bench
-    set usage "usage: pecshaper chain-bench ?-corner tt|ss|ff? ?-vdd V? ?-temp T? ?-netlist DIR? ?-run DIR?"
+    set usage "usage: pecshaper chain-bench ?-corner tt|ss|ff? ?-vdd V? ?-temp T? ?-reltol R? ?-netlist DIR? ?-run DIR?"
     if {[catch {
-        if {[catch {::pecshaper::size::options $arguments {-corner -vdd -temp -netlist -run}} options]} {
+        if {[catch {::pecshaper::size::options $arguments {-corner -vdd -temp -reltol -netlist -run}} options]} {
             if {[string match "unknown option*" $options]} {
                 error "$options, $usage"
             }
@@ -264,6 +287,13 @@ proc ::pecshaper::chainbench::main {arguments} {
                 error "-temp must be a number from -55 to 150 C: $temp"
             }
         }
+        set reltol ""
+        if {[dict exists $options -reltol]} {
+            set reltol [dict get $options -reltol]
+            if {![string is double -strict $reltol] || $reltol < 1e-9 || $reltol > 1e-3} {
+                error "-reltol must be a number from 1e-9 to 1e-3: $reltol"
+            }
+        }
         set netlists [file join $::pecshaper::root build netlist]
         if {[dict exists $options -netlist]} {
             set netlists [dict get $options -netlist]
@@ -277,8 +307,14 @@ proc ::pecshaper::chainbench::main {arguments} {
         if {![file readable $bench]} {
             error "bench not readable: $bench"
         }
-        checkBias [::pecshaper::params::text $bench "bench not readable: $bench"] \
-            [::pecshaper::params::read [paramsFile $netlists]]
+        set text [::pecshaper::params::text $bench "bench not readable: $bench"]
+        checkBias $text [::pecshaper::params::read [paramsFile $netlists]]
+        if {$reltol eq ""} {
+            set reltol [benchReltol $text]
+            set given ""
+        } else {
+            set given $reltol
+        }
         set folder [file join $::pecshaper::root build chain-bench $name]
         if {[dict exists $options -run]} {
             set folder [dict get $options -run]
@@ -288,7 +324,7 @@ proc ::pecshaper::chainbench::main {arguments} {
         ::pecshaper::kit::models $kit
 
         set started [clock milliseconds]
-        set output [simulate $folder $kit $corner $vdd $temp $netlists]
+        set output [simulate $folder $kit $corner $vdd $temp $netlists $given]
         set figures [readFigures $output]
     } message]} {
         set message [lindex [split $message "\n"] 0]
@@ -301,6 +337,7 @@ proc ::pecshaper::chainbench::main {arguments} {
     puts "corner = $name"
     puts "vdd = $vdd"
     puts "temp = $temp"
+    puts "reltol = $reltol"
     set width [tcl::mathfunc::max {*}[lmap figure [dict keys $figures] {string length $figure}]]
     dict for {figure value} $figures {
         puts [format "%-*s = %.6g" $width $figure $value]
