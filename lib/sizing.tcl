@@ -256,11 +256,14 @@ proc ::pecshaper::sizing::feedback_cap {charge real current cascode cdet cl} {
         set tauc [csa_tau [effective_gm $point $cascode] [expr {$cdet + [dict get $point cgg]}] $cl $cf]
         set next [expr {$scale * [excursion $tauf $tauc]}]
         if {abs($next - $cf) <= 1e-9 * $cf} {
-            break
+            return $next
         }
         set cf $next
     }
-    return $next
+
+    # A small charge slows the CSA with its small Cf, and Cf then falls
+    # with every step instead of settling
+    error [format "-charge %g C: Cf from the CSA excursion does not settle in 50 steps (last %.3g F)" $charge $next]
 }
 
 # The CSA's Rf Cf is the shaper's real pole, so Rf comes from the fitted

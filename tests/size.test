@@ -360,6 +360,10 @@ test size-83 {a smaller Cf slows the CSA, so the excursion per Q / Cf falls} -bo
     expr {$large / $small > 4.0}
 } -result 1
 
+test size-87 {a charge whose Cf does not settle fails naming -charge} -body {
+    ::pecshaper::sizing::csa 0.1e-12 10e-12 $real
+} -returnCodes error -match glob -result {-charge 1e-13 C: Cf from the CSA excursion does not settle in 50 steps (last * F)}
+
 # 3.0 V - 0.5 V of load drop - 2 / (gm/Id) of the PMOS cascode - 50 mV
 test size-84 {rest just below the PMOS load's limit sizes} -body {
     sizeWith {csa_rest 2.25} {
