@@ -257,10 +257,9 @@ The ports are listed below.
      -
 
 The holder acts as a high-pass at its crossing. A pulse of charge Q leaves an
-undershoot of about w Q Rf, where w is the crossing in rad/s: 23 uV for 1 pC
-at tt against a full scale near 0.09 V (29 uV in bench/holder.sp). The review measured
-79 to 95 uV at ff (Channel design review, finding 44). At a mean rate r of
-charges Q the baseline moves by about r Q Rf, 39 uV at 10 kHz of 1 pC. Its
+undershoot of about w Q Rf, where w is the crossing in rad/s, and at a mean
+rate r of charges Q the baseline moves by about r Q Rf. In the default
+design Rf is 7.82 kOhm and the full scale 0.190 V at tt (section 5.2). Its
 output starts from a discharged plate at about 1 nA into 7.3 pF, so the CSA
 settles some milliseconds after power-up.
 
@@ -270,7 +269,9 @@ settles some milliseconds after power-up.
 5.1 Cell checks
 ---------------
 
-The figures below were made at tt, 27 C and 3.3 V by ``./pecshaper
+The figures of this section, the table and the holder run after it, belong
+to the first shaper cell (Cf 1 pF, a 1.4 V rest and the PMOS-input holder).
+They were made at tt, 27 C and 3.3 V by ``./pecshaper
 check-csa`` and ``./pecshaper check-amp`` on the schematic netlists and on
 the netlists that ``signoff extract signoff/channel.toml csa amp shaper``
 writes from the layouts (``-netlist build/extracted/CELL.spice``), against
@@ -380,6 +381,10 @@ shaper cell, with Cf = 1 pF and a 1.4 V rest.
 Full scale meets 0.18 V at tt and 0.15 V at these corners, and the peak
 lies within 23 to 27.5 ns. The ToT error misses 0.7 ns at tt and ff
 (``pecshaper:model:chain_corners``).
+
+The chain bench holds no wiring on the CSA output. With the 0.2 pF of
+section 2 the ToT error at tt is negative and largest at 0.1 of full scale,
+close to the 2 ns of the tot_error row; ss and ff were not run with it.
 
 The chain bench (bench/chain.sp) holds the csa and the shaper with the 10 pF
 detector, the 1 pF load and bench bias sources that follow a Vgs over R

@@ -1101,3 +1101,23 @@ covers each in this project.
      - ``make bias-laws`` (bench/bias_laws.sp, tests/biaslaws.test, the
        bias laws document), the power of the chain model at every corner,
        and ``channel:spec:power``
+
+12 Documents of the rebuilt design
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 46
+     - The chain bench omits the 0.2 pF CSA output wiring. With it, the ToT
+       error at tt is largest at 0.1 of full scale, and mismatch fails
+       tot_error_mismatch at tt.
+     - high
+     - Cells document and pending rows.
+     - ``channel:spec:tot_error_mismatch``
